@@ -1,0 +1,65 @@
+* ELMAS offset bench
+
+.include spice/elmas_core.spice
+.include benches/lib/core_load.spice
+.include benches/lib/supply.spice
+
+* supply, reference current and load at the trim current
+vsource SOURCE 0 {vdd}
+rsource SOURCE VIN 20m
+iref 0 IREF 10u
+vload ILOAD 0 40m
+xload VCORE 0 ILOAD core_load
+.ic v(VCORE)={vdd}
+
+* switch on, code 15, phases from the bench
+vone ONE 0 1
+vzero ZERO 0 0
+xswon SW_ON VIN 0 ONE bench_logic
+xswfull SW_FULL VIN 0 ONE bench_logic
+xramphi RAMP_HI VIN 0 ZERO bench_logic
+xcode3 CODE3 VIN 0 ONE bench_logic
+xcode2 CODE2 VIN 0 ONE bench_logic
+xcode1 CODE1 VIN 0 ONE bench_logic
+xcode0 CODE0 VIN 0 ONE bench_logic
+vaz AZ 0 pwl(0 1 3.2u 1 3.201u 0 9.2u 0 9.201u 1 9.6u 1 9.601u 0)
+vamp AMP 0 pwl(0 0 3.3u 0 3.301u 1 9.1u 1 9.101u 0 9.7u 0 9.701u 1)
+xphiaz PHI_AZ VIN 0 AZ bench_logic
+xphiamp PHI_AMP VIN 0 AMP bench_logic
+
+xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
++ CODE3 CODE2 CODE1 CODE0 TRIP_RAW elmas_core
+
+.option method=gear reltol=1e-4
+.control
+save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN)
+
+* residual at the corner, one frame after zeroing
+tran 2n 15.5u
+let error = v(xcore.VREP) - v(VCORE)
+meas tran corner_residual avg error from=11.7u to=15.4u
+meas tran fg_before find v(xcore.xsense.FG) at=9.69u
+meas tran fg_high max v(xcore.xsense.FG) from=9.7u to=10.2u
+meas tran fg_low min v(xcore.xsense.FG) from=9.7u to=10.2u
+meas tran sense_before find v(VSENSE) at=9.69u
+meas tran sense_high max v(VSENSE) from=9.7u to=10.2u
+let fg_step = 1e3 * max(abs(fg_high - fg_before), abs(fg_low - fg_before))
+let sense_kick = 1e3 * (sense_high - sense_before)
+
+* the same die at the trim condition
+alter vsource dc=1.2
+option temp=27
+tran 2n 15.5u
+let error = v(xcore.VREP) - v(VCORE)
+meas tran trim_residual avg error from=11.7u to=15.4u
+
+let residual = 1e3 * tran1.corner_residual
+let change = 1e3 * (tran1.corner_residual - trim_residual)
+let fg_step_mv = tran1.fg_step
+let sense_kick_mv = tran1.sense_kick
+echo "residual_mv = $&residual"
+echo "residual_change_mv = $&change"
+echo "fg_step_mv = $&fg_step_mv"
+echo "sense_kick_mv = $&sense_kick_mv"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""ELMAS latch-up guard: trim procedure and bench measurements."""

@@ -1,0 +1,90 @@
+"""One-point trim of the ELMAS trip threshold."""
+
+import math
+
+# Ladder of 43 equal rppd units from IREF to VSS; code k taps (28 + k) units
+LADDER_UNITS = 43
+TAP_BASE_UNITS = 28
+CODES = range(16)
+
+# Sense resistor of 9 units and the 1000:1 replica set the threshold
+SENSE_UNITS = 9
+REPLICA_RATIO = 1000
+REFERENCE_CURRENT = 10e-6
+
+# Trim condition
+TRIM_CURRENT = 40e-3
+TRIM_CODE = 15
+
+# Nominal rising hysteresis of the comparator at 27 C and 1.2 V, as a share of REF
+RISING_HYSTERESIS = 0.015
+
+# Wide limits that only catch an open or shorted pin
+IREF_PIN_RANGE = (0.1, 0.6)
+VSENSE_PIN_RANGE = (0.05, 0.8)
+
+
+class TrimError(ValueError):
+    """The measurement can't give a valid code."""
+
+
+def threshold_ma(code):
+    """Nominal trip current of a code, in mA."""
+    _check_code(code)
+    units = TAP_BASE_UNITS + code
+    return REPLICA_RATIO * REFERENCE_CURRENT * units / SENSE_UNITS * 1e3
+
+
+def _check_code(code):
+    if code not in CODES:
+        raise TrimError("code %r is not one of 0 to 15" % (code,))
+
+
+def _voltage(name, value, limits):
+    try:
+        volts = float(value)
+    except (TypeError, ValueError):
+        raise TrimError("%s reading %r is not a number" % (name, value)) from None
+    if not math.isfinite(volts):
+        raise TrimError("%s reading is %r" % (name, volts))
+    low, high = limits
+    if not low <= volts <= high:
+        raise TrimError("%s reads %.4f V, outside %.2f V to %.2f V: check the pin for an open or short"
+                        % (name, volts, low, high))
+    return volts
+
+
+def ideal_code(v_sense, v_iref, hysteresis=RISING_HYSTERESIS):
+    """Code, not yet rounded, that puts the rising trip point at the trim current.
+
+    The wanted tap voltage is V(VSENSE) less the rising hysteresis, and the ladder top V(IREF)
+    gives it in units, so no absolute resistance enters.
+    """
+    v_sense = _voltage("V(VSENSE)", v_sense, VSENSE_PIN_RANGE)
+    v_iref = _voltage("V(IREF)", v_iref, IREF_PIN_RANGE)
+    wanted_units = LADDER_UNITS * v_sense / (v_iref * (1 + hysteresis))
+    return wanted_units - TAP_BASE_UNITS
+
+
+def trim_code(v_sense, v_iref, tripped, hysteresis=RISING_HYSTERESIS):
+    """Code from one forced-current reading at code 15.
+
+    Fails if TRIP rose during the reading, if a pin reading is implausible, or if the code
+    falls outside 0 to 15, which is the same as a ratio V(VSENSE) / V(IREF) outside the
+    range the ladder can match.
+    """
+    if tripped is None or tripped not in (True, False, 0, 1):
+        raise TrimError("TRIP reading %r is not a flag" % (tripped,))
+    if tripped:
+        raise TrimError("TRIP rose at %.0f mA with code %d: the untrimmed threshold is more than "
+                        "%.0f%% low" % (TRIM_CURRENT * 1e3, TRIM_CODE,
+                                        100 * (1 - TRIM_CURRENT * 1e3 / threshold_ma(TRIM_CODE))))
+    exact = ideal_code(v_sense, v_iref, hysteresis)
+    code = int(math.floor(exact + 0.5))
+    if code not in CODES:
+        low = (TAP_BASE_UNITS - 0.5) * (1 + hysteresis) / LADDER_UNITS
+        high = (TAP_BASE_UNITS + 15.5) * (1 + hysteresis) / LADDER_UNITS
+        raise TrimError("V(VSENSE) / V(IREF) = %.4f asks for code %.2f; the ladder covers "
+                        "%.4f to %.4f (codes 0 to 15)"
+                        % (float(v_sense) / float(v_iref), exact, low, high))
+    return code

@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=INP dir=in}
+L 7 -100 -30 -80 -30 {}
+T {INP} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INN dir=in}
+L 7 -100 -10 -80 -10 {}
+T {INN} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=IB dir=in}
+L 7 -100 10 -80 10 {}
+T {IB} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=VIN dir=inout}
+L 7 80 -30 100 -30 {}
+T {VIN} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=VSS dir=inout}
+L 7 80 -10 100 -10 {}
+T {VSS} 75 -16 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=OUT dir=out}
+L 7 80 10 100 10 {}
+T {OUT} 75 4 0 1 0.2 0.2 {}
+T {@symname} -40 -75 0 0 0.25 0.25 {}
+T {@name} -40 55 0 0 0.2 0.2 {}
