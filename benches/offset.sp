@@ -35,7 +35,7 @@ xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN)
 
 * residual at the corner, one frame after zeroing
-tran 2n 15.5u
+tran 10n 15.5u 0 20n
 let error = v(xcore.VREP) - v(VCORE)
 meas tran corner_residual avg error from=11.7u to=15.4u
 meas tran fg_before find v(xcore.xsense.FG) at=9.69u
@@ -49,7 +49,7 @@ let sense_kick = 1e3 * (sense_high - sense_before)
 * the same die at the trim condition
 alter vsource dc=1.2
 option temp=27
-tran 2n 15.5u
+tran 10n 15.5u 0 20n
 let error = v(xcore.VREP) - v(VCORE)
 meas tran trim_residual avg error from=11.7u to=15.4u
 

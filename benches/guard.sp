@@ -1,0 +1,33 @@
+* ELMAS whole-guard function bench
+
+.include spice/elmas.spice
+.include spice/elmas_core.spice
+.include benches/lib/core_load.spice
+.include benches/lib/supply.spice
+.include benches/lib/guard_bench.spice
+
+* supply with its source impedance
+vsource SOURCE 0 {vdd}
+rsource SOURCE VIN 20m
+
+xbench VIN VCORE TRIP VSENSE guard_bench
+
+* load: 10 mA, a 60 mA pulse at 18 us, then 60 mA from 46 us on
+vload ILOAD 0 pwl(0 10m 18u 10m 18.01u 60m 20u 60m 20.01u 10m 46u 10m 46.01u 60m)
+xload VCORE 0 ILOAD core_load
+
+.control
+save v(VIN) v(VCORE) v(TRIP) v(ILOAD) v(xbench.xguard.SW_FULL)
+tran 10n 80u 0 20n
+
+* waveforms for the figures
+let vin = v(VIN)
+let vcore = v(VCORE)
+let trip = v(TRIP)
+let iload = v(ILOAD)
+let sw_full = v(xbench.xguard.SW_FULL)
+set wr_singlescale
+set wr_vecnames
+wrdata guard.dat vin vcore trip iload sw_full
+.endc
+.end

@@ -1,0 +1,34 @@
+* ELMAS load-step bench
+
+.include spice/elmas.spice
+.include spice/elmas_core.spice
+.include benches/lib/core_load.spice
+.include benches/lib/supply.spice
+.include benches/lib/guard_bench.spice
+
+* supply with its source impedance
+vsource SOURCE 0 {vdd}
+rsource SOURCE VIN 20m
+xbench VIN VCORE TRIP VSENSE guard_bench
+
+* load: 20 mA through the restart, then 0 to 20 mA steps with 10 ns edges
+* The steps fall at different places of the zeroing frame, one just before PHI_AMP rises
+* at 16.55 us and one at the start of the hold window at 22.35 us.
+vload ILOAD 0 pwl(0 20m 15u 20m 15.01u 0 16.53u 0 16.54u 20m 18u 20m 18.01u 0
++ 19.5u 0 19.51u 20m 21u 20m 21.01u 0 22.35u 0 22.36u 20m)
+xload VCORE 0 ILOAD core_load
+
+.control
+save v(VIN) v(VCORE) v(TRIP) v(xbench.xguard.SW_FULL)
+tran 10n 25u 0 20n
+
+* waveforms for the figures
+let vin = v(VIN)
+let vcore = v(VCORE)
+let trip = v(TRIP)
+let sw_full = v(xbench.xguard.SW_FULL)
+set wr_singlescale
+set wr_vecnames
+wrdata load_steps.dat vin vcore trip sw_full
+.endc
+.end

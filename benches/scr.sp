@@ -1,0 +1,35 @@
+* ELMAS SCR recovery bench
+
+.include spice/elmas.spice
+.include spice/elmas_core.spice
+.include benches/lib/core_load.spice
+.include benches/lib/supply.spice
+.include benches/lib/guard_bench.spice
+
+* supply with its source impedance
+vsource SOURCE 0 {vdd}
+rsource SOURCE VIN 20m
+xbench VIN VCORE TRIP VSENSE guard_bench
+
+* 10 mA background load and an SCR triggered at 16 us
+vload ILOAD 0 10m
+xload VCORE 0 ILOAD core_load
+vtrigger TRIGGER 0 pwl(0 0 16u 0 16.01u 1 16.05u 1 16.06u 0)
+xscr VCORE 0 TRIGGER core_scr
+
+.control
+save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(vsource) v(xscr.STATE)
+tran 10n 47.5u 0 20n
+
+* waveforms for the figures
+let vin = v(VIN)
+let vcore = v(VCORE)
+let trip = v(TRIP)
+let trigger = v(TRIGGER)
+let isupply = -i(vsource)
+let scr_state = v(xscr.STATE)
+set wr_singlescale
+set wr_vecnames
+wrdata scr.dat vin vcore trip trigger isupply scr_state
+.endc
+.end

@@ -1,0 +1,38 @@
+* ELMAS trip response bench
+
+.include spice/elmas.spice
+.include spice/elmas_core.spice
+.include benches/lib/core_load.spice
+.include benches/lib/supply.spice
+.include benches/lib/guard_bench.spice
+
+* supply with its source impedance
+vsource SOURCE 0 {vdd}
+rsource SOURCE VIN 20m
+xbench VIN VCORE TRIP VSENSE guard_bench
+
+* load: 10 mA, a 200 mA step at the start of the hold window that begins at 22.35 us
+vload ILOAD 0 pwl(0 10m 22.36u 10m 22.37u 200m 25u 200m 25.01u 10m)
+xload VCORE 0 ILOAD core_load
+
+* dead short on the core from 27 us, while the switch is held off
+vshort SHORT 0 pwl(0 0 27u 0 27.01u 1)
+bshort VCORE 0 i = v(SHORT) * v(VCORE) / 0.05
+
+.control
+save v(VIN) v(TRIP) v(ILOAD) v(SHORT) i(vsource) v(xbench.xguard.PHI_AMP) v(xbench.xguard.PHI_AZ)
+tran 10n 38u 0 20n
+
+* waveforms for the figures
+let vin = v(VIN)
+let trip = v(TRIP)
+let iload = v(ILOAD)
+let isupply = -i(vsource)
+let phi_amp = v(xbench.xguard.PHI_AMP)
+let phi_az = v(xbench.xguard.PHI_AZ)
+let short = v(SHORT)
+set wr_singlescale
+set wr_vecnames
+wrdata trip.dat vin trip iload isupply phi_amp phi_az short
+.endc
+.end

@@ -1,0 +1,100 @@
+"""Transient waveforms written by ngspice and the events read from them."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform is missing, garbled, or lacks the event a figure needs."""
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the time and each named vector as arrays. Every name must be present,
+    every value a finite number, and time strictly increasing.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError("can't read waveform file %s: %s" % (path, error)) from None
+    if not header or header[0].lower() != "time":
+        raise MeasurementError("%s does not start with a time column header" % path)
+    columns = [name.lower() for name in header]
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasurementError("%s has no column %s" % (path, ", ".join(missing)))
+    if len(rows) < 2:
+        raise MeasurementError("%s holds fewer than two time points" % path)
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError("%s has a line that is not numbers" % path) from None
+    if data.ndim != 2 or data.shape[1] != len(columns):
+        raise MeasurementError("%s has lines of unequal length" % path)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError("%s holds a value that is not finite" % path)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("%s has time that does not increase" % path)
+    result = {"time": time}
+    for name in names:
+        result[name] = data[:, columns.index(name.lower())]
+    return result
+
+
+def crossings(time, signal, level, edge):
+    """Interpolated times at which signal crosses level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasurementError("edge must be rise or fall, not %r" % (edge,))
+    above = signal > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, signal, level, edge, after=-math.inf, before=math.inf, what="crossing"):
+    """First crossing inside (after, before), or MeasurementError if there is none."""
+    times = crossings(time, signal, level, edge)
+    times = times[(times > after) & (times < before)]
+    if times.size == 0:
+        raise MeasurementError("no %s between %.3g s and %.3g s" % (what, after, before))
+    return float(times[0])
+
+
+def count_crossings(time, signal, level, edge, after=-math.inf, before=math.inf):
+    times = crossings(time, signal, level, edge)
+    return int(np.count_nonzero((times > after) & (times < before)))
+
+
+def value_at(time, signal, at):
+    """Signal interpolated at one time inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError("%.3g s lies outside the record (%.3g s to %.3g s)"
+                               % (at, time[0], time[-1]))
+    return float(np.interp(at, time, signal))
+
+
+def entered_band(time, error, limit, after, before):
+    """Time after which |error| stays within limit up to `before`.
+
+    Raises MeasurementError if the error is still outside the band at `before`.
+    """
+    window = (time > after) & (time <= before)
+    if not np.any(window):
+        raise MeasurementError("no samples between %.3g s and %.3g s" % (after, before))
+    t = time[window]
+    outside = np.abs(error[window]) > limit
+    if outside[-1]:
+        raise MeasurementError("error is still outside %.3g at %.3g s" % (limit, before))
+    if not np.any(outside):
+        return float(after)
+    last = np.nonzero(outside)[0][-1]
+    return float(t[last + 1])

@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+import pytest
+
+from elmas.waveform import (MeasurementError, count_crossings, crossings, entered_band,
+                            first_crossing, read_wrdata, value_at)
+
+
+def triangle():
+    time = np.linspace(0.0, 2.0, 201)
+    return time, np.where(time <= 1.0, time, 2.0 - time)
+
+
+def test_crossing_times_on_both_edges():
+    time, signal = triangle()
+    assert crossings(time, signal, 0.25, "rise") == pytest.approx([0.25])
+    assert crossings(time, signal, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossing_of_a_level_between_samples_is_interpolated():
+    time = np.array([0.0, 1.0])
+    assert crossings(time, np.array([0.0, 4.0]), 1.0, "rise") == pytest.approx([0.25])
+
+
+def test_first_crossing_honours_the_window_and_fails_without_one():
+    time, signal = triangle()
+    assert first_crossing(time, signal, 0.5, "fall", after=1.0) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        first_crossing(time, signal, 0.5, "rise", after=1.0)
+    with pytest.raises(MeasurementError):
+        first_crossing(time, signal, 2.0, "rise")
+
+
+def test_unknown_edge_fails():
+    time, signal = triangle()
+    with pytest.raises(MeasurementError):
+        crossings(time, signal, 0.5, "up")
+
+
+def test_count_crossings_of_a_square_wave():
+    time = np.linspace(0.0, 10.0, 10001)
+    square = (np.floor(time) % 2 == 1).astype(float)
+    assert count_crossings(time, square, 0.5, "rise") == 5
+    assert count_crossings(time, square, 0.5, "fall") == 5
+    assert count_crossings(time, square, 0.5, "rise", after=2.5, before=6.5) == 2
+
+
+def test_value_at_interpolates_and_rejects_times_outside():
+    time, signal = triangle()
+    assert value_at(time, signal, 0.333) == pytest.approx(0.333)
+    with pytest.raises(MeasurementError):
+        value_at(time, signal, 2.5)
+
+
+def test_entered_band_of_an_exponential_settling():
+    tau = 1e-6
+    time = np.linspace(0.0, 10e-6, 100001)
+    error = np.exp(-time / tau)
+    expected = tau * math.log(50)
+    assert entered_band(time, error, 0.02, 0.0, 10e-6) == pytest.approx(expected, rel=1e-3)
+    assert entered_band(time, -error, 0.02, 0.0, 10e-6) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        entered_band(time, error, 0.02, 0.0, 2e-6)
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_wrdata_by_name(tmp_path):
+    path = write(tmp_path / "a.dat", " time  vin  trip \n 0 1.2 0\n 1e-9 1.2 1.1\n")
+    wave = read_wrdata(path, ["trip", "vin"])
+    assert wave["trip"] == pytest.approx([0.0, 1.1])
+    assert wave["vin"] == pytest.approx([1.2, 1.2])
+    assert wave["time"] == pytest.approx([0.0, 1e-9])
+
+
+@pytest.mark.parametrize("text", [
+    " time vin\n 0 1.2\n 1e-9 1.2\n",
+    " time vin trip\n 0 1.2 0\n 1e-9 1.2 nope\n",
+    " time vin trip\n 0 1.2 0\n 1e-9 1.2\n",
+    " time vin trip\n 0 1.2 0\n 0 1.2 1\n",
+    " time vin trip\n 0 1.2 0\n 1e-9 nan 1\n",
+    " time vin trip\n 0 1.2 0\n",
+    "",
+])
+def test_read_wrdata_rejects_missing_or_garbled_data(tmp_path, text):
+    with pytest.raises(MeasurementError):
+        read_wrdata(write(tmp_path / "bad.dat", text), ["vin", "trip"])
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(str(tmp_path / "none.dat"), ["vin"])
