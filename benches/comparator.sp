@@ -9,8 +9,8 @@ xsense IB_SA IB_SA 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xdriver IB_GD IB_GD 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * reference and input through 1 kohm, the input a slow triangle or a step
-.param inn=0.25 span=0.02 rate=0.025 hold=20u
-.param ramp_time={span/rate*1e-3}
+.param inn=0.25 span=0.02 rate=0.05 hold=20u
+.param ramp_time={2*span/rate*1e-3}
 .param t1={hold} v0={inn-span} v1={inn-span}
 .param t2={hold+ramp_time} v2={inn+span}
 .param t3={hold+2*ramp_time} v3={inn-span}
@@ -28,10 +28,10 @@ save time v(INP) v(INN) v(OUT) i(vcomparator)
 let half = 0.5 * @vsource[dc]
 let inn = 0.25
 let span = 0.02
-let rate = 0.025
-let ramp_time = span / rate * 1e-3
+let rate = 0.05
+let ramp_time = 2 * span / rate * 1e-3
 
-* trip points on a 25 uV/us triangle, slow enough for a ramp error near 20 uV
+* trip points on a 50 uV/us triangle, slow enough for a ramp error near 20 uV
 let stop = 20u + 2 * ramp_time
 tran 50n $&stop 0 200n
 meas tran rise_at when v(OUT)=half rise=1 > /dev/null

@@ -6,8 +6,8 @@
 .include benches/lib/supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance
-vsource SOURCE 0 {vdd}
+* supply with its source impedance, ramped up from zero
+vsource SOURCE 0 pwl(0 0 100n {vdd})
 rsource SOURCE VIN 20m
 xbench VIN VCORE TRIP VSENSE guard_bench
 
@@ -20,7 +20,8 @@ xload VCORE 0 ILOAD core_load
 
 .control
 save v(VIN) v(VCORE) v(TRIP) v(xbench.xguard.SW_FULL)
-tran 10n 25u 0 20n
+* start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
+tran 10n 25u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)

@@ -6,8 +6,8 @@
 .include benches/lib/supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance
-vsource SOURCE 0 {vdd}
+* supply with its source impedance, ramped up from zero
+vsource SOURCE 0 pwl(0 0 100n {vdd})
 rsource SOURCE VIN 20m
 xbench VIN VCORE TRIP VSENSE guard_bench
 
@@ -19,7 +19,8 @@ xscr VCORE 0 TRIGGER core_scr
 
 .control
 save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(vsource) v(xscr.STATE)
-tran 10n 47.5u 0 20n
+* start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
+tran 10n 47.5u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)

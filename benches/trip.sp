@@ -6,8 +6,8 @@
 .include benches/lib/supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance
-vsource SOURCE 0 {vdd}
+* supply with its source impedance, ramped up from zero
+vsource SOURCE 0 pwl(0 0 100n {vdd})
 rsource SOURCE VIN 20m
 xbench VIN VCORE TRIP VSENSE guard_bench
 
@@ -21,7 +21,8 @@ bshort VCORE 0 i = v(SHORT) * v(VCORE) / 0.05
 
 .control
 save v(VIN) v(TRIP) v(ILOAD) v(SHORT) i(vsource) v(xbench.xguard.PHI_AMP) v(xbench.xguard.PHI_AZ)
-tran 10n 38u 0 20n
+* start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
+tran 10n 38u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)

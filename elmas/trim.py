@@ -16,8 +16,9 @@ REFERENCE_CURRENT = 10e-6
 TRIM_CURRENT = 40e-3
 TRIM_CODE = 15
 
-# Nominal rising hysteresis of the comparator at 27 C and 1.2 V, as a share of REF
-RISING_HYSTERESIS = 0.015
+# Rising trip point of the comparator above REF at 27 C and 1.2 V, as a share of REF
+# (4.0 mV at 0.25 V on the comparator bench at tt, schematic)
+RISING_HYSTERESIS = 0.016
 
 # Wide limits that only catch an open or shorted pin
 IREF_PIN_RANGE = (0.1, 0.6)

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {PMOS pair into a mirror load with source resistors R3 and R4, then a common-source stage and the output inverter} -400 -240 0 0 0.3 0.3 {}
-T {Hysteresis is set by MPH, steered by the output into the source of MN3 (output low) or MN4 (output high)} -400 -200 0 0 0.3 0.3 {}
+T {Hysteresis is set by MPH, steered by OUT and OUTB into the source of MN3 (output low) or MN4 (output high)} -400 -200 0 0 0.3 0.3 {}
+T {OUTB, not the slow OUT2, drives MPS2, because HS would otherwise float on leakage during the edge and stall the transient at ss_cold} -400 -120 0 0 0.3 0.3 {}
 T {R3 and R4 also cut the share of the load mismatch in the offset, and R7 keeps the second-stage trip level at the level of A} -400 -160 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=INN}
@@ -83,10 +84,10 @@ C {lab_pin.sym} 440 400 0 1 {name=l44 lab=VIN}
 T {steers into SA while OUT is low} 480 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MPS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 1 {name=l45 lab=HS}
-C {lab_pin.sym} 820 400 0 0 {name=l46 lab=OUT2}
+C {lab_pin.sym} 820 400 0 0 {name=l46 lab=OUTB}
 C {lab_pin.sym} 860 430 0 1 {name=l47 lab=SB}
 C {lab_pin.sym} 860 400 0 1 {name=l48 lab=VIN}
-T {steers into SB while OUT is high} 900 380 0 0 0.2 0.2 {}
+T {steers into SB while OUT is high, gate on OUTB so that one switch always holds HS} 900 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 400 0 0 {name=MN7 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 1 {name=l49 lab=OUT2}
 C {lab_pin.sym} 1240 400 0 0 {name=l50 lab=B}
@@ -127,3 +128,15 @@ C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW3 model=cparasitic C=10f spicepref
 C {lab_pin.sym} 0 770 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 0 830 0 0 {name=l72 lab=VIN}
 T {bias line to the tail, MPH and MP8} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MP13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 770 0 1 {name=l73 lab=VIN}
+C {lab_pin.sym} 400 800 0 0 {name=l74 lab=OUT}
+C {lab_pin.sym} 440 830 0 1 {name=l75 lab=OUTB}
+C {lab_pin.sym} 440 800 0 1 {name=l76 lab=VIN}
+T {second inverter for the MPS2 gate} 480 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=MN14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 770 0 1 {name=l77 lab=OUTB}
+C {lab_pin.sym} 820 800 0 0 {name=l78 lab=OUT}
+C {lab_pin.sym} 860 830 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 860 800 0 1 {name=l80 lab=VSS}
+T {second inverter} 900 780 0 0 0.2 0.2 {}
