@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and each finding below was
+then fixed in the plan. A second reading of the plan against the specification added R9 and R10.
+The last column names the bench, figure or test that now shows the fix, as it stands in this
+schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Zeroing the whole OTA parked its output away from the held follower gate, so every
+       reconnection stepped the follower by up to 0.25 V at ff_hot and made false trips.
+     - Blocks no_false_trip
+     - Only the first stage is zeroed, through the nulling pair. The second-stage input and the
+       follower gate are held, and the nulling reference is a dummy of the second-stage input.
+     - The offset bench prints ``fg_step_mv`` and ``sense_kick_mv`` at PHI_AMP rise.
+       ``load_steps.trips`` at every corner and at 1.08 V and 1.32 V.
+   * - R2
+     - A trip that was already high when RAMP or ON began was never acted on, so a retry into
+       a short stayed on.
+     - Blocks function
+     - The trip is level-sensitive in RAMP and ON and has priority over the clock count.
+     - ``guard.retry_overcurrent_ok`` (retry into a persisting 60 mA overcurrent) and
+       ``trip.retry_short_ok`` (retry into a 50 mohm short), own rows at every corner.
+       The sequencer's own self-checking bench is not built yet.
+   * - R3
+     - The soft start needed 14 us to 22 us at ss_cold, longer than RAMP, so SW_FULL slewed the
+       rest of the core at 200 mA and tripped at every retry.
+     - Blocks no_false_trip, scr_recovery, function
+     - Nominal slew of 0.5 V/us, so the slowest corner finishes well inside the 10 us of RAMP.
+     - ``guard.settle_margin_us`` (SW_FULL time less the time VCORE comes within 2% of VIN),
+       own row, at least 0 at every corner. ``load_steps`` restarts with 20 mA at 1.08 V.
+   * - R4
+     - With VCORE below the OTA's range, the saturated replica reads up to 1.7 times high during
+       RAMP, and the loop gain rises.
+     - Degrades margin
+     - RAMP_HI shorts one half of R_sense during RAMP, doubling the threshold.
+     - ``load_steps`` restart with 20 mA of load. ``stability.pm_sat_deg``, own row.
+   * - R5
+     - A code computed from V(VSENSE) and the nominal reference current needed R_sense in ohms,
+       and picked code 11 at the high rppd corner. A trip during the reading clamped to code 0.
+     - Blocks threshold_trimmed
+     - The code comes from the ratio V(VSENSE) / V(IREF), with the nominal rising hysteresis
+       removed, and the procedure fails on a trip, a garbled reading or a code outside 0 to 15.
+     - ``tests/test_trim.py`` (known answers, both rppd extremes, garbled and missing readings).
+       The trim bench at every corner with 30 samples.
+   * - R6
+     - The threshold budget left out the rising hysteresis, the residual offset's change over
+       corners and the trim step's 3-sigma share.
+     - Blocks threshold_trimmed at ff_cold
+     - The budget books these terms, the ladder puts 40 mA on code 8, and the sense amplifier
+       targets a residual change of at most 0.25 mV.
+     - ``offset.residual_change_mv`` against 27 C and 1.2 V, own row. The trim bench.
+   * - R7
+     - A latched SCR modelled as 1.0 V plus a resistance never releases without load, a hard
+       load cut-off chatters against switch leakage, and the latched current falls near the
+       highest threshold at ss_hot and 1.08 V.
+     - Blocks scr_recovery, convergence hazard
+     - The bench SCR releases below 1.0 V, the SCR bench carries a 10 mA background load, the
+       load sink falls off as tanh(V / 0.1 V), and VIN has 20 mohm of source impedance.
+     - ``scr.core_error_pct`` at every corner, and ``scr.latched_margin_pct`` (latched current
+       over the highest trimmed threshold, 48 mA), own row.
+   * - R8
+     - The CI time of the sampled rows was estimated at a best case.
+     - Risks the CI time limit
+     - The trim bench drives the phases from the bench and searches with a coarse and a fine
+       ramp. Faults aim at rows without samples.
+     - The README records the cost of one simulated microsecond, each bench's time and the whole
+       CI time.
+   * - R9
+     - The trimmed-threshold row passes on schematics, though the specification holds it on the
+       extracted core. A clock phase coupled into one C_az half in layout could move the
+       threshold by the whole 10% while the schematic row still passes.
+     - Blocks threshold_trimmed sign-off
+     - A configuration of kind analog will carry the drawn sense amplifier and switch with DRC,
+       LVS and extraction, and the trim bench will run on their extracted netlist for
+       threshold_trimmed.
+     - Not built yet. It stands on the pending list until the layouts exist. Until then the
+       schematic figure is printed and says that it is schematic.
+   * - R10
+     - An absolute window of 0.2 V to 0.3 V on V(VSENSE) rejects good chips, because V(VSENSE)
+       follows the absolute rppd value. A chip with rppd 10% high and a replica reading 12% high
+       reads 0.308 V yet needs only code 12.
+     - Rejects good chips
+     - The procedure checks the ratio V(VSENSE) / V(IREF) against the range of codes 0 to 15, and
+       keeps only wide absolute windows that catch an open or shorted pin.
+     - ``test_high_rppd_and_high_replica_still_trims`` in ``tests/test_trim.py``.
