@@ -1,0 +1,327 @@
+"""Sense loop stability bench"""
+
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+from elmas.ngspice import Session, SimulationError
+from elmas.probe import ProbeError, hold_nodes, insert_probe
+from elmas.stability import StabilityError, loop_gain, phase_margin
+
+SENSE_AMP = "elmas_sense_amp"
+LEAVES = ("elmas_bias", "elmas_switch", "elmas_gate_driver", "elmas_sense_amp",
+          "elmas_reference", "elmas_comparator")
+SCHEMATICS = "build/xschem"
+
+# Loop breaks and held capacitor nodes of the sense amplifier
+FOLLOWER_GATE = "FG"
+FOLLOWER_SWITCHES = ("XS6N", "XS6P")
+NULLING_INPUT = "NA"
+NULLING_SWITCHES = ("XSNAN", "XSNAP")
+NULLING_VECTORS = {"NA": "xcore.xsense.na", "NB": "xcore.xsense.nb"}
+
+# Hold the second-stage input and the follower gate during zeroing, as their capacitors do. Left
+# floating they stop Newton. Their level moves NA and NB by a few microvolts through the supply.
+ZEROING_HOLDS = {"X2": 0.6, "FG": 0.6}
+
+POINT_VECTORS = {"VCORE": "vcore", "VREP": "xcore.vrep", "FG": "xcore.xsense.fg",
+                 "GATE": "xcore.gate", "SENSE": "vsense"}
+
+SWEEP = "ac dec 10 1k 1g"
+LOADS = (("1ma", 1e-3), ("35ma", 35e-3))
+NULLING_LOAD = "1ma"
+
+# Saturated replica of RAMP
+SATURATED_CORE_V = 0.75
+SATURATED_CURRENT = 20e-3
+CORE_HOLD_OHM = 0.5
+# The switch gate source reaches the gate through an inductor that is open over the sweep, so the
+# gate sees only the driver and its Miller capacitors there, as during the ramp.
+GATE_HENRY = 1e6
+GATE_TOLERANCE = 0.02
+GATE_STEPS = 12
+
+# Follower gate guesses that start Newton near the closed loop. The cold corners do not converge
+# from zero. In RAMP the follower sits far lower because the core is held low.
+FOLLOWER_BELOW_VDD = 0.55
+FOLLOWER_IN_RAMP = 0.25
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a figure could not be read."""
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def read_cells(netlist_path):
+    """Leaf cells from the sign-off netlist, and from the schematics for any it leaves out."""
+    with open(netlist_path) as handle:
+        text = handle.read()
+    defined = {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    if SENSE_AMP not in defined:
+        raise BenchError("%s has no subcircuit %s" % (netlist_path, SENSE_AMP))
+    parts = [text]
+    for leaf in LEAVES:
+        if leaf not in defined:
+            path = os.path.join(SCHEMATICS, leaf + ".spice")
+            log("note: %s is not in the sign-off netlist, so its schematic %s is used" % (leaf, path))
+            with open(path) as handle:
+                parts.append(handle.read())
+    return "\n".join(parts)
+
+
+def logic(levels):
+    lines = ["vone ONE 0 1", "vzero ZERO 0 0"]
+    for pin, high in levels.items():
+        lines.append("x%s %s VIN 0 %s bench_logic" % (pin.lower().replace("_", ""), pin,
+                                                     "ONE" if high else "ZERO"))
+    return lines
+
+
+def deck(header, cells, title, zeroing, load=0.0, gate=None, holds=None, nodeset=None):
+    """Analog core at one phase, with the probe and hold sources already in `cells`.
+
+    A given `gate` holds the core at the saturated-replica point of RAMP, with the switch gate at
+    that voltage.
+    """
+    saturated = gate is not None
+    levels = {
+        "SW_ON": True, "SW_FULL": not saturated, "RAMP_HI": saturated,
+        "CODE3": True, "CODE2": False, "CODE1": False, "CODE0": False,
+        "PHI_AZ": zeroing, "PHI_AMP": not zeroing,
+    }
+    lines = ["* %s" % title, ".include %s" % header, cells,
+             ".include spice/elmas_core.spice",
+             ".include benches/lib/core_load.spice",
+             ".include benches/lib/supply.spice",
+             ".param probe_vac=1 probe_iac=0"]
+    for node, value in (holds or {}).items():
+        lines.append(".param hold_%s=%.9g" % (node, value))
+
+    # A path to ground for the nodes held on capacitors. Without it Newton fails on the whole core
+    # and ngspice falls back to a transient operating point, which can stall or end on NaN.
+    lines.append(".option rshunt=1e12")
+    if nodeset:
+        lines.append(".nodeset " + " ".join("v(%s)=%.6g" % item for item in nodeset.items()))
+
+    # Add supply, reference and load
+    lines += ["vsource SOURCE 0 {vdd}", "rsource SOURCE VIN 20m", "iref 0 IREF 10u",
+              "vload ILOAD 0 %.6g" % load, "xload VCORE 0 ILOAD core_load"]
+
+    if saturated:
+        # Hold the core low while it charges
+        lines += ["vcorehold CORE_HOLD 0 %.6g" % SATURATED_CORE_V,
+                  "rcorehold VCORE CORE_HOLD %.6g" % CORE_HOLD_OHM,
+                  "vgate GATE_SET 0 %.9g" % gate,
+                  "lgate GATE_SET xcore.GATE %.6g" % GATE_HENRY]
+
+    lines += logic(levels)
+    lines += ["xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP",
+              "+ CODE3 CODE2 CODE1 CODE0 TRIP_RAW elmas_core", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def voltage_ratio(load_side, drive_side):
+    """Return ratio of the series injection, -v(driver side) / v(load side)."""
+    return -np.asarray(drive_side, dtype=complex) / np.asarray(load_side, dtype=complex)
+
+
+def current_ratio(probe_current, injected=1.0):
+    """Return ratio of the shunt injection from the series source's current.
+
+    The series source runs from the load side (+) to the driver side, so its current is the
+    load-side current with the sign turned, and the driver takes the rest of the injection.
+    """
+    into_load = -np.asarray(probe_current, dtype=complex)
+    return (injected - into_load) / into_load
+
+
+class Bench:
+    def __init__(self, folder, header):
+        self.folder = folder
+        self.header = header
+        self.session = None
+
+    def start(self):
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise BenchError("PDK_ROOT is not set, so the kit's OSDI models can't be loaded")
+        self.session = Session(os.path.join(self.folder, "ngspice.log"))
+        self.session.load_osdi(pdk_root)
+
+    def load(self, name, text):
+        path = os.path.join(self.folder, name + ".cir")
+        with open(path, "w") as handle:
+            handle.write(text)
+        log("loading %s" % path)
+        self.session.load(text)
+
+    def scalar(self, vector):
+        value = self.session.vector(vector)
+        if value.size != 1 or not np.isfinite(value[0]):
+            raise BenchError("%s is not one finite value" % vector)
+        return float(value[0])
+
+    def run(self, analysis):
+        start = len(self.session.log)
+        self.session.run(analysis)
+        # ngspice falls back to a transient run when Newton fails, and that point can't be trusted
+        if any("Transient op started" in line for line in self.session.log[start:]):
+            raise BenchError("%s: the operating point needed the transient fallback" % analysis)
+
+    def operating_point(self, vectors):
+        self.run("op")
+        return {vector: self.scalar(vector) for vector in vectors}
+
+    def complex_vector(self, expression, name):
+        self.session.command("let %s_re = real(%s)" % (name, expression))
+        self.session.command("let %s_im = imag(%s)" % (name, expression))
+        return self.session.vector(name + "_re") + 1j * self.session.vector(name + "_im")
+
+    def loop(self, node):
+        """Loop gain through the probe at `node` from one voltage and one current injection."""
+        load_side = "v(xcore.xsense.%s)" % node.lower()
+        drive_side = "v(xcore.xsense.%s_drive)" % node.lower()
+        probe = "i(v.xcore.xsense.vprobe)"
+
+        self.session.command("alter @v.xcore.xsense.vprobe[acmag]=1")
+        self.session.command("alter @i.xcore.xsense.iprobe[acmag]=0")
+        self.run(SWEEP)
+        frequency = self.complex_vector("frequency", "sweep").real
+        series = voltage_ratio(self.complex_vector(load_side, "load"),
+                               self.complex_vector(drive_side, "drive"))
+
+        self.session.command("alter @v.xcore.xsense.vprobe[acmag]=0")
+        self.session.command("alter @i.xcore.xsense.iprobe[acmag]=1")
+        self.run(SWEEP)
+        shunt = current_ratio(self.complex_vector(probe, "probe"))
+        return frequency, loop_gain(series, shunt)
+
+
+def margin(name, frequency, gain):
+    try:
+        degrees, crossing = phase_margin(frequency, gain)
+    except StabilityError as error:
+        raise BenchError("%s: %s" % (name, error)) from None
+    log("%s: %.1f dB at %.3g Hz, crossover %.3g MHz, margin %.1f degrees"
+        % (name, 20 * np.log10(abs(gain[0])), frequency[0], crossing / 1e6, degrees))
+    return degrees, crossing
+
+
+def zeroing(bench, name, cells, **options):
+    bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=True,
+                          holds=ZEROING_HOLDS, **options))
+    point = bench.operating_point(list(NULLING_VECTORS.values()) + ["vcore"])
+    held = {node: point[vector] for node, vector in NULLING_VECTORS.items()}
+    log("%s leaves NA at %.4f V and NB at %.4f V" % (name.replace("_", " "), held["NA"], held["NB"]))
+    return held, point["vcore"]
+
+
+def find_gate(bench, vdd):
+    """Switch gate voltage for the saturated-replica current, by secant steps on sqrt(I)."""
+    wanted = math.sqrt(SATURATED_CURRENT)
+    tried = []
+    gate = vdd - 0.55
+    for _ in range(GATE_STEPS):
+        bench.session.command("alter vgate dc=%.9g" % gate)
+        current = bench.operating_point(["i(vcorehold)"])["i(vcorehold)"]
+        log("switch gate %.4f V gives %.2f mA" % (gate, 1e3 * current))
+        if abs(current / SATURATED_CURRENT - 1) < GATE_TOLERANCE:
+            return gate
+        tried.append((gate, math.sqrt(max(current, 0.0))))
+        if len(tried) < 2 or tried[-1][1] == tried[-2][1]:
+            gate -= 0.05 if current < SATURATED_CURRENT else -0.05
+        else:
+            (gate_a, root_a), (gate_b, root_b) = tried[-2:]
+            gate = gate_b + (wanted - root_b) * (gate_b - gate_a) / (root_b - root_a)
+            gate = min(max(gate, 0.0), vdd)
+    raise BenchError("no switch gate voltage gives %.0f mA within %d steps"
+                     % (1e3 * SATURATED_CURRENT, GATE_STEPS))
+
+
+def amplifying(bench, name, cells, held, nodeset, **options):
+    bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=False, holds=held,
+                          nodeset=nodeset, **options))
+    point = bench.operating_point(POINT_VECTORS.values())
+    log("%s: %s" % (name.replace("_", " "), ", ".join(
+        "%s %.4f V" % (node, point[vector]) for node, vector in POINT_VECTORS.items())))
+    return bench.loop(FOLLOWER_GATE)
+
+
+def closed_loop_guess(core, held, follower):
+    return {"vcore": core, "xcore.vrep": core, "xcore.xsense.o1": held["NB"],
+            "xcore.xsense.x2": held["NB"], "xcore.xsense.fg": follower,
+            "xcore.xsense.out2": follower}
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError("%s is not set; run the bench through signoff" % missing) from None
+    log("stability bench at corner %s" % os.environ.get("SIGNOFF_CORNER", "unknown"))
+    started = time.process_time()
+
+    # Break the nulling loop at NA and the sense loop at the follower gate
+    cells = read_cells(netlist)
+    nulling = hold_nodes(insert_probe(cells, SENSE_AMP, NULLING_INPUT, NULLING_SWITCHES),
+                         SENSE_AMP, ZEROING_HOLDS)
+    follower = hold_nodes(insert_probe(cells, SENSE_AMP, FOLLOWER_GATE, FOLLOWER_SWITCHES),
+                          SENSE_AMP, NULLING_VECTORS)
+
+    bench = Bench(folder, header)
+    bench.start()
+    figures = []
+
+    # Measure the nulling loop while zeroing
+    held = {}
+    core = {}
+    for label, current in LOADS:
+        held[label], core[label] = zeroing(bench, "zeroing_%s" % label, nulling, load=current)
+        if label == NULLING_LOAD:
+            degrees, crossing = margin("nulling loop", *bench.loop(NULLING_INPUT))
+            figures += [("pm_null_deg", degrees), ("fc_null_mhz", crossing / 1e6)]
+
+    # Measure the sense loop with the nulling correction held
+    for label, current in LOADS:
+        guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD)
+        frequency, gain = amplifying(bench, "amplifying_%s" % label, follower, held[label], guess,
+                                     load=current)
+        degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
+        figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
+
+    # Measure the saturated replica while the core charges
+    zeroing(bench, "zeroing_ramp", nulling, gate=vdd - 0.55)
+    gate = find_gate(bench, vdd)
+    held_ramp = {node: bench.scalar(vector) for node, vector in NULLING_VECTORS.items()}
+    core_ramp = bench.scalar("vcore")
+    guess = closed_loop_guess(core_ramp, held_ramp, FOLLOWER_IN_RAMP)
+    frequency, gain = amplifying(bench, "amplifying_ramp", follower, held_ramp, guess, gate=gate)
+    peak = np.max(np.abs(gain))
+    if peak < 1:
+        log("saturated replica: loop gain peaks at %.1f dB, so the loop has no crossover and no "
+            "margin" % (20 * np.log10(peak)))
+    else:
+        degrees, crossing = margin("saturated replica", frequency, gain)
+        figures += [("pm_sat_deg", degrees), ("fc_sat_mhz", crossing / 1e6)]
+
+    log("cpu time %.1f s" % (time.process_time() - started))
+    for name, value in figures:
+        print("%s = %.4g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, ProbeError, OSError, ValueError) as error:
+        print("stability bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
