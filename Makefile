@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test demo clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -31,6 +31,12 @@ $(SEQUENCER): rtl/elmas_sequencer.sv
 
 test: all
 	python3 -m pytest -q tests
+
+# Run the guard through a trip, hold-off and restart at tt, and tell what happened
+DEMO_RUN := $(BUILD)/signoff/elmas.sim.guard/spec/guard/tt
+demo: all
+	signoff sim signoff/elmas.toml guard --corner tt
+	python3 -m elmas.demo $(DEMO_RUN)/guard.dat $(DEMO_RUN)/guard.png
 
 clean:
 	rm -rf $(BUILD)
