@@ -4,13 +4,13 @@
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
 
-* supply, reference current and load at the trim current
-vsource SOURCE 0 {vdd}
+* supply ramped up from zero, reference current and load at the trim current
+.param supply={vdd}
+vsource SOURCE 0 pwl(0 0 100n {supply})
 rsource SOURCE VIN 20m
 iref 0 IREF 10u
 vload ILOAD 0 40m
 xload VCORE 0 ILOAD core_load
-.ic v(VCORE)={vdd}
 
 * switch on, code 15, phases from the bench
 vone ONE 0 1
@@ -35,7 +35,8 @@ xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN)
 
 * residual at the corner, one frame after zeroing
-tran 10n 15.5u 0 20n
+* Each run starts from zero, because the operating point fails for some mismatch samples at ff_cold.
+tran 10n 15.5u 0 20n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran corner_residual avg error from=11.7u to=15.4u
 meas tran fg_before find v(xcore.xsense.FG) at=9.69u
@@ -47,9 +48,11 @@ let fg_step = 1e3 * max(abs(fg_high - fg_before), abs(fg_low - fg_before))
 let sense_kick = 1e3 * (sense_high - sense_before)
 
 * the same die at the trim condition
-alter vsource dc=1.2
+* reset takes the new supply and sets the corner's temperature again, so temp follows it
+alterparam supply=1.2
+reset
 option temp=27
-tran 10n 15.5u 0 20n
+tran 10n 15.5u 0 20n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran trim_residual avg error from=11.7u to=15.4u
 
