@@ -8,6 +8,9 @@ import numpy as np
 
 OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
+# ngspice reports an aborted or unstarted analysis without the word error
+FAILURE_MARKS = ("error", "timestep too small", "aborted", "not started", "no job")
+
 
 class SimulationError(RuntimeError):
     """ngspice reported an error or a result is missing."""
@@ -78,7 +81,7 @@ class Session:
             self._log_file.write(line + "\n")
             self._log_file.flush()
         lowered = line.lower()
-        if "error" in lowered and "no error" not in lowered:
+        if any(mark in lowered for mark in FAILURE_MARKS) and "no error" not in lowered:
             self._errors.append(line)
         return 0
 

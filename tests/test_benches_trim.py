@@ -1,0 +1,63 @@
+"""Trim bench stimulus"""
+
+import numpy as np
+import pytest
+
+from elmas.benches import trim as bench
+
+
+def pwl(text):
+    words = text.split()
+    times = np.array([float(word.rstrip("n")) * 1e-9 for word in words[0::2]])
+    levels = np.array([float(word) for word in words[1::2]])
+    assert np.all(np.diff(times) > 0)
+    return times, levels
+
+
+def level(points, instant):
+    return np.interp(instant, *points)
+
+
+def test_phases_follow_the_frame():
+    print("checking the zeroing and amplifying phases")
+    zeroing, amplifying = (pwl(text) for text in bench.phase_sources())
+
+    # Initial zeroing up to the first amplifying phase
+    assert level(zeroing, 1e-6) == 1 and level(amplifying, 1e-6) == 0
+    assert level(amplifying, 3.25e-6) == 0 and level(amplifying, 3.35e-6) == 1
+
+    # Every later frame: PHI_AMP low at clock 0, PHI_AZ high for clocks 1 to 4, gap at clock 5
+    for frame in range(1, 20):
+        start = bench.FIRST_FRAME + frame * bench.FRAME
+        clocks = start + (np.arange(64) + 0.5) * bench.CLOCK
+        az = level(zeroing, clocks)
+        amp = level(amplifying, clocks)
+        assert list(az[:7]) == [0, 1, 1, 1, 1, 0, 0]
+        assert list(amp[:7]) == [0, 0, 0, 0, 0, 0, 1]
+        assert np.all(amp[6:] == 1) and np.all(az[6:] == 0)
+        assert not np.any((az > 0) & (amp > 0))
+
+
+def test_phases_cover_the_longest_run():
+    zeroing, amplifying = (pwl(text) for text in bench.phase_sources())
+    assert zeroing[0][-1] > bench.LAST_FRAME_END - bench.FRAME
+    assert amplifying[0][-1] > bench.LAST_FRAME_END - bench.FRAME
+
+
+@pytest.mark.parametrize("code, bits", [(8, [1, 0, 0, 0]), (15, [1, 1, 1, 1]),
+                                        (1, [0, 0, 0, 1]), (6, [0, 1, 1, 0])])
+def test_code_bits_are_msb_first(code, bits):
+    assert bench.code_bits(code) == bits
+
+
+def test_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt elmas_reference A B\n.ends\n")
+    with pytest.raises(bench.BenchError, match="elmas_switch"):
+        bench.cells_text(netlist)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError, match="signoff"):
+        bench.environment()
