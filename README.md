@@ -1,0 +1,109 @@
+# ELMAS latch-up guard
+
+ELMAS guards the supply of a 1.2 V core domain in IHP SG13G2 against latch-up. A wide PMOS switch
+feeds the core supply VCORE from VIN. A replica finger of the same switch carries one thousandth
+of the core current, because an auto-zeroed sense amplifier forces the replica drain to the switch
+drain. The replica current flows in an rppd sense resistor, and a comparator with hysteresis
+compares that voltage with the bench reference current in a matched, trimmed rppd ladder. When the
+core current passes 40 mA, the sequencer cuts the switch for 10 us so that a latched parasitic SCR
+in the core releases, then turns the switch on again at a limited slew.
+
+The guard works from 1.08 V to 1.32 V and from -40 C to 125 C. The 10 MHz clock and the 10 uA
+reference current come from outside.
+
+```
+ VIN ──┬──────────────┬───────────────────────────────┐
+       │              │                               │
+  elmas_switch        │                          elmas_bias ── 1 uA bias currents
+  1000 fingers        │                               │
+  + replica finger    │
+  GATE ◄──────────────┼── elmas_gate_driver ◄── SW_ON, SW_FULL
+       │       │      │
+     VCORE    VREP    │
+       │       │   elmas_sense_amp   folded-cascode OTA, nulling pair on C_az,
+       │       └──►  IN−             held second stage and follower gate
+       └──────────►  IN+             ◄── PHI_AZ, PHI_AMP
+                       │
+                     SENSE ─────────────── VSENSE (trim pin)
+                       │
+                 elmas_reference     R_sense, ladder and 16-way tap mux
+                       │             ◄── CODE[3:0], RAMP_HI, IREF
+                 elmas_comparator    with hysteresis ── TRIP_RAW
+                       │
+                 elmas_sequencer     (SystemVerilog) ◄── CLK, RST_N, TRIM[3:0] ── TRIP
+```
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), judged by
+`signoff run signoff/elmas.toml` at the five corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss,
+1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The worst value over
+the corners is given. Sampled rows use 30 fixed-seed mismatch samples at every corner and give the
+3-sigma bound.
+
+RESULTS_TABLE
+
+The quiescent current holds the analog blocks only. The sequencer's share comes from the
+OpenROAD flow's power report, which is not built yet.
+
+## Using it
+
+You need `signoff` (the project's sign-off command; only a last line of SIGNOFF PASS is signed
+off), xschem, ngspice 45 with its shared library, Icarus Verilog 13, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib only for the demo's plot).
+
+Run the guard through an overcurrent trip, hold-off and restart at typical, and print what happened:
+
+```
+make demo
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make` netlists every schematic into `build/xschem/` and compiles the sequencer for d_cosim.
+`signoff sim signoff/elmas.toml BENCH --corner tt` runs one bench at one corner, and
+`signoff run signoff/elmas.toml` runs the whole sign-off, as `.ci/run` does. The items that are
+not met or not built yet stand in `signoff/pending` with their reasons.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | Input supply, 1.08 V to 1.32 V |
+| VSS | ground | Ground |
+| VCORE | output | Switched core supply |
+| IREF | input | Reference current, 10 uA into the pin; its voltage is the ladder top |
+| CLK | input | 10 MHz clock |
+| RST_N | input | Active-low reset |
+| TRIM[3:0] | input | Threshold code, 31.1 mA (0) to 47.8 mA (15) in steps of 1.11 mA, 40.0 mA at code 8 |
+| VSENSE | output | Sense node, read once during trim |
+| TRIP | output | High while the switch is held off after a trip |
+
+## Trim
+
+The trim forces 40 mA at 27 C and 1.2 V with code 15, reads V(VSENSE) and V(IREF) in one
+amplifying phase, and computes the code from their ratio with the comparator's nominal rising trip
+point removed (`elmas/trim.py`). Because V(IREF) is the ladder top, no absolute resistance enters.
+The procedure fails with a message if TRIP rose, if a pin reads outside a wide window that only an
+open or shorted pin would leave, or if the code falls outside 0 to 15.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | Leaf cells: switch, gate driver, sense amplifier, reference, comparator, bias |
+| `spice/elmas_core.spice`, `spice/elmas.spice` | Analog core, and the guard with the sequencer through d_cosim |
+| `rtl/elmas_sequencer.sv` | Sequencer: zeroing frame, states, synchroniser, hold-off and retry |
+| `benches/` | ngspice benches; `benches/lib/` holds the bench load, SCR and drivers |
+| `elmas/` | Trim procedure, waveform figures, stability and trim command benches |
+| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `tests/` | Unit tests; `tests/faults/` holds the planted faults |
+| `doc/` | Design review table and notes on design failures |
+
+## Simulation cost
+
+CPU_TABLE
