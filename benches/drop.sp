@@ -6,6 +6,8 @@
 
 vsource SOURCE 0 {vdd}
 rsource SOURCE VIN 20m
+* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
+cvin VIN 0 100p
 iref 0 IREF 10u
 vload ILOAD 0 20m
 xload VCORE 0 ILOAD core_load

@@ -9,6 +9,8 @@
 * supply with its source impedance, ramped up from zero
 vsource SOURCE 0 pwl(0 0 100n {vdd})
 rsource SOURCE VIN 20m
+* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
+cvin VIN 0 100p
 
 xbench VIN VCORE TRIP VSENSE guard_bench
 

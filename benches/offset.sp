@@ -8,6 +8,8 @@
 .param supply={vdd}
 vsource SOURCE 0 pwl(0 0 100n {supply})
 rsource SOURCE VIN 20m
+* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
+cvin VIN 0 100p
 iref 0 IREF 10u
 vload ILOAD 0 40m
 xload VCORE 0 ILOAD core_load

@@ -9,6 +9,8 @@
 * supply with its source impedance, ramped up from zero
 vsource SOURCE 0 pwl(0 0 100n {vdd})
 rsource SOURCE VIN 20m
+* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
+cvin VIN 0 100p
 xbench VIN VCORE TRIP VSENSE guard_bench
 
 * 10 mA background load and an SCR triggered at 16 us
@@ -20,7 +22,7 @@ xscr VCORE 0 TRIGGER core_scr
 .control
 save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(vsource) v(xscr.STATE)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
-tran 10n 47.5u 0 20n uic
+tran 10n 50u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)

@@ -140,3 +140,15 @@ C {lab_pin.sym} 820 800 0 0 {name=l78 lab=OUT}
 C {lab_pin.sym} 860 830 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 860 800 0 1 {name=l80 lab=VSS}
 T {second inverter} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 770 0 0 {name=l81 lab=OUT2}
+C {lab_pin.sym} 1260 830 0 0 {name=l82 lab=VSS}
+T {second-stage output wiring; the edge stalls the time step at ss_cold without it} 1320 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 800 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1680 770 0 0 {name=l83 lab=OUTB}
+C {lab_pin.sym} 1680 830 0 0 {name=l84 lab=VSS}
+T {steering line to MPS2} 1740 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l85 lab=HS}
+C {lab_pin.sym} 0 1030 0 0 {name=l86 lab=VIN}
+T {hysteresis source node between MPS1 and MPS2} 60 980 0 0 0.2 0.2 {}

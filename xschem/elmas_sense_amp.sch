@@ -316,14 +316,14 @@ C {lab_pin.sym} -20 2000 0 0 {name=l196 lab=X2}
 C {lab_pin.sym} 20 2030 0 1 {name=l197 lab=OUT2}
 C {lab_pin.sym} 20 2000 0 1 {name=l198 lab=VIN}
 T {second stage, 5 uA; strong inversion keeps O1 0.45 V below VIN at ff_hot} 60 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=RZ w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1970 0 0 {name=l199 lab=X2}
 C {lab_pin.sym} 420 2030 0 0 {name=l200 lab=XZ}
-T {20 kohm, twice 1/gm of the second stage, puts a left-half-plane zero near the saturated crossover} 480 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+T {30 kohm, a few times 1/gm of the second stage, puts a left-half-plane zero near the saturated-replica crossover} 480 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1970 0 0 {name=l201 lab=XZ}
 C {lab_pin.sym} 840 2030 0 0 {name=l202 lab=OUT2}
-T {Miller cap, 5.4 pF, so the loop keeps its margin with the replica saturated in RAMP} 900 1980 0 0 0.2 0.2 {}
+T {Miller cap, 1.35 pF; more slows the loop enough to false-trip at the end of RAMP} 900 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2000 0 0 {name=S6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1970 0 1 {name=l203 lab=OUT2}
 C {lab_pin.sym} 1240 2000 0 0 {name=l204 lab=amp}
