@@ -90,8 +90,10 @@ def deck(header, cells):
         ".include %s" % (ROOT / "benches" / "lib" / "core_load.spice"),
         ".include %s" % (ROOT / "benches" / "lib" / "supply.spice"),
         "",
-        "* supply with on-chip decoupling, and reference current",
-        "vsource SOURCE 0 {vdd}",
+        "* supply ramped up from zero at the start of each run, with on-chip decoupling, and",
+        "* reference current",
+        "vsource LEVEL 0 {vdd}",
+        "bsource SOURCE 0 v = v(LEVEL) * min(1, time / 100n)",
         "rsource SOURCE VIN 20m",
         "cvin VIN 0 100p",
         "iref 0 IREF 10u",
@@ -102,7 +104,6 @@ def deck(header, cells):
         "vstart START 0 0",
         "bload ILOAD 0 v = v(BASE) + v(RATE) * max(0, time - v(START))",
         "xload VCORE 0 ILOAD core_load",
-        ".ic v(VCORE)={vdd}",
         "",
         "* switch on, code and phases from the bench",
         "vone ONE 0 1",
@@ -158,7 +159,8 @@ class Bench:
         self.session.command("alter vsource dc=%g" % TRIM_VDD)
         self.set_code(trim.TRIM_CODE)
         self.set_load(trim.TRIM_CURRENT)
-        self.session.run("tran 10n %g 0 %g" % (TRIM_STOP, MAX_STEP))
+        # Start from zero, because the operating point fails for some mismatch samples at ff_cold
+        self.session.run("tran 10n %g 0 %g uic" % (TRIM_STOP, MAX_STEP))
 
         wave = self.waveforms()
         v_sense = threshold.window_average(wave["time"], wave["vsense"], *READ_WINDOW)
@@ -171,7 +173,7 @@ class Bench:
         self.session.command("alter varm dc=%.9g" % arm)
         self.session.command("alter vhalt dc=%.9g" % limit)
         if first:
-            self.session.run("tran 10n %g 0 %g" % (LAST_FRAME_END, MAX_STEP))
+            self.session.run("tran 10n %g 0 %g uic" % (LAST_FRAME_END, MAX_STEP))
         else:
             self.session.run("resume")
         wave = self.waveforms()
