@@ -12,3 +12,8 @@ The regenerative edge still stalled ngspice in 2 of 30 mismatch samples of the t
 ss_cold, with "trouble with node vin". The second-stage output, the steering line and the
 hysteresis source node had no capacitance at all. They now carry estimated wire loads of 5 fF each,
 and all 30 samples at ss_cold run.
+
+One trim sample of 150 at ss_hot still stopped at the same edge during the fine ramp, with a
+maximum time step of 20 ns. The trim bench now limits the step to 10 ns, which runs that sample
+and raises its CPU time by about half. A 1 nF VIN decoupling capacitor in place of 100 pF also ran
+it, and was not taken, because it would change the supply of every bench.

@@ -19,7 +19,8 @@ FRAME = 64 * CLOCK
 EDGE = 1e-9
 FIRST_FRAME = 2.7e-6
 LAST_FRAME_END = 250e-6
-MAX_STEP = 20e-9
+# A 20 ns step stalled one ss_hot sample at the comparator edge in the fine ramp
+MAX_STEP = 10e-9
 
 # Trim run at 27 C and 1.2 V, read at the end of the second amplifying phase
 TRIM_TEMP = 27.0

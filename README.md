@@ -41,7 +41,31 @@ Every figure below is from the schematic (no layout is drawn yet), judged by
 the corners is given. Sampled rows use 30 fixed-seed mismatch samples at every corner and give the
 3-sigma bound.
 
-RESULTS_TABLE
+| Row | Limit | Worst over corners | Where |
+|---|---|---|---|
+| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 38.75 to 41.11 mA | ff_cold, ss_hot |
+| Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -6.0% to 7.8% | ff_hot |
+| Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.29 mV | ff_hot |
+| Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.249 mV | ff_hot |
+| Sense-loop phase margin at 1 mA | at least 45 deg | 88.5 deg | ss_cold |
+| Sense-loop phase margin at 35 mA | at least 45 deg | 76.0 deg | ss_cold |
+| Nulling-loop phase margin | at least 45 deg | 87.5 deg | ff_cold |
+| Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 47.9 deg | ff_hot |
+| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.20 us | ss_hot |
+| Comparator delay at 10% overdrive (own row) | at most 300 ns | 189 ns | ss_hot |
+| False trips, 0 to 20 mA steps and restart, at 1.08 V and 1.32 V | 0 | 0 | every corner |
+| Core error 20 us after retry from a latched SCR | at most 2% | 0.54% | ss_hot |
+| Latched SCR current over 48 mA (own row) | at least 0% | 94% | ss_hot |
+| Switch drop at 20 mA | at most 50 mV | 11.8 mV | ss_hot |
+| Quiescent current, analog blocks | at most 80 uA (stretch 40 uA) | 31.7 uA | tt only |
+| Function: trip, 10 us hold-off, retry and restart | met | met | every corner |
+| Retry into a persisting overcurrent or a dead short ends in OFF (own rows) | met | met | every corner |
+| VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.4 us | ss_cold |
+| Bias within 5% after a fast or slow supply ramp | at most 20 us | 0.25 us | ss_hot |
+
+The threshold figures come from the CI run before the trim bench's time step was halved, in which
+one ss_hot sample of 150 stopped on a time-step failure, so they cover 149 samples. The model,
+sequencer and flow rows have no bench yet and stand in `signoff/pending`.
 
 The quiescent current holds the analog blocks only. The sequencer's share comes from the
 OpenROAD flow's power report, which is not built yet.
@@ -106,4 +130,26 @@ open or shorted pin would leave, or if the code falls outside 0 to 15.
 
 ## Simulation cost
 
-CPU_TABLE
+One simulated microsecond of the whole guard, with the sequencer in Icarus, costs 1.9 s of CPU
+at tt (the guard bench, 80 us in 153 s, run alone with `signoff sim` on the schematic). The table
+gives the mean time of one run of each bench at each corner in seconds, taken from the file times
+of the run folders of one whole CI run on 8 cores (schematic). Offset and trim run 30 mismatch
+samples at each corner, and load_steps runs two supplies.
+
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| drop | 5 | 3 | 2 | 7 | 1 | 1 |
+| startup | 5 | 1 | 1 | 1 | 1 | 1 |
+| comparator | 5 | 8 | 6 | 6 | 8 | 7 |
+| stability | 5 | 17 | 18 | 14 | 22 | 15 |
+| offset | 150 | 11 | 11 | 9 | 12 | 12 |
+| trim | 150 | 27 | 27 | 24 | 29 | 26 |
+| quiescent | 1 | 41 | | | | |
+| load_steps | 10 | 55 | 51 | 44 | 47 | 43 |
+| trip | 5 | 79 | 79 | 74 | 83 | 76 |
+| scr | 5 | 92 | 95 | 90 | 96 | 91 |
+| guard | 5 | 156 | 155 | 137 | 143 | 136 |
+
+The runs add up to about 7900 s, and the whole CI run (`.ci/run`, with installs, build, sign-off,
+the planted fault and the tests) took 17 minutes on 8 cores. The trim bench's time step has since
+been halved, which adds about half to its runs.
