@@ -35,15 +35,15 @@ reference current come from outside.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), judged by
-`signoff run signoff/elmas.toml` at the five corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss,
-1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). The worst value over
-the corners is given. Sampled rows use 30 fixed-seed mismatch samples at every corner and give the
-3-sigma bound.
+Every figure below is from the schematic (no layout is drawn yet), from one run of `.ci/run` on
+a clean clone (2026-12-23), in which `signoff run signoff/elmas.toml` judged the rows at the five
+corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C)
+and ff_hot (ff, 1.32 V, 125 C). The worst value over the corners is given. Sampled rows use 30
+fixed-seed mismatch samples at every corner and give the 3-sigma bound.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
-| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 38.75 to 41.11 mA | ff_cold, ss_hot |
+| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 38.76 to 41.10 mA | ff_cold |
 | Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -6.0% to 7.8% | ff_hot |
 | Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.29 mV | ff_hot |
 | Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.249 mV | ff_hot |
@@ -63,8 +63,8 @@ the corners is given. Sampled rows use 30 fixed-seed mismatch samples at every c
 | VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.4 us | ss_cold |
 | Bias within 5% after a fast or slow supply ramp | at most 20 us | 0.25 us | ss_hot |
 
-The threshold figures come from the CI run before the trim bench's time step was halved, in which
-one ss_hot sample of 150 stopped on a time-step failure, so they cover 149 samples. The model,
+The threshold is judged on the schematic here, while the specification holds it on the extracted
+core, so this row is signed off only once the layouts are drawn and extracted. The model,
 sequencer and flow rows have no bench yet and stand in `signoff/pending`.
 
 The quiescent current holds the analog blocks only. The sequencer's share comes from the
@@ -81,6 +81,13 @@ Run the guard through an overcurrent trip, hold-off and restart at typical, and 
 ```
 make demo
 ```
+
+The figure below is the plot that `make demo` writes, copied to `doc/guard_tt.png` (guard bench,
+tt, schematic). A 60 mA pulse trips the guard, which holds off for 10 us and restarts at a limited
+slew. From 46 us a persisting 60 mA overcurrent trips it again, and the retry ends in OFF as soon as
+SW_FULL rises.
+
+![Guard bench at tt](doc/guard_tt.png)
 
 Run the tests:
 
@@ -138,18 +145,17 @@ samples at each corner, and load_steps runs two supplies.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| drop | 5 | 3 | 2 | 7 | 1 | 1 |
+| drop | 5 | 1 | 2 | 7 | 2 | 2 |
 | startup | 5 | 1 | 1 | 1 | 1 | 1 |
-| comparator | 5 | 8 | 6 | 6 | 8 | 7 |
-| stability | 5 | 17 | 18 | 14 | 22 | 15 |
-| offset | 150 | 11 | 11 | 9 | 12 | 12 |
-| trim | 150 | 27 | 27 | 24 | 29 | 26 |
-| quiescent | 1 | 41 | | | | |
-| load_steps | 10 | 55 | 51 | 44 | 47 | 43 |
-| trip | 5 | 79 | 79 | 74 | 83 | 76 |
-| scr | 5 | 92 | 95 | 90 | 96 | 91 |
-| guard | 5 | 156 | 155 | 137 | 143 | 136 |
+| comparator | 5 | 8 | 12 | 8 | 6 | 8 |
+| stability | 5 | 15 | 19 | 13 | 23 | 12 |
+| offset | 150 | 11 | 10 | 10 | 11 | 10 |
+| trim | 150 | 38 | 31 | 28 | 30 | 29 |
+| quiescent | 1 | 53 | | | | |
+| load_steps | 10 | 42 | 47 | 48 | 46 | 44 |
+| trip | 5 | 70 | 71 | 70 | 79 | 71 |
+| scr | 5 | 114 | 122 | 116 | 120 | 120 |
+| guard | 5 | 184 | 190 | 160 | 165 | 153 |
 
-The runs add up to about 7900 s, and the whole CI run (`.ci/run`, with installs, build, sign-off,
-the planted fault and the tests) took 17 minutes on 8 cores. The trim bench's time step has since
-been halved, which adds about half to its runs.
+The runs add up to about 8700 s, and the whole CI run (`.ci/run`, with installs, build, sign-off,
+the planted fault and the tests) took 19 minutes on 8 cores.
