@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from elmas.threshold import ThresholdError, window_average
 from elmas.waveform import (MeasurementError, count_crossings, entered_band, first_crossing,
                             read_wrdata, value_at)
 
@@ -122,9 +123,7 @@ def quiescent(wave):
     start, end = full + 1e-6, full + 1e-6 + 6.4e-6
     if end > time[-1]:
         raise MeasurementError("the record ends before one frame in ON")
-    window = (time >= start) & (time <= end)
-    mean = np.trapezoid(wave["isupply"][window], time[window]) / (time[window][-1] - time[window][0])
-    return {"iq_ua": mean * 1e6}
+    return {"iq_ua": window_average(time, wave["isupply"], start, end) * 1e6}
 
 
 BENCHES = {
@@ -146,7 +145,7 @@ def main(argv):
     path = os.path.join(folder, name + ".dat")
     try:
         figures = measure(read_wrdata(path, columns))
-    except MeasurementError as error:
+    except (MeasurementError, ThresholdError) as error:
         print("%s: %s" % (name, error), file=sys.stderr)
         return 1
     for key, value in figures.items():
