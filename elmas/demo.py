@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from elmas.benches.whole_guard import STEP_LEVEL
+from benches.whole_guard import STEP_LEVEL
 from elmas.waveform import MeasurementError, crossings, read_wrdata
 
 COLUMNS = ["vin", "vcore", "trip", "sw_full", "iload"]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from elmas.benches.stability import current_ratio, voltage_ratio
+from benches.stability import current_ratio, voltage_ratio
 from elmas.stability import StabilityError, loop_gain, phase_margin
 
 FREQUENCY = np.logspace(3, 9, 121)

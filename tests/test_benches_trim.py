@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from elmas.benches import trim as bench
+from benches import trim as bench
 
 
 def pwl(text):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elmas.benches import whole_guard
+from benches import whole_guard
 from elmas.waveform import MeasurementError
 
 VIN = 1.2

@@ -8,7 +8,7 @@ from pathlib import Path
 from elmas import threshold, trim
 from elmas.ngspice import Session, SimulationError
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("elmas_switch", "elmas_gate_driver", "elmas_sense_amp", "elmas_reference",
          "elmas_comparator", "elmas_bias")
 SAVED = ("trip_raw", "vsense", "iref", "iload", "watch")

@@ -137,7 +137,7 @@ BENCHES = {
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print("usage: python3 -m elmas.benches.whole_guard {%s}" % ",".join(BENCHES), file=sys.stderr)
+        print("usage: python3 -m benches.whole_guard {%s}" % ",".join(BENCHES), file=sys.stderr)
         return 2
     name = argv[1]
     measure, columns = BENCHES[name]
