@@ -2,14 +2,18 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LAYOUT_CELLS :=
 CELLS := elmas_switch elmas_gate_driver elmas_sense_amp elmas_reference elmas_comparator elmas_bias
 BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl test demo clean
-all: netlists rtl
+.PHONY: all netlists rtl layout test demo clean
+all: netlists rtl layout
+
+LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+layout: $(LAYOUTS)
 
 netlists: $(NETLISTS)
 rtl: $(SEQUENCER)
@@ -23,6 +27,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(BUILD)/xschem) $(abspath $<)
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
+
+# Draw a cell with its Magic script
+# Magic writes into the folder it starts in, so it runs in build/layout.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) </dev/null
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 # Compile the sequencer for d_cosim
 $(SEQUENCER): rtl/elmas_sequencer.sv
