@@ -9,7 +9,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl layout test demo clean
+.PHONY: all netlists rtl layout rules setup test demo clean
 all: netlists rtl layout
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -41,13 +41,27 @@ $(SEQUENCER): rtl/elmas_sequencer.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-test: all
-	python3 -m pytest -q tests
+# Install the Python packages that the scripts, the demo and the tests import
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
+setup:
+	@echo "installing Python packages: $(PYTHON_PACKAGES)"
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(PYTHON_PACKAGES)
+
+# Measure the latch-up and wide-metal rules on the drawn cells
+# LU.a is measured on the switch only, because it holds no N+ outside NWell for LU.b.
+rules: layout
+	python3 -m elmas.rules --rules lu_b,wide_metal $(LAYOUTS)
+	python3 -m elmas.rules --rules lu_a $(filter %elmas_switch.gds,$(LAYOUTS))
+
+test: setup all
+	python3 -m pytest -v tests
 
 # Run the guard through a trip, hold-off and restart at tt, and tell what happened
 DEMO_RUN := $(BUILD)/signoff/elmas.sim.guard/spec/guard/tt
-demo: all
+demo: setup all
+	@echo "simulating 80 us of the whole guard at tt with the sequencer in Icarus (about 3 minutes)"
 	signoff sim signoff/elmas.toml guard --corner tt
+	@echo "reading the waveforms and drawing $(DEMO_RUN)/guard.png"
 	python3 -m elmas.demo $(DEMO_RUN)/guard.dat $(DEMO_RUN)/guard.png
 
 clean:
