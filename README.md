@@ -110,17 +110,50 @@ not met or not built yet stand in `signoff/pending` with their reasons.
 | IREF | input | Reference current, 10 uA into the pin; its voltage is the ladder top |
 | CLK | input | 10 MHz clock |
 | RST_N | input | Active-low reset |
-| TRIM[3:0] | input | Threshold code, 31.1 mA (0) to 47.8 mA (15) in steps of 1.11 mA, 40.0 mA at code 8 |
+| TRIM[3:0] | input | Threshold code. The nominal rising trip point runs from 31.6 mA (0) to 48.5 mA (15) in steps of 1.13 mA, 40.6 mA at code 8 |
 | VSENSE | output | Sense node, read once during trim |
 | TRIP | output | High while the switch is held off after a trip |
 
 ## Trim
 
-The trim forces 40 mA at 27 C and 1.2 V with code 15, reads V(VSENSE) and V(IREF) in one
-amplifying phase, and computes the code from their ratio with the comparator's nominal rising trip
-point removed (`elmas/trim.py`). Because V(IREF) is the ladder top, no absolute resistance enters.
-The procedure fails with a message if TRIP rose, if a pin reads outside a wide window that only an
-open or shorted pin would leave, or if the code falls outside 0 to 15.
+Each die is trimmed once on the tester, at 27 C and 1.2 V. The reading is a ratio of two pin
+voltages, so the rppd sheet resistance cancels, and the switch current is measured so that the
+core's own current does not move the code.
+
+1. Power the die at 1.2 V with the 10 MHz clock and 10 uA into IREF, and set TRIM to 15.
+2. Release RST_N and wait at least 140 clocks (14 us), so that the guard has passed ZERO and
+   RAMP and is in ON. The guard needs 135 clocks to reach ON.
+3. Force the load so that the switch carries 40 mA in all, the core's own current included. Take
+   the switch current I_sw as the VIN current less the guard's quiescent current.
+4. Average V(VSENSE) and V(IREF) over one 64-clock frame (6.4 us) with a meter of at least
+   10 Mohm, and note whether TRIP rose.
+5. Compute the code as round(43 × V(VSENSE) × (40 mA / I_sw) / (1.016 × V(IREF)) − 28) and write
+   it to TRIM.
+
+The factor 1.016 removes the comparator's nominal rising hysteresis. The die fails the trim if
+TRIP rose during the reading (its untrimmed threshold is more than 16% low), if a pin reads as open
+or shorted, or if the code falls outside 0 to 15. `elmas/trim.py` holds the arithmetic and these
+checks. The table gives each code's tap value, 10 mA × (28 + code) / 9, and its nominal rising
+trip point, 1.6% above it.
+
+| Code | Tap value (mA) | Nominal rising trip point (mA) |
+|---|---|---|
+| 0 | 31.11 | 31.61 |
+| 1 | 32.22 | 32.74 |
+| 2 | 33.33 | 33.87 |
+| 3 | 34.44 | 35.00 |
+| 4 | 35.56 | 36.12 |
+| 5 | 36.67 | 37.25 |
+| 6 | 37.78 | 38.38 |
+| 7 | 38.89 | 39.51 |
+| 8 | 40.00 | 40.64 |
+| 9 | 41.11 | 41.77 |
+| 10 | 42.22 | 42.90 |
+| 11 | 43.33 | 44.03 |
+| 12 | 44.44 | 45.16 |
+| 13 | 45.56 | 46.28 |
+| 14 | 46.67 | 47.41 |
+| 15 | 47.78 | 48.54 |
 
 ## Files
 
