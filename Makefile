@@ -9,7 +9,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl layout rules setup test demo clean
+.PHONY: all netlists rtl layout rules pictures setup test demo clean
 all: netlists rtl layout
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -52,6 +52,10 @@ setup:
 rules: layout
 	python3 -m elmas.rules --rules lu_b,wide_metal $(LAYOUTS)
 	python3 -m elmas.rules --rules lu_a $(filter %elmas_switch.gds,$(LAYOUTS))
+
+# Draw the layout pictures of the documentation (committed, so outside all)
+pictures: layout
+	python3 layout/pictures.py $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds=doc/$(cell)_layout.png)
 
 test: setup all
 	python3 -m pytest -v tests
