@@ -3,15 +3,13 @@
 .include spice/elmas_core.spice
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
+.include benches/lib/bench_supply.spice
 
-vsource SOURCE 0 {vdd}
-rsource SOURCE VIN 20m
-* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
-cvin VIN 0 100p
+* supply with its package, ramped up from zero, so the operating point is the dead circuit
+xsupply VIN 0 bench_supply
 iref 0 IREF 10u
 vload ILOAD 0 20m
 xload VCORE 0 ILOAD core_load
-.ic v(VCORE)={vdd}
 
 * driver fully on, sense amplifier amplifying
 vone ONE 0 1
@@ -31,13 +29,13 @@ xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 
 .option method=gear reltol=1e-4
 .control
-save v(VIN) v(VCORE) i(vsource)
+save v(VIN) v(VCORE) i(v.xsupply.vmeter)
 tran 10n 3u 0 50n
 let drop = v(VIN) - v(VCORE)
 meas tran drop_v avg drop from=2u to=3u
-meas tran supply_a avg i(vsource) from=2u to=3u
+meas tran supply_a avg i(v.xsupply.vmeter) from=2u to=3u
 let drop_mv = 1e3 * drop_v
-let current_ma = -1e3 * supply_a
+let current_ma = 1e3 * supply_a
 echo "drop_mv = $&drop_mv"
 echo "current_ma = $&current_ma"
 .endc

@@ -4,13 +4,11 @@
 .include spice/elmas_core.spice
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
+.include benches/lib/bench_supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance, ramped up from zero
-vsource SOURCE 0 pwl(0 0 100n {vdd})
-rsource SOURCE VIN 20m
-* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
-cvin VIN 0 100p
+* supply with its source impedance and package, ramped up from zero
+xsupply VIN 0 bench_supply
 xbench VIN VCORE TRIP VSENSE guard_bench
 
 * load: 20 mA through the restart, then 0 to 20 mA steps with 10 ns edges

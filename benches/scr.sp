@@ -4,13 +4,11 @@
 .include spice/elmas_core.spice
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
+.include benches/lib/bench_supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance, ramped up from zero
-vsource SOURCE 0 pwl(0 0 100n {vdd})
-rsource SOURCE VIN 20m
-* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
-cvin VIN 0 100p
+* supply with its source impedance and package, ramped up from zero
+xsupply VIN 0 bench_supply
 xbench VIN VCORE TRIP VSENSE guard_bench
 
 * 10 mA background load and an SCR triggered at 16 us
@@ -20,7 +18,7 @@ vtrigger TRIGGER 0 pwl(0 0 16u 0 16.01u 1 16.05u 1 16.06u 0)
 xscr VCORE 0 TRIGGER core_scr
 
 .control
-save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(vsource) v(xscr.STATE)
+save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(v.xsupply.vmeter) v(xscr.STATE)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 50u 0 20n uic
 
@@ -29,7 +27,7 @@ let vin = v(VIN)
 let vcore = v(VCORE)
 let trip = v(TRIP)
 let trigger = v(TRIGGER)
-let isupply = -i(vsource)
+let isupply = i(v.xsupply.vmeter)
 let scr_state = v(xscr.STATE)
 set wr_singlescale
 set wr_vecnames

@@ -4,13 +4,11 @@
 .include spice/elmas_core.spice
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
+.include benches/lib/bench_supply.spice
 .include benches/lib/guard_bench.spice
 
-* supply with its source impedance, ramped up from zero
-vsource SOURCE 0 pwl(0 0 100n {vdd})
-rsource SOURCE VIN 20m
-* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
-cvin VIN 0 100p
+* supply with its source impedance and package, ramped up from zero
+xsupply VIN 0 bench_supply
 xbench VIN VCORE TRIP VSENSE guard_bench
 
 * load: 10 mA, a 200 mA step at the start of the hold window that begins at 22.35 us
@@ -22,20 +20,21 @@ vshort SHORT 0 pwl(0 0 27u 0 27.01u 1)
 bshort VCORE 0 i = v(SHORT) * v(VCORE) / 0.05
 
 .control
-save v(VIN) v(TRIP) v(ILOAD) v(SHORT) i(vsource) v(xbench.xguard.PHI_AMP) v(xbench.xguard.PHI_AZ)
+save v(VIN) v(xsupply.LEVEL) v(TRIP) v(ILOAD) v(SHORT) i(v.xsupply.vmeter) v(xbench.xguard.PHI_AMP) v(xbench.xguard.PHI_AZ)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 38u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)
+let level = v(xsupply.LEVEL)
 let trip = v(TRIP)
 let iload = v(ILOAD)
-let isupply = -i(vsource)
+let isupply = i(v.xsupply.vmeter)
 let phi_amp = v(xbench.xguard.PHI_AMP)
 let phi_az = v(xbench.xguard.PHI_AZ)
 let short = v(SHORT)
 set wr_singlescale
 set wr_vecnames
-wrdata trip.dat vin trip iload isupply phi_amp phi_az short
+wrdata trip.dat vin level trip iload isupply phi_amp phi_az short
 .endc
 .end

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from elmas.threshold import ThresholdError, window_average
-from elmas.waveform import (MeasurementError, count_crossings, entered_band, first_crossing,
-                            read_wrdata, value_at)
+from elmas.waveform import (MeasurementError, count_crossings, entered_band, fall_time,
+                            first_crossing, peak_over_pct, read_wrdata, value_at)
 
 # Limits that the figures are judged against in the function checks
 RESPONSE_LIMIT = 2e-6
@@ -19,6 +19,9 @@ HIGHEST_THRESHOLD_MA = 48.0
 # Load levels, in amps on the ILOAD node
 STEP_LEVEL = 35e-3
 OFF_CURRENT = 5e-3
+
+# Supply current before the turn-off is averaged over this span before TRIP rises
+ON_WINDOW = 100e-9
 
 
 def _logic_level(wave):
@@ -82,7 +85,17 @@ def trip(wave):
     if not trip1 < short < release:
         raise MeasurementError("the dead short must begin while the switch is held off")
     retries = count_crossings(time, wave["trip"], level, "rise", after=release)
-    figures = {"response_us": (switch_off - step) * 1e6, "retry_short_ok": int(retries > 0)}
+
+    # Turn-off of the supply current and the VIN overshoot it causes through the package
+    on_current = window_average(time, wave["isupply"], trip1 - ON_WINDOW, trip1)
+    turnoff, _ = fall_time(time, wave["isupply"], on_current, trip1 - ON_WINDOW,
+                           what="supply current at the turn-off")
+    source = float(np.median(wave["level"][(time >= step) & (time <= release)]))
+    vin_peak = peak_over_pct(time, wave["vin"], source, step, release)
+
+    figures = {"response_us": (switch_off - step) * 1e6, "retry_short_ok": int(retries > 0),
+               "turnoff_ns": turnoff * 1e9, "on_current_ma": on_current * 1e3,
+               "vin_peak_pct": vin_peak}
     if retries:
         trip2 = first_crossing(time, wave["trip"], level, "rise", after=release)
         figures["short_trip_us"] = (trip2 - release) * 1e6
@@ -128,7 +141,7 @@ def quiescent(wave):
 
 BENCHES = {
     "guard": (guard, ["vin", "vcore", "trip", "sw_full", "iload"]),
-    "trip": (trip, ["vin", "trip", "iload", "isupply", "phi_amp", "phi_az", "short"]),
+    "trip": (trip, ["vin", "level", "trip", "iload", "isupply", "phi_amp", "phi_az", "short"]),
     "load_steps": (load_steps, ["vin", "vcore", "trip", "sw_full"]),
     "scr": (scr, ["vin", "vcore", "trip", "trigger", "isupply", "scr_state"]),
     "quiescent": (quiescent, ["vin", "sw_full", "isupply"]),

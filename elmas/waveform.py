@@ -98,3 +98,31 @@ def entered_band(time, error, limit, after, before):
         return float(after)
     last = np.nonzero(outside)[0][-1]
     return float(t[last + 1])
+
+
+def fall_time(time, signal, reference, after, high=0.9, low=0.1, what="fall"):
+    """Time for signal to fall from high to low shares of reference, first fall after `after`.
+
+    Returns the fall time and the instant of the high crossing.
+    """
+    reference = float(reference)
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasurementError("%s: reference %r must be a positive number" % (what, reference))
+    if not 0 < low < high < 1:
+        raise MeasurementError("%s: shares must satisfy 0 < low < high < 1" % what)
+    start = first_crossing(time, signal, high * reference, "fall", after=after,
+                           what="%s through %.0f%%" % (what, 100 * high))
+    end = first_crossing(time, signal, low * reference, "fall", after=start,
+                         what="%s through %.0f%%" % (what, 100 * low))
+    return end - start, start
+
+
+def peak_over_pct(time, signal, reference, after, before):
+    """Highest value of signal inside [after, before], in percent over reference."""
+    reference = float(reference)
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasurementError("reference %r must be a positive number" % (reference,))
+    window = (time >= after) & (time <= before)
+    if not np.any(window):
+        raise MeasurementError("no samples between %.3g s and %.3g s" % (after, before))
+    return 100 * (float(np.max(signal[window])) / reference - 1)

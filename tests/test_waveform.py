@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from elmas.waveform import (MeasurementError, count_crossings, crossings, entered_band,
-                            first_crossing, read_wrdata, value_at)
+                            fall_time, first_crossing, peak_over_pct, read_wrdata, value_at)
 
 
 def triangle():
@@ -94,3 +94,63 @@ def test_read_wrdata_rejects_missing_or_garbled_data(tmp_path, text):
 def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(str(tmp_path / "none.dat"), ["vin"])
+
+
+def falling_ramp(fall_ns, rising=False):
+    time = np.linspace(0.0, 100e-9, 1001)
+    share = np.clip((60e-9 - time) / (fall_ns * 1e-9), 0.0, 1.0)
+    return time, 0.2 * ((1 - share) if rising else share)
+
+
+def test_fall_time_of_a_linear_ramp():
+    time, current = falling_ramp(30.0)
+    duration, start = fall_time(time, current, 0.2, 0.0)
+    assert duration == pytest.approx(24e-9, rel=1e-3)
+    assert start == pytest.approx(33e-9, rel=1e-3)
+
+
+def test_fall_time_follows_the_ramp_and_the_shares():
+    time, current = falling_ramp(15.0)
+    assert fall_time(time, current, 0.2, 0.0)[0] == pytest.approx(12e-9, rel=1e-3)
+    time, current = falling_ramp(30.0)
+    assert fall_time(time, current, 0.2, 0.0, high=0.8, low=0.2)[0] == pytest.approx(18e-9, rel=1e-3)
+
+
+def test_fall_time_of_a_rising_edge_fails():
+    time, current = falling_ramp(30.0, rising=True)
+    with pytest.raises(MeasurementError):
+        fall_time(time, current, 0.2, 0.0)
+
+
+def test_fall_time_needs_a_positive_reference_and_a_fall_after_the_start():
+    time, current = falling_ramp(30.0)
+    for reference in (0.0, -0.2, float("nan")):
+        with pytest.raises(MeasurementError):
+            fall_time(time, current, reference, 0.0)
+    with pytest.raises(MeasurementError):
+        fall_time(time, current, 0.2, 70e-9)
+    with pytest.raises(MeasurementError):
+        fall_time(time, current, 0.2, 0.0, high=0.1, low=0.9)
+
+
+def test_peak_over_reference_in_percent():
+    time = np.linspace(0.0, 1.0, 101)
+    vin = np.where((time > 0.5) & (time < 0.6), 1.32, 1.2)
+    assert peak_over_pct(time, vin, 1.2, 0.0, 1.0) == pytest.approx(10.0)
+    assert peak_over_pct(time, 2 * vin - 1.2, 1.2, 0.0, 1.0) == pytest.approx(20.0)
+    assert peak_over_pct(time, vin, 1.2, 0.0, 0.4) == pytest.approx(0.0)
+
+
+def test_peak_of_a_dip_is_negative():
+    time = np.linspace(0.0, 1.0, 101)
+    vin = np.where(time > 0.5, 1.08, 1.1)
+    assert peak_over_pct(time, vin, 1.2, 0.6, 1.0) == pytest.approx(-10.0)
+
+
+def test_peak_needs_samples_and_a_positive_reference():
+    time = np.linspace(0.0, 1.0, 101)
+    vin = np.full_like(time, 1.2)
+    with pytest.raises(MeasurementError):
+        peak_over_pct(time, vin, 1.2, 2.0, 3.0)
+    with pytest.raises(MeasurementError):
+        peak_over_pct(time, vin, 0.0, 0.0, 1.0)

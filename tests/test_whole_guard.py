@@ -72,13 +72,22 @@ def test_guard_without_a_trip_fails():
         whole_guard.guard(guard_wave(trip_spans=()))
 
 
-def trip_wave(step_us=22.36, off_us=23.2, retry_trip=True):
+def trip_wave(step_us=22.36, off_us=23.2, retry_trip=True, fall_ns=30.0, overshoot=0.05):
     time = record(38)
     trip_spans = [(23.1, 33.1)] + ([(33.6, 38)] if retry_trip else [])
     switch_on = pulses(time, [(0, off_us)] + ([] if retry_trip else [(33.1, 38)]), 1.0)
+
+    # Linear fall of the switch current from 100% to 0 over fall_ns, ending at off_us
+    ramp = np.clip((off_us * US - time) / (fall_ns * 1e-9), 0.0, 1.0)
+    switch_on = np.where(time < (off_us - 0.1) * US, switch_on, ramp)
+    if not retry_trip:
+        switch_on = np.maximum(switch_on, pulses(time, [(33.1, 38)], 1.0))
+    vin = np.full_like(time, VIN)
+    vin[(time > off_us * US) & (time < (off_us + 0.01) * US)] = VIN + overshoot
     return {
         "time": time,
-        "vin": np.full_like(time, VIN),
+        "vin": vin,
+        "level": np.full_like(time, VIN),
         "trip": pulses(time, trip_spans),
         "iload": 10e-3 + pulses(time, [(step_us, 25)], 190e-3),
         "isupply": switch_on * (10e-3 + pulses(time, [(step_us, 25)], 190e-3)),
@@ -93,6 +102,27 @@ def test_trip_response_from_the_step_to_the_switch_current():
     assert figures["response_us"] == pytest.approx(23.2 - 22.36, abs=0.01)
     assert figures["retry_short_ok"] == 1
     assert figures["short_trip_us"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_trip_turnoff_is_ninety_to_ten_percent_of_the_supply_current():
+    figures = whole_guard.trip(trip_wave(fall_ns=30.0))
+    assert figures["on_current_ma"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["turnoff_ns"] == pytest.approx(24.0, abs=0.5)
+    assert whole_guard.trip(trip_wave(fall_ns=60.0))["turnoff_ns"] == pytest.approx(48.0, abs=0.5)
+
+
+def test_trip_vin_peak_is_percent_over_the_source_level():
+    assert whole_guard.trip(trip_wave(overshoot=0.12))["vin_peak_pct"] == pytest.approx(10.0)
+    assert whole_guard.trip(trip_wave(overshoot=0.24))["vin_peak_pct"] == pytest.approx(20.0)
+
+
+def test_trip_without_the_source_level_fails(tmp_path, monkeypatch):
+    wave = trip_wave()
+    columns = [name for name in wave if name not in ("time", "level")]
+    rows = np.column_stack([wave["time"]] + [wave[name] for name in columns])
+    np.savetxt(tmp_path / "trip.dat", rows, header=" ".join(["time"] + columns), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert whole_guard.main(["whole_guard", "trip"]) == 1
 
 
 def test_trip_reports_a_retry_that_stays_on_into_the_short():

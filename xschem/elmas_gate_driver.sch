@@ -206,12 +206,12 @@ C {lab_pin.sym} 400 1200 0 0 {name=l126 lab=PU_OFF2}
 C {lab_pin.sym} 440 1230 0 1 {name=l127 lab=PU_ON}
 C {lab_pin.sym} 440 1200 0 1 {name=l128 lab=VIN}
 T {delay inverter} 480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MPU l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MPU l=0.5u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 1 {name=l129 lab=VIN}
-C {lab_pin.sym} 820 1200 0 0 {name=l130 lab=PU_GATE}
+C {lab_pin.sym} 820 1200 0 0 {name=l130 lab=PBIAS}
 C {lab_pin.sym} 860 1230 0 1 {name=l131 lab=GATE}
 C {lab_pin.sym} 860 1200 0 1 {name=l132 lab=VIN}
-T {pull-up, holds GATE up against C_M while VCORE collapses at 200 mA} 900 1180 0 0 0.2 0.2 {}
+T {pull-up limited to 1.25 mA, 125 times MPPD: it cuts 200 mA in about 30 ns instead of 2 ns, so 1 nH of package lifts VIN by about 1%, and still holds GATE against C_M while VCORE collapses} 900 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MNFULL l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1170 0 1 {name=l133 lab=GATE}
 C {lab_pin.sym} 1240 1200 0 0 {name=l134 lab=FULL_GATE}
@@ -334,3 +334,33 @@ C {sg13g2_pr/cap_cpara.sym} 1680 2000 0 0 {name=CWGATE model=cparasitic C=50f sp
 C {lab_pin.sym} 1680 1970 0 0 {name=l209 lab=GATE}
 C {lab_pin.sym} 1680 2030 0 0 {name=l210 lab=VSS}
 T {GATE line to the switch} 1740 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPPD l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l211 lab=VIN}
+C {lab_pin.sym} -20 2200 0 0 {name=l212 lab=PBIAS}
+C {lab_pin.sym} 20 2230 0 1 {name=l213 lab=PBIAS}
+C {lab_pin.sym} 20 2200 0 1 {name=l214 lab=VIN}
+T {pull-up mirror diode, same length as MPU} 60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MNPUEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 1 {name=l215 lab=PBIAS}
+C {lab_pin.sym} 400 2200 0 0 {name=l216 lab=PU_OFF1}
+C {lab_pin.sym} 440 2230 0 1 {name=l217 lab=PUX}
+C {lab_pin.sym} 440 2200 0 1 {name=l218 lab=VSS}
+T {feeds the mirror only while the pull-up is on} 480 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2200 0 0 {name=MNPUS l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 1 {name=l219 lab=PUX}
+C {lab_pin.sym} 820 2200 0 0 {name=l220 lab=IB}
+C {lab_pin.sym} 860 2230 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 860 2200 0 1 {name=l222 lab=VSS}
+T {mirror of 10 units, 10 uA into MPPD} 900 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2200 0 0 {name=MPPBO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l223 lab=VIN}
+C {lab_pin.sym} 1240 2200 0 0 {name=l224 lab=PU_OFF1}
+C {lab_pin.sym} 1280 2230 0 1 {name=l225 lab=PBIAS}
+C {lab_pin.sym} 1280 2200 0 1 {name=l226 lab=VIN}
+T {parks PBIAS at VIN, wide enough to turn MPU off within a few ns} 1320 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2200 0 0 {name=MPKEEP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2170 0 1 {name=l227 lab=VIN}
+C {lab_pin.sym} 1660 2200 0 0 {name=l228 lab=PU_GATE}
+C {lab_pin.sym} 1700 2230 0 1 {name=l229 lab=GATE}
+C {lab_pin.sym} 1700 2200 0 1 {name=l230 lab=VIN}
+T {weak keeper, holds the switch off while the bias starts} 1740 2180 0 0 0.2 0.2 {}
