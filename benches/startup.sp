@@ -1,8 +1,12 @@
 * ELMAS bias start-up bench
 
-* supply ramp from the bench, 20 mohm source
+* supply from the bench through 20 mohm: a ramp from zero, then dips to 0.6 V and 0.4 V
+* with 1 us edges and 10 us at the bottom, each followed by 40 us of normal supply
 .param ramp=1u
-vsource SOURCE 0 pwl(0 0 {ramp} {vdd})
+.param dip1={ramp+40u} dip2={ramp+92u}
+vsource SOURCE 0 pwl(0 0 {ramp} {vdd}
++ {dip1} {vdd} {dip1+1u} 0.6 {dip1+11u} 0.6 {dip1+12u} {vdd}
++ {dip2} {vdd} {dip2+1u} 0.4 {dip2+11u} 0.4 {dip2+12u} {vdd})
 rsource SOURCE VIN 20m
 
 xbias VIN 0 IB_SA IB_CMP IB_GD elmas_bias
@@ -18,33 +22,68 @@ xmdriver DRIVER_D DRIVER_D 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 .control
 set num_threads=1
-save time i(vsense) i(vcomparator) i(vdriver) i(vsource) v(xbias.DET)
-let settle_limit = 0.05
-let wait = 50u
+
+* Every branch is judged against 1 uA +-5%, never against its own end value, so a bias
+* that stays off can't pass.
+let nominal_ua = 1
+let tolerance = 0.05
 
 * fast ramp, then slow ramp
 foreach ramp_s 1u 100u
   alterparam ramp=$ramp_s
   reset
+
+  * Save after the reset, because a device vector saved before it reads as a scalar
+  save time i(vsense) i(vcomparator) i(vdriver) i(vsource) v(xbias.DET)
+  + @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmn2.nsg13_lv_nmos[ids]
   let ramp_end = $ramp_s
-  let stop = ramp_end + wait
+  let stop = ramp_end + 144u
   tran 20n $&stop 0 50n
 
-  * last time any output sits outside 5% of its end value
-  let last = length(time) - 1
-  let outside_last = 0
-  foreach branch vsense vcomparator vdriver
-    let current = i($branch)
-    let final = current[last]
-    let outside = abs(current - final) gt settle_limit * abs(final)
-    let outside_last = max(outside_last, vecmax(outside * time))
-    let ib_ua = 1e6 * final
-    echo "ib_ua = $&ib_ua"
+  * output branches and the two branches of the core, in uA
+  let ib_sa_ua = 1e6 * i(vsense)
+  let ib_cmp_ua = 1e6 * i(vcomparator)
+  let ib_gd_ua = 1e6 * i(vdriver)
+  let ib_core_diode_ua = 1e6 * @n.xbias.xmn1.nsg13_lv_nmos[ids]
+  let ib_core_resistor_ua = 1e6 * @n.xbias.xmn2.nsg13_lv_nmos[ids]
+
+  * after the ramp, and after each dip comes back
+  let starts = vector(3)
+  let starts[0] = ramp_end
+  let starts[1] = ramp_end + 52u
+  let starts[2] = ramp_end + 104u
+  foreach event 0 1 2
+    let start = starts[$event]
+    let window = (time gt start) and (time le start + 40u)
+    let last_sample = window and (time ge vecmax(window * time))
+    let outside_last = 0
+    let unsettled = 0
+    foreach branch ib_sa_ua ib_cmp_ua ib_gd_ua ib_core_diode_ua ib_core_resistor_ua
+      let outside = abs($branch - nominal_ua) gt tolerance * nominal_ua
+      let outside_last = max(outside_last, vecmax(outside * window * time))
+      let unsettled = max(unsettled, vecmax(outside * last_sample))
+      let end_value = mean($branch * last_sample) * length(time)
+      echo "$branch = $&end_value"
+    end
+    if unsettled
+      echo "a branch is still outside 1 uA +-5% 40 us after event $event of the $ramp_s ramp"
+    else
+      let settle_us = 1e-3 * floor(1e9 * max(0, outside_last - start) + 0.5)
+      echo "settle_us = $&settle_us"
+    end
   end
-  let settle_us = 1e6 * max(0, outside_last - ramp_end)
+
+  * how far each dip pulls the gate driver's bias down
+  foreach dip 1 2
+    let dip_start = starts[$dip] - 12u
+    let in_dip = (time ge dip_start) and (time le dip_start + 12u)
+    let lowest = vecmin(ib_gd_ua * in_dip + 1e3 * (1 - in_dip))
+    echo "IB_GD falls to $&lowest uA in dip $dip of the $ramp_s ramp"
+  end
+
+  let last = length(time) - 1
   let supply_ua = -1e6 * i(vsource)[last]
   let det_v = v(xbias.DET)[last]
-  echo "settle_us = $&settle_us"
   echo "supply_ua = $&supply_ua"
   echo "start-up sense node at the end: $&det_v V"
 end
