@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("elmas_switch", "elmas_gate_driver", "elmas_sense_amp", "elmas_reference",
          "elmas_comparator", "elmas_bias")
 SAVED = ("trip_raw", "vsense", "iref", "iload", "watch")
+SUPPLY_CURRENT = "v.xsupply.vmeter#branch"
 
 # Sequencer frame
 CLOCK = 100e-9
 FRAME = 64 * CLOCK
 EDGE = 1e-9
 FIRST_FRAME = 2.7e-6
-LAST_FRAME_END = 250e-6
 # A 20 ns step stalled one ss_hot sample at the comparator edge in the fine ramp
 MAX_STEP = 10e-9
 
@@ -28,6 +28,14 @@ TRIM_VDD = 1.2
 TRIM_STOP = 15.45e-6
 READ_FROM = 9.1e-6
 READ_WINDOW = (13.4e-6, 15.4e-6)
+
+# Tester's meter on VSENSE and IREF during the reading, open afterwards
+METER_OHMS = 10e6
+OPEN_OHMS = 1e15
+
+# Background core current of the second reading at tt, one frame after the first
+BACKGROUND_CURRENT = 3e-3
+BACKGROUND_CORNER = "tt"
 
 # Threshold search
 SETTLED = 12.0e-6
@@ -46,17 +54,59 @@ FINE_SETTLE = 2.0e-6
 EDGE_TAIL = 0.2e-6
 UNTRIMMED_CODE = 8
 
+# Longest run the search may plan, which bounds a sample's CPU time
+RUN_LIMIT = 600e-6
+
 
 class BenchError(RuntimeError):
     """The bench can't run or can't read its result."""
 
 
-def phase_sources():
+def coarse_length(code):
+    """Time of the coarse ramp of a code, from well below to well above its nominal threshold."""
+    return trim.threshold_ma(code) * 1e-3 * (COARSE_BELOW + COARSE_ABOVE) / COARSE_RATE
+
+
+def fine_length(attempt, below):
+    """Time of one fine attempt: release, settling and the ramp from `below` under the estimate."""
+    span = below + attempt * FINE_WIDEN
+    return RELEASE_TIME + FINE_SETTLE + (span + FINE_ABOVE) / FINE_RATE
+
+
+def search_length(estimated_codes=1, limit=RUN_LIMIT):
+    """Run length that the longest search needs, every fine attempt included.
+
+    The search takes the trimmed code from a coarse and a fine ramp, then each of
+    estimated_codes more codes from a fine ramp alone. Fails before any simulation if that is
+    longer than limit.
+    """
+    coarse = max(coarse_length(code) for code in trim.CODES) + EDGE_TAIL
+    fine = sum(fine_length(attempt, FINE_BELOW) + EDGE_TAIL for attempt in range(FINE_ATTEMPTS))
+    estimate = estimated_codes * sum(fine_length(attempt, ESTIMATE_BELOW) + EDGE_TAIL
+                                     for attempt in range(FINE_ATTEMPTS))
+    length = SETTLED + coarse + fine + estimate
+    if length > limit:
+        raise BenchError("the threshold search needs %.1f us (coarse %.1f us, fine %.1f us, "
+                         "%d more codes %.1f us), more than the %.1f us a run may take; shorten "
+                         "the ramps or take fewer fine attempts"
+                         % (length * 1e6, coarse * 1e6, fine * 1e6, estimated_codes,
+                            estimate * 1e6, limit * 1e6))
+    return length
+
+
+def check_fits(end, run_end, what):
+    """Fail before a ramp that would end after the run and its phase sources."""
+    if end > run_end:
+        raise BenchError("%s would end at %.2f us, after the run's end at %.2f us"
+                         % (what, end * 1e6, run_end * 1e6))
+
+
+def phase_sources(run_end):
     """PWL controls for PHI_AZ and PHI_AMP, zeroing first, then the sequencer's frames."""
     zeroing = [(0, 1), (FIRST_FRAME + 5 * CLOCK, 1), (FIRST_FRAME + 5 * CLOCK + EDGE, 0)]
     amplifying = [(0, 0), (FIRST_FRAME + 6 * CLOCK, 0), (FIRST_FRAME + 6 * CLOCK + EDGE, 1)]
     start = FIRST_FRAME + FRAME
-    while start < LAST_FRAME_END:
+    while start < run_end:
         amplifying += [(start, 1), (start + EDGE, 0),
                        (start + 6 * CLOCK, 0), (start + 6 * CLOCK + EDGE, 1)]
         zeroing += [(start + CLOCK, 0), (start + CLOCK + EDGE, 1),
@@ -81,8 +131,8 @@ def cells_text(path):
     return text
 
 
-def deck(header, cells):
-    zeroing, amplifying = phase_sources()
+def deck(header, cells, run_end):
+    zeroing, amplifying = phase_sources(run_end)
     return "\n".join([
         "* ELMAS trim bench",
         header,
@@ -90,21 +140,28 @@ def deck(header, cells):
         ".include %s" % (ROOT / "spice" / "elmas_core.spice"),
         ".include %s" % (ROOT / "benches" / "lib" / "core_load.spice"),
         ".include %s" % (ROOT / "benches" / "lib" / "supply.spice"),
+        ".include %s" % (ROOT / "benches" / "lib" / "bench_supply.spice"),
         "",
-        "* supply ramped up from zero at the start of each run, with on-chip decoupling, and",
+        "* supply with its package, ramped up from zero at the start of each run, and the",
         "* reference current",
-        "vsource LEVEL 0 {vdd}",
-        "bsource SOURCE 0 v = v(LEVEL) * min(1, time / 100n)",
-        "rsource SOURCE VIN 20m",
-        "cvin VIN 0 100p",
+        "xsupply VIN 0 bench_supply",
         "iref 0 IREF 10u",
         "",
-        "* load that follows ILOAD, a level and a ramp from START",
+        "* tester's meters",
+        "rmetersense VSENSE 0 %g" % METER_OHMS,
+        "rmeteriref IREF 0 %g" % METER_OHMS,
+        "",
+        "* load that follows ILOAD, a level and a ramp from START, and the core's own current",
+        "* from BACKGROUND_START on",
         "vbase BASE 0 40m",
         "vrate RATE 0 0",
         "vstart START 0 0",
         "bload ILOAD 0 v = v(BASE) + v(RATE) * max(0, time - v(START))",
         "xload VCORE 0 ILOAD core_load",
+        "vbackground BACKGROUND 0 0",
+        "vbackgroundstart BACKGROUND_START 0 1",
+        "bbackground VCORE 0 i = v(BACKGROUND) * u(time - v(BACKGROUND_START))"
+        " * tanh(v(VCORE) / 0.1)",
         "",
         "* switch on, code and phases from the bench",
         "vone ONE 0 1",
@@ -138,9 +195,10 @@ def deck(header, cells):
 
 
 class Bench:
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, run_end):
         self.session = session
         self.vdd = vdd
+        self.run_end = run_end
         self.session.command("stop when v(watch) > %g" % (vdd / 2))
 
     def set_code(self, code):
@@ -153,28 +211,51 @@ class Bench:
         self.session.command("alter vstart dc=%.9g" % start)
 
     def waveforms(self):
-        return {name: self.session.vector(name) for name in ("time",) + SAVED}
+        wave = {name: self.session.vector(name) for name in ("time",) + SAVED}
+        wave["isupply"] = self.session.vector(SUPPLY_CURRENT)
+        return wave
 
-    def trim_reading(self):
+    def set_meters(self, ohms):
+        for name in ("rmetersense", "rmeteriref"):
+            self.session.command("alter %s = %g" % (name, ohms))
+
+    def trim_readings(self, background=False):
+        """Readings at the trim condition, and one frame later with background core current."""
         self.session.command("option temp=%g" % TRIM_TEMP)
-        self.session.command("alter vsource dc=%g" % TRIM_VDD)
+        self.session.command("alter v.xsupply.vlevel dc=%g" % TRIM_VDD)
         self.set_code(trim.TRIM_CODE)
         self.set_load(trim.TRIM_CURRENT)
-        # Start from zero, because the operating point fails for some mismatch samples at ff_cold
-        self.session.run("tran 10n %g 0 %g uic" % (TRIM_STOP, MAX_STEP))
+        self.set_meters(METER_OHMS)
+        windows = [READ_WINDOW]
+        if background:
+            self.session.command("alter vbackground dc=%g" % BACKGROUND_CURRENT)
+            self.session.command("alter vbackgroundstart dc=%g" % READ_WINDOW[1])
+            windows.append(tuple(edge + FRAME for edge in READ_WINDOW))
 
+        # Start from zero, because the operating point fails for some mismatch samples at ff_cold
+        stop = TRIM_STOP + (len(windows) - 1) * FRAME
+        self.session.run("tran 10n %g 0 %g uic" % (stop, MAX_STEP))
         wave = self.waveforms()
-        v_sense = threshold.window_average(wave["time"], wave["vsense"], *READ_WINDOW)
-        v_iref = threshold.window_average(wave["time"], wave["iref"], *READ_WINDOW)
-        tripped = threshold.exceeds(wave["time"], wave["trip_raw"], TRIM_VDD / 2, READ_FROM)
-        return v_sense, v_iref, tripped
+        self.set_meters(OPEN_OHMS)
+        self.session.command("alter vbackground dc=0")
+
+        readings = []
+        for window in windows:
+            readings.append({
+                "v_sense": threshold.window_average(wave["time"], wave["vsense"], *window),
+                "v_iref": threshold.window_average(wave["time"], wave["iref"], *window),
+                "vin_current": threshold.window_average(wave["time"], wave["isupply"], *window),
+                "tripped": threshold.exceeds(wave["time"], wave["trip_raw"], TRIM_VDD / 2,
+                                             READ_FROM),
+            })
+        return readings
 
     def advance(self, arm, limit, first=False):
         """Run or resume until TRIP_RAW rises after arm, or until limit."""
         self.session.command("alter varm dc=%.9g" % arm)
         self.session.command("alter vhalt dc=%.9g" % limit)
         if first:
-            self.session.run("tran 10n %g 0 %g uic" % (LAST_FRAME_END, MAX_STEP))
+            self.session.run("tran 10n %g 0 %g uic" % (self.run_end, MAX_STEP))
         else:
             self.session.run("resume")
         wave = self.waveforms()
@@ -197,8 +278,10 @@ class Bench:
         low = nominal * (1 - COARSE_BELOW)
         high = nominal * (1 + COARSE_ABOVE)
         self.set_code(code)
+        end = SETTLED + (high - low) / COARSE_RATE
+        check_fits(end + EDGE_TAIL, self.run_end, "code %d, coarse ramp" % code)
         self.set_load(low, COARSE_RATE, SETTLED)
-        wave = self.advance(SETTLED, SETTLED + (high - low) / COARSE_RATE, first=True)
+        wave = self.advance(SETTLED, end, first=True)
         try:
             coarse, when = self.crossing(wave, SETTLED)
         except threshold.ThresholdError as error:
@@ -212,6 +295,10 @@ class Bench:
         self.set_code(code)
         for attempt in range(FINE_ATTEMPTS):
             span = below + attempt * FINE_WIDEN
+
+            check_fits(now + fine_length(attempt, below) + EDGE_TAIL, self.run_end,
+                       "code %d, fine attempt %d from %.3f mA"
+                       % (code, attempt + 1, (estimate - span) * 1e3))
 
             # Release the comparator below its falling trip point
             self.set_load(estimate * RELEASE_SHARE)
@@ -240,24 +327,40 @@ class Bench:
         raise BenchError("code %d: no fine ramp started below the threshold, the lowest from %.3f mA"
                          % (code, base * 1e3))
 
-    def thresholds(self, temp, code):
+    def thresholds(self, temp, code, others):
+        """Threshold of the trimmed code, then of each other code, in one run."""
         self.session.command("option temp=%g" % temp)
-        self.session.command("alter vsource dc=%g" % self.vdd)
+        self.session.command("alter v.xsupply.vlevel dc=%g" % self.vdd)
         coarse, now = self.coarse(code)
         trimmed, now = self.fine(code, now, coarse, FINE_BELOW)
-        if code == UNTRIMMED_CODE:
-            print("trimmed code is the default code, so its threshold is used for both")
-            return trimmed, trimmed
+        found = {code: trimmed}
+        for other in others:
+            if other in found:
+                print("code %d is already measured" % other)
+                continue
 
-        # Both thresholds scale with the tap, so the trimmed one places the default code's ramp
-        estimate = trimmed * trim.threshold_ma(UNTRIMMED_CODE) / trim.threshold_ma(code)
-        print("code %d: expected near %.3f mA" % (UNTRIMMED_CODE, estimate * 1e3))
-        untrimmed, now = self.fine(UNTRIMMED_CODE, now, estimate, ESTIMATE_BELOW)
-        return trimmed, untrimmed
+            # Every threshold scales with its tap, so the trimmed one places the ramp
+            estimate = trimmed * trim.threshold_ma(other) / trim.threshold_ma(code)
+            print("code %d: expected near %.3f mA" % (other, estimate * 1e3))
+            found[other], now = self.fine(other, now, estimate, ESTIMATE_BELOW)
+        return found
+
+
+def trimmed_code(reading):
+    """Code from one reading, with the switch current taken from the VIN current."""
+    switch_amps = trim.switch_current(reading["vin_current"])
+    print("V(VSENSE) %.5f V, V(IREF) %.5f V, switch current %.4f mA, TRIP_RAW %s"
+          % (reading["v_sense"], reading["v_iref"], switch_amps * 1e3,
+             "rose" if reading["tripped"] else "stayed low"))
+    exact = trim.ideal_code(reading["v_sense"], reading["v_iref"], switch_amps=switch_amps)
+    code = trim.trim_code(reading["v_sense"], reading["v_iref"], reading["tripped"],
+                          switch_amps=switch_amps)
+    return code, exact
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("run this bench through signoff (%s not set)" % ", ".join(missing))
@@ -269,31 +372,47 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
+    background = env["SIGNOFF_CORNER"] == BACKGROUND_CORNER
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     cells = cells_text(env["SIGNOFF_NETLIST"])
+
+    # Size the run from the longest search before anything is simulated
+    run_end = search_length(estimated_codes=2 if background else 1)
+    print("threshold search planned within %.1f us" % (run_end * 1e6))
 
     # Load the kit's compact models, then the deck
     session = Session(os.path.join(env["SIGNOFF_DIR"], "ngspice.log"))
     session.load_osdi(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    session.load(deck(header, cells))
-    session.command("save %s" % " ".join(SAVED))
-    bench = Bench(session, vdd)
+    session.load(deck(header, cells, run_end))
+    session.command("save %s %s" % (" ".join(SAVED), SUPPLY_CURRENT))
+    bench = Bench(session, vdd, run_end)
 
-    # Trim at 27 C and 1.2 V
-    print("trim reading at %g C and %g V, code %d, %.0f mA"
-          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3))
-    v_sense, v_iref, tripped = bench.trim_reading()
-    print("V(VSENSE) %.5f V, V(IREF) %.5f V, TRIP_RAW %s"
-          % (v_sense, v_iref, "rose" if tripped else "stayed low"))
-    code = trim.trim_code(v_sense, v_iref, tripped)
+    # Trim at 27 C and 1.2 V through 10 Mohm meters
+    print("trim reading at %g C and %g V, code %d, %.0f mA forced, %.0f Mohm meters"
+          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3, METER_OHMS / 1e6))
+    readings = bench.trim_readings(background)
+    code, exact = trimmed_code(readings[0])
     print("trim_code = %d" % code)
 
-    # Threshold at the corner, trimmed and at the default code
+    # Same trim with the core's own current on top of the forced load
+    if background:
+        print("trim reading with %.0f mA of background core current"
+              % (BACKGROUND_CURRENT * 1e3))
+        background_code, background_exact = trimmed_code(readings[1])
+        print("background_code = %d" % background_code)
+        print("background_shift_pct = %.4f"
+              % (100 * (background_exact - exact) / (trim.TAP_BASE_UNITS + exact)))
+
+    # Threshold at the corner, trimmed, at the default code and at the background trim's code
     print("threshold search at %g C and %g V" % (temp, vdd))
-    trimmed, untrimmed = bench.thresholds(temp, code)
-    print("threshold_ma = %.4f" % (trimmed * 1e3))
-    print("untrimmed_ma = %.4f" % (untrimmed * 1e3))
-    print("untrimmed_error_pct = %.4f" % threshold.untrimmed_error_pct(untrimmed * 1e3))
+    others = [UNTRIMMED_CODE] + ([background_code] if background else [])
+    found = bench.thresholds(temp, code, others)
+    print("threshold_ma = %.4f" % (found[code] * 1e3))
+    print("untrimmed_ma = %.4f" % (found[UNTRIMMED_CODE] * 1e3))
+    print("untrimmed_error_pct = %.4f"
+          % threshold.untrimmed_error_pct(found[UNTRIMMED_CODE] * 1e3))
+    if background:
+        print("threshold_background_ma = %.4f" % (found[background_code] * 1e3))
     print("bench used %.1f s of CPU" % (time.process_time() - cpu))
 
 

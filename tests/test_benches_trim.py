@@ -20,7 +20,7 @@ def level(points, instant):
 
 def test_phases_follow_the_frame():
     print("checking the zeroing and amplifying phases")
-    zeroing, amplifying = (pwl(text) for text in bench.phase_sources())
+    zeroing, amplifying = (pwl(text) for text in bench.phase_sources(200e-6))
 
     # Initial zeroing up to the first amplifying phase
     assert level(zeroing, 1e-6) == 1 and level(amplifying, 1e-6) == 0
@@ -39,9 +39,10 @@ def test_phases_follow_the_frame():
 
 
 def test_phases_cover_the_longest_run():
-    zeroing, amplifying = (pwl(text) for text in bench.phase_sources())
-    assert zeroing[0][-1] > bench.LAST_FRAME_END - bench.FRAME
-    assert amplifying[0][-1] > bench.LAST_FRAME_END - bench.FRAME
+    run_end = bench.search_length(estimated_codes=2)
+    zeroing, amplifying = (pwl(text) for text in bench.phase_sources(run_end))
+    assert zeroing[0][-1] > run_end - bench.FRAME
+    assert amplifying[0][-1] > run_end - bench.FRAME
 
 
 @pytest.mark.parametrize("code, bits", [(8, [1, 0, 0, 0]), (15, [1, 1, 1, 1]),
@@ -61,3 +62,28 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError, match="signoff"):
         bench.environment()
+
+
+def test_search_length_counts_every_ramp():
+    print("checking the search's time budget")
+    # Code 15 ramps from 35.8 mA to 62.1 mA at 1 mA/us; fine attempts from 2, 3 and 4 mA below
+    # and, for each more code, from 0.8, 1.8 and 2.8 mA below, all at 50 mA/s up to 0.5 mA above
+    coarse = 47.778e-3 * 0.55 / 1e3
+    fine = sum(3.5e-6 + (below + 0.5e-3) / 50 + 0.2e-6 for below in (2e-3, 3e-3, 4e-3))
+    estimate = sum(3.5e-6 + (below + 0.5e-3) / 50 + 0.2e-6 for below in (0.8e-3, 1.8e-3, 2.8e-3))
+    expected = 12e-6 + coarse + 0.2e-6 + fine + estimate
+    assert bench.search_length() == pytest.approx(expected, rel=1e-3)
+    assert bench.search_length(estimated_codes=2) == pytest.approx(expected + estimate, rel=1e-3)
+
+
+def test_search_that_cannot_fit_fails_before_running():
+    with pytest.raises(bench.BenchError, match="threshold search needs"):
+        bench.search_length(limit=250e-6)
+    with pytest.raises(bench.BenchError, match="threshold search needs"):
+        bench.search_length(estimated_codes=3)
+
+
+def test_ramp_past_the_run_end_fails():
+    bench.check_fits(249e-6, 250e-6, "fine attempt 3")
+    with pytest.raises(bench.BenchError, match="fine attempt 3 would end at 259.00 us"):
+        bench.check_fits(259e-6, 250e-6, "fine attempt 3")

@@ -85,3 +85,50 @@ def test_threshold_table():
     with pytest.raises(trim.TrimError):
         trim.threshold_ma(16)
     assert all(math.isfinite(trim.threshold_ma(c)) for c in trim.CODES)
+
+
+def test_switch_current_is_the_vin_current_less_quiescent_and_replica():
+    vin_current = 40e-3 * (1 + 1 / trim.REPLICA_RATIO) + trim.GUARD_QUIESCENT
+    assert trim.switch_current(vin_current) == pytest.approx(40e-3, rel=1e-9)
+    assert trim.switch_current(2 * vin_current) == pytest.approx(80.032e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("vin_current", [None, "4O mA", float("nan"), float("inf")])
+def test_garbled_vin_current_fails(vin_current):
+    with pytest.raises(trim.TrimError):
+        trim.switch_current(vin_current)
+
+
+@pytest.mark.parametrize("background_ma", [0.0, 3.0])
+def test_background_core_current_is_corrected(background_ma):
+    print("checking %.0f mA of background core current" % background_ma)
+
+    # The tester forces 40 mA, the core adds its own current, and V(VSENSE) follows the sum
+    switch_amps = 40e-3 + background_ma * 1e-3
+    v_sense, v_iref = reading(8)
+    v_sense *= switch_amps / 40e-3
+    vin_current = switch_amps * (1 + 1 / trim.REPLICA_RATIO) + trim.GUARD_QUIESCENT
+    measured = trim.switch_current(vin_current)
+    assert trim.ideal_code(v_sense, v_iref, switch_amps=measured) == pytest.approx(
+        trim.ideal_code(*reading(8)), abs=1e-6)
+    assert trim.trim_code(v_sense, v_iref, False, switch_amps=measured) == 8
+
+
+def test_uncorrected_background_trims_high():
+    # 3 mA read as part of 40 mA puts the code near 8 + 36 x 7.5%, three steps high
+    v_sense, v_iref = reading(8)
+    assert trim.trim_code(v_sense * 43 / 40, v_iref, False) == 11
+
+
+def test_correction_scales_down_not_up():
+    # A ratio inverted in the arithmetic would move the code by twice the error
+    v_sense, v_iref = reading(8)
+    exact = trim.ideal_code(v_sense * 43 / 40, v_iref, switch_amps=43e-3)
+    assert exact == pytest.approx(trim.ideal_code(v_sense, v_iref), abs=1e-6)
+    assert trim.ideal_code(v_sense, v_iref, switch_amps=36e-3) > trim.ideal_code(v_sense, v_iref)
+
+
+@pytest.mark.parametrize("switch_amps", [20e-3, 80e-3, 0.0, -40e-3, None, "40m", float("nan")])
+def test_switch_current_off_by_a_factor_of_two_or_garbled_fails(switch_amps):
+    with pytest.raises(trim.TrimError):
+        trim.trim_code(*reading(8), tripped=False, switch_amps=switch_amps)
