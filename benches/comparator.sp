@@ -3,6 +3,8 @@
 * supply and bias from the real bias cell
 vsource SOURCE 0 {vdd}
 rsource SOURCE VIN 20m
+* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the output edge
+cvin VIN 0 100p
 vcomparator VIN VIN_COMPARATOR 0
 xbias VIN 0 IB_SA IB_CMP IB_GD elmas_bias
 xsense IB_SA IB_SA 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -65,5 +67,19 @@ meas tran step_at when v(INP)=inn rise=1 > /dev/null
 meas tran out_at when v(OUT)=half rise=1 > /dev/null
 let delay_ns = 1e9 * (out_at - step_at)
 echo "delay_ns = $&delay_ns"
+
+* same at code 0's reference with 200 ns edges, the slowest case of the threshold search
+alterparam inn=0.19
+alterparam v0={0.9*inn}
+alterparam v1={0.9*inn}
+alterparam t2={hold+200n}
+alterparam v2={1.1*inn}
+alterparam v3={1.1*inn}
+reset
+tran 1n 25u 0 2n
+meas tran low_step_at when v(INP)=0.19 rise=1 > /dev/null
+meas tran low_out_at when v(OUT)=half rise=1 > /dev/null
+let delay_low_ref_ns = 1e9 * (low_out_at - low_step_at)
+echo "delay_low_ref_ns = $&delay_low_ref_ns"
 .endc
 .end
