@@ -9,7 +9,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl layout test demo clean
+.PHONY: all netlists rtl layout test demo crossings clean
 all: netlists rtl layout
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -49,6 +49,25 @@ DEMO_RUN := $(BUILD)/signoff/elmas.sim.guard/spec/guard/tt
 demo: all
 	signoff sim signoff/elmas.toml guard --corner tt
 	python3 -m elmas.demo $(DEMO_RUN)/guard.dat $(DEMO_RUN)/guard.png
+
+# Run each block's shortest bench once at the crossings of the specification's ranges
+# One simulation runs at a time, and every run goes on after a miss, so the log is complete.
+CROSSING_CONFIG := crossings/elmas.toml
+CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := drop startup comparator stability offset
+crossings: netlists rtl
+	@mkdir -p $(BUILD)/crossings
+	@rm -f $(BUILD)/crossings/summary.txt
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner \
+	      --out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1; \
+	    grep -h -e "^$$bench " -e "^row " $(BUILD)/crossings/$$bench-$$corner.log \
+	      | tee -a $(BUILD)/crossings/summary.txt; \
+	  done; \
+	done
+	@! grep -q -e "missed" -e "not measured" $(BUILD)/crossings/summary.txt
 
 clean:
 	rm -rf $(BUILD)
