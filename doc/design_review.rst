@@ -93,3 +93,68 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
      - The procedure checks the ratio V(VSENSE) / V(IREF) against the range of codes 0 to 15, and
        keeps only wide absolute windows that catch an open or shorted pin.
      - ``test_high_rppd_and_high_replica_still_trims`` in ``tests/test_trim.py``.
+
+Review of the transistor-level build
+------------------------------------
+
+A second review read the schematic build's netlists, benches and waveforms. The rows below answer
+the findings that concern the gate driver, the bias start-up and the trim bench. Figures are from
+single-bench runs of ``signoff sim`` on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The 40 um pull-up cut 200 mA in 1.73 ns on the trip bench at tt, and with 1 nH and
+       0.1 ohm of package VIN rose 10.1% over the source (17.1% at ff_cold in a short deck of
+       the switch and driver alone).
+     - Overstress of every block on VIN
+     - The pull-up is a 1.25 mA current source, mirrored from the driver's bias while it is on,
+       with a weak keeper for start-up. Every whole-guard deck, the drop bench and the trim bench
+       take VIN from one bench supply with 20 mohm, 1 nH and 0.1 ohm of package and 100 pF at the
+       pin.
+     - ``trip.vin_peak_pct`` (at most 10%) and ``trip.turnoff_ns`` (20 ns to 40 ns), own rows.
+       26.9 ns to 33.7 ns and 0.75% to 1.09% over the five corners, with trip_response at
+       1.06 us to 1.26 us.
+   * - R13
+     - The startup bench judged each branch against its own end value, printed every branch
+       under one name and ran no dip.
+     - A check that cannot fail
+     - Every branch, the core's two included, is judged against 1 uA +-5% after a fast and a
+       slow ramp and after dips to 0.6 V and 0.4 V, and is printed under its own name. A run
+       that never enters the window prints no settling time, so the row fails.
+     - ``startup.settle_us``. A scratch copy with the start-up device MP7 removed still started
+       at tt (settle_us 1.056 us on the fast ramp against 0.048 us), by leakage as VIN passes
+       0.4 V to 0.6 V. A second scratch copy with R1 opened, which never starts, printed
+       branches of 0.0004 nA to 0.0014 nA and no settle_us, and the row was reported as not
+       measured. The present bias misses the window at ss_cold (0.941 uA) and ff_hot
+       (1.147 uA), which stands on the pending list.
+   * - R17
+     - A 1 Mohm meter on V(IREF) and V(VSENSE) trims one code high.
+     - Trims one code high
+     - The trim bench loads both pins with 10 Mohm while it reads them.
+     - The trim bench at every corner. The reading inside RAMP and the one-frame average are not
+       changed.
+   * - R18
+     - Three fine attempts after the coarse ramp of code 15 end past the 250 us of the run.
+     - A threshold never found, or a wrong one
+     - The bench sizes the run from its longest search (408.7 us, and 557.8 us with the
+       background code at tt), fails before simulating where that exceeds 600 us, and checks
+       each ramp against the run's end before it starts.
+     - ``test_search_length_counts_every_ramp``, ``test_search_that_cannot_fit_fails_before_running``
+       and ``test_ramp_past_the_run_end_fails`` in ``tests/test_benches_trim.py``.
+   * - R20
+     - The test-floor trim counts the core's own current, about +2.5% of threshold per mA.
+     - Good dies fail
+     - The code is scaled by 40 mA over the switch current, which is the VIN current less the
+       guard's quiescent current and the replica's share. At tt the trim bench also trims with
+       3 mA of background current one frame later.
+     - ``trim.background_shift_pct`` (-0.14% and -0.11% on two samples at tt) and
+       ``trim.threshold_background_ma``. Tests at 0 mA and 3 mA, an uncorrected reading, an
+       inverted ratio and a current off by a factor of 2 in ``tests/test_trim.py``.
