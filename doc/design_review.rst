@@ -132,7 +132,7 @@ single-bench runs of ``signoff sim`` on the schematics.
      - ``startup.settle_us``. A scratch copy with the start-up device MP7 removed still started
        at tt (settle_us 1.056 us on the fast ramp against 0.048 us), by leakage as VIN passes
        0.4 V to 0.6 V. A second scratch copy with R1 opened, which never starts, printed
-       branches of 0.0004 nA to 0.0014 nA and no settle_us, and the row was reported as not
+       branches of 0.24 nA to 1.4 nA and no settle_us, and the row was reported as not
        measured. The present bias misses the window at ss_cold (0.941 uA) and ff_hot
        (1.147 uA), which stands on the pending list.
    * - R17
