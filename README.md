@@ -63,6 +63,35 @@ fixed-seed mismatch samples at every corner and give the 3-sigma bound.
 | VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.4 us | ss_cold |
 | Bias within 5% after a fast or slow supply ramp | at most 20 us | 0.25 us | ss_hot |
 
+### Figures since that run
+
+The rows below changed after that CI run, with the current-limited pull-up in the gate driver,
+the bench supply with 1 nH and 0.1 ohm of package in every whole-guard deck, the meter loading and
+current correction in the trim bench, and the startup bench's absolute window. Each figure comes
+from one run of `signoff sim signoff/elmas.toml BENCH --corner CORNER` on the schematic
+(2026-12-24). The whole sign-off has not been run again.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.06 us to 1.26 us | five corners, worst ss_hot |
+| Turn-off of 200 mA, 90% to 10% of the supply current (own row) | 20 ns to 40 ns | 26.9 ns to 33.7 ns | five corners, longest ss_cold |
+| VIN peak at the trip, over the source (own row) | at most 10% | 0.75% to 1.09% | five corners, highest ff_cold |
+| False trips, 0 to 20 mA steps and restart | 0 | 0 | tt, 1.08 V and 1.32 V |
+| Core error 20 us after retry from a latched SCR | at most 2% | 0.34% | tt |
+| Latched SCR current over 48 mA (own row) | at least 0% | 414% | tt |
+| Quiescent current, analog blocks | at most 80 uA | 31.7 uA | tt |
+| Function: trip, 10 us hold-off, retry and restart | met | met | tt |
+| Switch drop at 20 mA | at most 50 mV | 5.41 mV to 11.84 mV | five corners, worst ss_hot |
+| Trip threshold after trim, 2 samples | 36 to 44 mA | 40.53 to 40.55 mA, 40.35 to 40.40 mA | tt, ff_cold |
+| Threshold trimmed with 3 mA of background core current, 2 samples | printed | 40.55 mA (code 8), 39.38 mA (code 7) | tt |
+| Comparator delay at 10% overdrive (own row) | at most 300 ns | 148.1 ns | ss_cold |
+| Bias within 1 uA +-5% after ramps and dips | at most 20 us | 0 us to 0.16 us; not met at ss_cold (0.941 uA) and ff_hot (1.147 uA) | every corner |
+
+The bias row now judges every branch against 1 uA +-5% instead of its own end value, and the bias
+misses that window at ss_cold and ff_hot by its temperature and process drift, so the row stands
+in `signoff/pending`. The crossings of the specification's ranges (fast MOS at 125 C and 1.08 V,
+and each process with the other passives) are recorded in `doc/crossings.rst`.
+
 The threshold is judged on the schematic here, while the specification holds it on the extracted
 core, so this row is signed off only once the layouts are drawn and extracted. The model,
 sequencer and flow rows have no bench yet and stand in `signoff/pending`.
@@ -88,6 +117,13 @@ slew. From 46 us a persisting 60 mA overcurrent trips it again, and the retry en
 SW_FULL rises.
 
 ![Guard bench at tt](doc/guard_tt.png)
+
+Run each block's shortest bench once at the crossings of the specification's ranges, outside CI,
+and read the summary in `build/crossings/summary.txt`:
+
+```
+make crossings
+```
 
 Run the tests:
 
@@ -117,10 +153,19 @@ not met or not built yet stand in `signoff/pending` with their reasons.
 ## Trim
 
 The trim forces 40 mA at 27 C and 1.2 V with code 15, reads V(VSENSE) and V(IREF) in one
-amplifying phase, and computes the code from their ratio with the comparator's nominal rising trip
-point removed (`elmas/trim.py`). Because V(IREF) is the ladder top, no absolute resistance enters.
-The procedure fails with a message if TRIP rose, if a pin reads outside a wide window that only an
-open or shorted pin would leave, or if the code falls outside 0 to 15.
+amplifying phase with a meter of at least 10 Mohm, and computes the code from their ratio with the
+comparator's nominal rising trip point removed (`elmas/trim.py`). Because V(IREF) is the ladder
+top, no absolute resistance enters. The core draws its own current while the tester forces its
+load, so you also note the VIN current. The switch current I_sw is the VIN current less the
+guard's quiescent current (32 uA) and the replica's share, and the code is
+round(43 × V(VSENSE) × (40 mA / I_sw) / (1.016 × V(IREF)) − 28). The procedure fails with a message
+if TRIP rose, if a pin reads outside a wide window that only an open or shorted pin would leave,
+if I_sw lies outside 30 mA to 50 mA, or if the code falls outside 0 to 15.
+
+The trim bench loads both pins with 10 Mohm during the reading, and at tt it trims a second time
+one frame later with 3 mA of background core current (trim.background_code,
+trim.background_shift_pct and trim.threshold_background_ma). It sizes its run from its longest
+threshold search and fails before simulating if that search cannot fit.
 
 ## Files
 
@@ -132,6 +177,7 @@ open or shorted pin would leave, or if the code falls outside 0 to 15.
 | `benches/` | ngspice benches; `benches/lib/` holds the bench load, SCR and drivers |
 | `elmas/` | Trim procedure, waveform figures, stability and trim command benches |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `crossings/` | Configuration of the crossings of the specification's ranges, run by `make crossings` |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
 | `doc/` | Design review table and notes on design failures |
 
@@ -156,6 +202,10 @@ samples at each corner, and load_steps runs two supplies.
 | trip | 5 | 70 | 71 | 70 | 79 | 71 |
 | scr | 5 | 114 | 122 | 116 | 120 | 120 |
 | guard | 5 | 184 | 190 | 160 | 165 | 153 |
+
+The trim bench now costs 28 s to 31 s of CPU a sample at ff_cold and 30 s to 39 s at tt, where it
+reads a second frame with background current and, on one sample of two, searched a second code
+(one sample each in `signoff sim`, 2026-12-24). The whole-guard benches were not timed again.
 
 The runs add up to about 8700 s, and the whole CI run (`.ci/run`, with installs, build, sign-off,
 the planted fault and the tests) took 19 minutes on 8 cores.
