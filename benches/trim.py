@@ -239,14 +239,16 @@ class Bench:
         self.set_meters(OPEN_OHMS)
         self.session.command("alter vbackground dc=0")
 
+        # Each reading counts a trip from its own frame up to its window's end
         readings = []
-        for window in windows:
+        for index, window in enumerate(windows):
+            upto = wave["time"] <= window[1]
             readings.append({
                 "v_sense": threshold.window_average(wave["time"], wave["vsense"], *window),
                 "v_iref": threshold.window_average(wave["time"], wave["iref"], *window),
                 "vin_current": threshold.window_average(wave["time"], wave["isupply"], *window),
-                "tripped": threshold.exceeds(wave["time"], wave["trip_raw"], TRIM_VDD / 2,
-                                             READ_FROM),
+                "tripped": threshold.exceeds(wave["time"][upto], wave["trip_raw"][upto],
+                                             TRIM_VDD / 2, READ_FROM + index * FRAME),
             })
         return readings
 
