@@ -102,6 +102,11 @@ its figures stand for that schematic only.
 The comparator bench also printed the delay at code 0's reference with 200 ns edges
 (delay_low_ref_ns): 190.3 ns, 162.1 ns and 214.2 ns.
 
+The gate driver's turn-off has no bench of its own in this configuration. A short scratch deck of
+the switch, the gate driver and the bias with the bench supply (not committed, same day) cut
+200 mA in 26.5 ns, 26.6 ns and 34.2 ns with VIN at most 1.24% over the source, inside the
+20 ns to 40 ns of the trip bench's row.
+
 Every block works at the three crossings. The one row missed is bias_startup, at all three. The
 bias starts after both ramps and both dips, but its branches settle outside 1 uA +-5%, and further
 out than at the signed-off corners, because its current is a threshold step over an rppd resistor:

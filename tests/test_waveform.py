@@ -154,3 +154,13 @@ def test_peak_needs_samples_and_a_positive_reference():
         peak_over_pct(time, vin, 1.2, 2.0, 3.0)
     with pytest.raises(MeasurementError):
         peak_over_pct(time, vin, 0.0, 0.0, 1.0)
+
+
+def test_peak_takes_the_highest_bump_in_either_order():
+    time = np.linspace(0.0, 1.0, 1001)
+    early = (time > 0.2) & (time < 0.25)
+    late = (time > 0.7) & (time < 0.75)
+    first_high = np.where(early, 1.32, np.where(late, 1.26, 1.2))
+    last_high = np.where(early, 1.26, np.where(late, 1.32, 1.2))
+    assert peak_over_pct(time, first_high, 1.2, 0.0, 1.0) == pytest.approx(10.0)
+    assert peak_over_pct(time, last_high, 1.2, 0.0, 1.0) == pytest.approx(10.0)
