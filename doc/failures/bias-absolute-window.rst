@@ -17,6 +17,14 @@ coefficient of 3100 ppm/K cancels most of the drift, and varied the length of MN
 0.5 um at the same W/L. The narrowest spread over the five corners was 1.13 to 1 (MN1 at 0.2 um,
 20% of R1 in rsil), against 1.22 to 1 now, and no variant came within +-5%, because the fast and
 slow corners still differ by about 10% at one temperature.
-No fix is made yet. A reference that holds +-5% needs a resistor or a trim that tracks the
-threshold step over process, and the row stands in signoff/pending until then. The blocks that
-take these currents meet every other row with the present spread.
+The fix is in the bench, not the bias. The blocks that take these currents are sized for this
+spread and meet every other row with it, so the window is set around each branch's nominal current
+at the corner, which the bench takes from a DC operating point at full supply, guided to the on
+state by a nodeset that the transient from zero never sees. That nominal must itself lie within
+1 uA +-30%, the design's spread, or the bench prints no settling time. The branches then settle at
+once at ss_cold (0.196 us) and ff_hot (0.038 us), schematic, `signoff sim` of the startup bench.
+
+Two scratch copies (not committed) showed what the row now sees. With R1 made 1000 times longer, a
+bias that carries only nanoamps, the nominal fell outside 1 uA +-30% and the row was not measured,
+which fails. With the start-up device MP7 removed, the bias still started on leakage, in 1.06 us at
+tt and 14.1 us at ss_cold, so the row passed there, close to its 20 us limit at ss_cold.
