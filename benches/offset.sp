@@ -46,7 +46,14 @@ meas tran fg_high max v(xcore.xsense.FG) from=9.7u to=10.2u
 meas tran fg_low min v(xcore.xsense.FG) from=9.7u to=10.2u
 meas tran sense_before find v(VSENSE) at=9.69u
 meas tran sense_high max v(VSENSE) from=9.7u to=10.2u
-let fg_step = 1e3 * max(abs(fg_high - fg_before), abs(fg_low - fg_before))
+* the larger of the two excursions, with its sign
+let fg_up = fg_high - fg_before
+let fg_down = fg_low - fg_before
+if abs(fg_up) gt abs(fg_down)
+  let fg_step = 1e3 * fg_up
+else
+  let fg_step = 1e3 * fg_down
+end
 let sense_kick = 1e3 * (sense_high - sense_before)
 
 * the same die at the trim condition
