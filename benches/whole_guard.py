@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from elmas.threshold import ThresholdError, window_average
+from elmas.trim import CODES, RISING_HYSTERESIS, threshold_ma
 from elmas.waveform import (MeasurementError, count_crossings, entered_band, fall_time,
                             first_crossing, peak_over_pct, read_wrdata, value_at)
 
@@ -14,7 +15,8 @@ RESPONSE_LIMIT = 2e-6
 HOLD_OFF = 10e-6
 HOLD_OFF_TOLERANCE = 0.2e-6
 CORE_ERROR_LIMIT = 0.02
-HIGHEST_THRESHOLD_MA = 48.0
+# Highest code's nominal rising trip point, 48.5 mA
+HIGHEST_TRIP_MA = threshold_ma(CODES[-1]) * (1 + RISING_HYSTERESIS)
 
 # Load levels, in amps on the ILOAD node
 STEP_LEVEL = 35e-3
@@ -125,7 +127,7 @@ def scr(wave):
         "core_error_pct": abs(value_at(time, _core_error(wave), check)) * 100,
         "scr_state": value_at(time, wave["scr_state"], check),
         "latched_ma": latched,
-        "latched_margin_pct": 100 * (latched / HIGHEST_THRESHOLD_MA - 1),
+        "latched_margin_pct": 100 * (latched / HIGHEST_TRIP_MA - 1),
     }
 
 

@@ -67,7 +67,7 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
      - The bench SCR releases below 1.0 V, the SCR bench carries a 10 mA background load, the
        load sink falls off as tanh(V / 0.1 V), and VIN has 20 mohm of source impedance.
      - ``scr.core_error_pct`` at every corner, and ``scr.latched_margin_pct`` (latched current
-       over the highest trimmed threshold, 48 mA), own row.
+       over the highest code's rising trip point, 48.5 mA), own row.
    * - R8
      - The CI time of the sampled rows was estimated at a best case.
      - Risks the CI time limit

@@ -154,7 +154,7 @@ def test_scr_error_twenty_microseconds_after_the_retry():
     figures = whole_guard.scr(wave)
     assert figures["core_error_pct"] == pytest.approx(5.0, abs=0.01)
     assert figures["latched_ma"] == pytest.approx(310.0)
-    assert figures["latched_margin_pct"] == pytest.approx(100 * (310.0 / 48.0 - 1))
+    assert figures["latched_margin_pct"] == pytest.approx(100 * (310.0 / 48.54 - 1), abs=0.1)
     assert figures["scr_state"] == pytest.approx(0.0)
 
 
