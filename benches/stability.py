@@ -47,7 +47,7 @@ GATE_STEPS = 12
 
 # Follower gate guesses that start Newton near the closed loop. The cold corners do not converge
 # from zero. In RAMP the follower sits far lower because the core is held low.
-FOLLOWER_BELOW_VDD = 0.55
+FOLLOWER_BELOW_VDD = {"1ma": 0.4, "35ma": 0.68}
 FOLLOWER_IN_RAMP = 0.25
 
 
@@ -293,7 +293,7 @@ def main():
 
     # Measure the sense loop with the nulling correction held
     for label, current in LOADS:
-        guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD)
+        guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD[label])
         frequency, gain = amplifying(bench, "amplifying_%s" % label, follower, held[label], guess,
                                      load=current)
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)

@@ -65,89 +65,79 @@ C {lab_pin.sym} 860 230 0 1 {name=l31 lab=amp}
 C {lab_pin.sym} 860 200 0 1 {name=l32 lab=VIN}
 T {true phase for the switches} 900 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 170 0 1 {name=l33 lab=VBN}
-C {lab_pin.sym} 1240 200 0 0 {name=l34 lab=VBN}
-C {lab_pin.sym} 1280 230 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1280 200 0 1 {name=l36 lab=VSS}
-T {bias unit, 1 uA from the bias cell} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MNBC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 1 {name=l37 lab=IB}
-C {lab_pin.sym} 1660 200 0 0 {name=l38 lab=IB}
-C {lab_pin.sym} 1700 230 0 1 {name=l39 lab=VBN}
-C {lab_pin.sym} 1700 200 0 1 {name=l40 lab=VSS}
-T {stacked diode, long so the cascode gate leaves 0.2 V on the units at ff_hot} 1740 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 170 0 1 {name=l1004 lab=IB}
+C {lab_pin.sym} 1240 200 0 0 {name=l1005 lab=IB}
+C {lab_pin.sym} 1280 230 0 1 {name=l1006 lab=VSS}
+C {lab_pin.sym} 1280 200 0 1 {name=l1007 lab=VSS}
+T {bias unit, 1 uA from the bias cell; every sink below is a repeat of it} 1320 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 200 0 0 {name=RP w=0.5u l=430u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 170 0 0 {name=l1092 lab=VIN}
+C {lab_pin.sym} 1680 230 0 0 {name=l1093 lab=PR}
+T {1.8 times the bias cell's resistor; 0.2 V to 0.25 V over the folding sources} 1740 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNT l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l41 lab=TAIL0}
-C {lab_pin.sym} -20 400 0 0 {name=l42 lab=VBN}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 20 400 0 1 {name=l44 lab=VSS}
-T {main tail, 8 units for 8 uA} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 400 0 0 {name=MNTC l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l45 lab=TAIL}
-C {lab_pin.sym} 400 400 0 0 {name=l46 lab=IB}
-C {lab_pin.sym} 440 430 0 1 {name=l47 lab=TAIL0}
-C {lab_pin.sym} 440 400 0 1 {name=l48 lab=VSS}
-T {tail cascode, NMOS output resistance is poor here} 480 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 370 0 1 {name=l1008 lab=TAIL}
+C {lab_pin.sym} -20 400 0 0 {name=l1009 lab=IB}
+C {lab_pin.sym} 20 430 0 1 {name=l1010 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l1011 lab=VSS}
+T {main tail, 8 units for 8 uA; no cascode, the thick-oxide pair leaves 0.26 V at ss_cold} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MPN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 370 0 1 {name=l1096 lab=VIN}
+C {lab_pin.sym} 400 400 0 0 {name=l1097 lab=VBP}
+C {lab_pin.sym} 440 430 0 1 {name=l1098 lab=VCN}
+C {lab_pin.sym} 440 400 0 1 {name=l1099 lab=VIN}
+T {1 uA into the NMOS cascode reference} 480 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MNTN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 370 0 1 {name=l49 lab=TAILN}
-C {lab_pin.sym} 820 400 0 0 {name=l50 lab=VBN}
-C {lab_pin.sym} 860 430 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 860 400 0 1 {name=l52 lab=VSS}
-T {nulling tail, one unit; no cascode room under the nulling pair} 900 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 370 0 1 {name=l1012 lab=TAILN}
+C {lab_pin.sym} 820 400 0 0 {name=l1013 lab=IB}
+C {lab_pin.sym} 860 430 0 1 {name=l1014 lab=VSS}
+C {lab_pin.sym} 860 400 0 1 {name=l1015 lab=VSS}
+T {nulling tail, one unit} 900 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 400 0 0 {name=MN6 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l53 lab=OUT2}
-C {lab_pin.sym} 1240 400 0 0 {name=l54 lab=VBN}
-C {lab_pin.sym} 1280 430 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1280 400 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1280 370 0 1 {name=l1016 lab=OUT2}
+C {lab_pin.sym} 1240 400 0 0 {name=l1017 lab=IB}
+C {lab_pin.sym} 1280 430 0 1 {name=l1018 lab=VSS}
+C {lab_pin.sym} 1280 400 0 1 {name=l1019 lab=VSS}
 T {second-stage sink, 5 uA; uncascoded to keep the low swing} 1320 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=MN5D l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l57 lab=VREF0}
-C {lab_pin.sym} 1660 400 0 0 {name=l58 lab=VBN}
-C {lab_pin.sym} 1700 430 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1700 400 0 1 {name=l60 lab=VSS}
-T {dummy branch, 1 uA} 1740 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN5DC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l61 lab=VREF}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=IB}
-C {lab_pin.sym} 20 630 0 1 {name=l63 lab=VREF0}
-C {lab_pin.sym} 20 600 0 1 {name=l64 lab=VSS}
-T {dummy branch cascode} 60 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 370 0 1 {name=l1020 lab=VREF}
+C {lab_pin.sym} 1660 400 0 0 {name=l1021 lab=IB}
+C {lab_pin.sym} 1700 430 0 1 {name=l1022 lab=VSS}
+C {lab_pin.sym} 1700 400 0 1 {name=l1023 lab=VSS}
+T {dummy sink, one fifth of the second stage, drain at the second stage's level} 1740 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l1100 lab=VCN}
+C {lab_pin.sym} -20 600 0 0 {name=l1101 lab=VCN}
+C {lab_pin.sym} 20 630 0 1 {name=l1102 lab=NR}
+C {lab_pin.sym} 20 600 0 1 {name=l1103 lab=VSS}
+T {cascode reference at the output cascodes' density, so SA and SB sit at NR} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MNPB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l65 lab=VBP0}
-C {lab_pin.sym} 400 600 0 0 {name=l66 lab=VBN}
-C {lab_pin.sym} 440 630 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 440 600 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 440 570 0 1 {name=l1024 lab=VBP}
+C {lab_pin.sym} 400 600 0 0 {name=l1025 lab=IB}
+C {lab_pin.sym} 440 630 0 1 {name=l1026 lab=VSS}
+C {lab_pin.sym} 440 600 0 1 {name=l1027 lab=VSS}
 T {2 uA into the folding-source diode} 480 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MNPBC l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 1 {name=l69 lab=VBP}
-C {lab_pin.sym} 820 600 0 0 {name=l70 lab=IB}
-C {lab_pin.sym} 860 630 0 1 {name=l71 lab=VBP0}
-C {lab_pin.sym} 860 600 0 1 {name=l72 lab=VSS}
-T {cascode of the above} 900 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RN w=0.5u l=340u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 570 0 0 {name=l1104 lab=NR}
+C {lab_pin.sym} 840 630 0 0 {name=l1105 lab=VSS}
+T {0.2 V over the mirror; tracks the bias cell's resistor} 900 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=MNPC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 1 {name=l73 lab=VBPC0}
-C {lab_pin.sym} 1240 600 0 0 {name=l74 lab=VBN}
-C {lab_pin.sym} 1280 630 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1280 600 0 1 {name=l76 lab=VSS}
-T {1 uA into the PMOS cascode diode} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MNPCC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 1 {name=l77 lab=VBPC}
-C {lab_pin.sym} 1660 600 0 0 {name=l78 lab=IB}
-C {lab_pin.sym} 1700 630 0 1 {name=l79 lab=VBPC0}
-C {lab_pin.sym} 1700 600 0 1 {name=l80 lab=VSS}
-T {cascode of the above} 1740 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 570 0 1 {name=l1028 lab=VBPC}
+C {lab_pin.sym} 1240 600 0 0 {name=l1029 lab=IB}
+C {lab_pin.sym} 1280 630 0 1 {name=l1030 lab=VSS}
+C {lab_pin.sym} 1280 600 0 1 {name=l1031 lab=VSS}
+T {1 uA into the PMOS cascode reference} 1320 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l81 lab=VIN}
 C {lab_pin.sym} -20 800 0 0 {name=l82 lab=VBP}
 C {lab_pin.sym} 20 830 0 1 {name=l83 lab=VBP}
 C {lab_pin.sym} 20 800 0 1 {name=l84 lab=VIN}
 T {folding-source diode, 2 fingers of the folding unit} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MPC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 770 0 1 {name=l85 lab=VIN}
-C {lab_pin.sym} 400 800 0 0 {name=l86 lab=VBPC}
-C {lab_pin.sym} 440 830 0 1 {name=l87 lab=VBPC}
-C {lab_pin.sym} 440 800 0 1 {name=l88 lab=VIN}
-T {cascode gate diode, narrow so the folding sources keep 0.17 V} 480 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 770 0 1 {name=l1032 lab=PR}
+C {lab_pin.sym} 400 800 0 0 {name=l1033 lab=VBPC}
+C {lab_pin.sym} 440 830 0 1 {name=l1034 lab=VBPC}
+C {lab_pin.sym} 440 800 0 1 {name=l1035 lab=VIN}
+T {cascode reference at the cascodes' density, so FA sits at PR} 480 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=SZA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 770 0 1 {name=l89 lab=VIN}
 C {lab_pin.sym} 820 800 0 0 {name=l90 lab=azb}
@@ -184,29 +174,29 @@ C {lab_pin.sym} 820 1000 0 0 {name=l110 lab=ampb}
 C {lab_pin.sym} 860 1030 0 1 {name=l111 lab=VCORE}
 C {lab_pin.sym} 860 1000 0 1 {name=l112 lab=VIN}
 T {input link} 900 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=M1A l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 1 {name=l113 lab=FA}
-C {lab_pin.sym} 1240 1000 0 0 {name=l114 lab=GA}
-C {lab_pin.sym} 1280 1030 0 1 {name=l115 lab=TAIL}
-C {lab_pin.sym} 1280 1000 0 1 {name=l116 lab=VSS}
-T {main pair, VREP side; W/L of 2 keeps 0.37 V of Vgs for fold headroom at ff_hot} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1000 0 0 {name=M1B l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l117 lab=FB}
-C {lab_pin.sym} 1660 1000 0 0 {name=l118 lab=GB}
-C {lab_pin.sym} 1700 1030 0 1 {name=l119 lab=TAIL}
-C {lab_pin.sym} 1700 1000 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=M1A l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 1 {name=l1036 lab=FA}
+C {lab_pin.sym} 1240 1000 0 0 {name=l1037 lab=GA}
+C {lab_pin.sym} 1280 1030 0 1 {name=l1038 lab=TAIL}
+C {lab_pin.sym} 1280 1000 0 1 {name=l1039 lab=VSS}
+T {main pair, thick oxide: its 0.7 V Vgs at VIN leaves the pair 0.25 V over saturation at ff_hot} 1320 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=M1B l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 1 {name=l1040 lab=FB}
+C {lab_pin.sym} 1660 1000 0 0 {name=l1041 lab=GB}
+C {lab_pin.sym} 1700 1030 0 1 {name=l1042 lab=TAIL}
+C {lab_pin.sym} 1700 1000 0 1 {name=l1043 lab=VSS}
 T {main pair, VCORE side} 1740 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M2A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=FB}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=NA}
-C {lab_pin.sym} 20 1230 0 1 {name=l123 lab=TAILN}
-C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=VSS}
-T {nulling pair, 0.5 uA each for about a tenth of the main gm} 60 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=M2B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1170 0 1 {name=l125 lab=FA}
-C {lab_pin.sym} 400 1200 0 0 {name=l126 lab=NB}
-C {lab_pin.sym} 440 1230 0 1 {name=l127 lab=TAILN}
-C {lab_pin.sym} 440 1200 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M2A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l1044 lab=FB}
+C {lab_pin.sym} -20 1200 0 0 {name=l1045 lab=NA}
+C {lab_pin.sym} 20 1230 0 1 {name=l1046 lab=TAILN}
+C {lab_pin.sym} 20 1200 0 1 {name=l1047 lab=VSS}
+T {nulling pair, 0.5 uA each, wide so the nulling tail keeps 60 mV at ss_cold} 60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=M2B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1170 0 1 {name=l1048 lab=FA}
+C {lab_pin.sym} 400 1200 0 0 {name=l1049 lab=NB}
+C {lab_pin.sym} 440 1230 0 1 {name=l1050 lab=TAILN}
+C {lab_pin.sym} 440 1200 0 1 {name=l1051 lab=VSS}
 T {nulling pair, crossed drains give negative feedback from O1} 480 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=M3A l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 1 {name=l129 lab=VIN}
@@ -220,42 +210,42 @@ C {lab_pin.sym} 1240 1200 0 0 {name=l134 lab=VBP}
 C {lab_pin.sym} 1280 1230 0 1 {name=l135 lab=FB}
 C {lab_pin.sym} 1280 1200 0 1 {name=l136 lab=VIN}
 T {folding source} 1320 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=M4A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l137 lab=FA}
-C {lab_pin.sym} 1660 1200 0 0 {name=l138 lab=VBPC}
-C {lab_pin.sym} 1700 1230 0 1 {name=l139 lab=CA}
-C {lab_pin.sym} 1700 1200 0 1 {name=l140 lab=VIN}
-T {folded cascode, 1 uA} 1740 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M4B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l141 lab=FB}
-C {lab_pin.sym} -20 1400 0 0 {name=l142 lab=VBPC}
-C {lab_pin.sym} 20 1430 0 1 {name=l143 lab=O1}
-C {lab_pin.sym} 20 1400 0 1 {name=l144 lab=VIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=M4A l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l1052 lab=FA}
+C {lab_pin.sym} 1660 1200 0 0 {name=l1053 lab=VBPC}
+C {lab_pin.sym} 1700 1230 0 1 {name=l1054 lab=CA}
+C {lab_pin.sym} 1700 1200 0 1 {name=l1055 lab=VIN}
+T {folded cascode, 1.5 uA} 1740 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M4B l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l1056 lab=FB}
+C {lab_pin.sym} -20 1400 0 0 {name=l1057 lab=VBPC}
+C {lab_pin.sym} 20 1430 0 1 {name=l1058 lab=O1}
+C {lab_pin.sym} 20 1400 0 1 {name=l1059 lab=VIN}
 T {folded cascode, output side} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1400 0 0 {name=M8A l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1370 0 1 {name=l145 lab=CA}
-C {lab_pin.sym} 400 1400 0 0 {name=l146 lab=IB}
-C {lab_pin.sym} 440 1430 0 1 {name=l147 lab=SA}
-C {lab_pin.sym} 440 1400 0 1 {name=l148 lab=VSS}
-T {mirror cascode} 480 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=M8B l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 1 {name=l149 lab=O1}
-C {lab_pin.sym} 820 1400 0 0 {name=l150 lab=IB}
-C {lab_pin.sym} 860 1430 0 1 {name=l151 lab=SB}
-C {lab_pin.sym} 860 1400 0 1 {name=l152 lab=VSS}
-T {mirror cascode, output side} 900 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1400 0 0 {name=M7A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1370 0 1 {name=l153 lab=SA}
-C {lab_pin.sym} 1240 1400 0 0 {name=l154 lab=CA}
-C {lab_pin.sym} 1280 1430 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 1280 1400 0 1 {name=l156 lab=VSS}
-T {low-voltage cascode mirror} 1320 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=M7B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 1 {name=l157 lab=SB}
-C {lab_pin.sym} 1660 1400 0 0 {name=l158 lab=CA}
-C {lab_pin.sym} 1700 1430 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1700 1400 0 1 {name=l160 lab=VSS}
-T {low-voltage cascode mirror} 1740 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1400 0 0 {name=M8A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1370 0 1 {name=l1060 lab=CA}
+C {lab_pin.sym} 400 1400 0 0 {name=l1061 lab=VCN}
+C {lab_pin.sym} 440 1430 0 1 {name=l1062 lab=SA}
+C {lab_pin.sym} 440 1400 0 1 {name=l1063 lab=VSS}
+T {mirror cascode, gate from the low-voltage cascode reference} 480 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=M8B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1370 0 1 {name=l1064 lab=O1}
+C {lab_pin.sym} 820 1400 0 0 {name=l1065 lab=VCN}
+C {lab_pin.sym} 860 1430 0 1 {name=l1066 lab=SB}
+C {lab_pin.sym} 860 1400 0 1 {name=l1067 lab=VSS}
+T {output cascode} 900 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=M7A l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1370 0 1 {name=l1068 lab=SA}
+C {lab_pin.sym} 1240 1400 0 0 {name=l1069 lab=CA}
+C {lab_pin.sym} 1280 1430 0 1 {name=l1070 lab=VSS}
+C {lab_pin.sym} 1280 1400 0 1 {name=l1071 lab=VSS}
+T {mirror, thick oxide: its Vgs leaves room for the cascode above SA at ff_hot} 1320 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1400 0 0 {name=M7B l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1370 0 1 {name=l1072 lab=SB}
+C {lab_pin.sym} 1660 1400 0 0 {name=l1073 lab=CA}
+C {lab_pin.sym} 1700 1430 0 1 {name=l1074 lab=VSS}
+C {lab_pin.sym} 1700 1400 0 1 {name=l1075 lab=VSS}
+T {mirror, output side} 1740 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=SNAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l161 lab=O1}
 C {lab_pin.sym} -20 1600 0 0 {name=l162 lab=az}
@@ -288,12 +278,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CAZB model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 0 1770 0 0 {name=l179 lab=NB}
 C {lab_pin.sym} 0 1830 0 0 {name=l180 lab=VSS}
 T {C_az twin} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M5D l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1770 0 1 {name=l181 lab=VIN}
-C {lab_pin.sym} 400 1800 0 0 {name=l182 lab=VREF}
-C {lab_pin.sym} 440 1830 0 1 {name=l183 lab=VREF}
-C {lab_pin.sym} 440 1800 0 1 {name=l184 lab=VIN}
-T {dummy of one second-stage finger at its current density} 480 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M5D l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1770 0 1 {name=l1076 lab=VIN}
+C {lab_pin.sym} 400 1800 0 0 {name=l1077 lab=VREF}
+C {lab_pin.sym} 440 1830 0 1 {name=l1078 lab=VREF}
+C {lab_pin.sym} 440 1800 0 1 {name=l1079 lab=VIN}
+T {dummy of one second-stage finger at its current density and drain voltage} 480 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1800 0 0 {name=S5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1770 0 1 {name=l185 lab=O1}
 C {lab_pin.sym} 820 1800 0 0 {name=l186 lab=amp}
@@ -310,16 +300,16 @@ C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CH2 model=cap_cmim w=18u l=18u m=
 C {lab_pin.sym} 1680 1770 0 0 {name=l193 lab=VIN}
 C {lab_pin.sym} 1680 1830 0 0 {name=l194 lab=X2}
 T {C_h2, 0.5 pF hold of the second-stage input} 1740 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M5 l=1u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l195 lab=VIN}
-C {lab_pin.sym} -20 2000 0 0 {name=l196 lab=X2}
-C {lab_pin.sym} 20 2030 0 1 {name=l197 lab=OUT2}
-C {lab_pin.sym} 20 2000 0 1 {name=l198 lab=VIN}
-T {second stage, 5 uA; strong inversion keeps O1 0.45 V below VIN at ff_hot} 60 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=RZ w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 1970 0 0 {name=l199 lab=X2}
-C {lab_pin.sym} 420 2030 0 0 {name=l200 lab=XZ}
-T {30 kohm, a few times 1/gm of the second stage, puts a left-half-plane zero near the saturated-replica crossover} 480 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M5 l=1u w=3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l1080 lab=VIN}
+C {lab_pin.sym} -20 2000 0 0 {name=l1081 lab=X2}
+C {lab_pin.sym} 20 2030 0 1 {name=l1082 lab=OUT2}
+C {lab_pin.sym} 20 2000 0 1 {name=l1083 lab=VIN}
+T {second stage, 5 uA; strong inversion keeps X2 0.5 V below VIN at ff_hot} 60 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1970 0 0 {name=l1088 lab=X2}
+C {lab_pin.sym} 420 2030 0 0 {name=l1089 lab=XZ}
+T {40 kohm, a few times 1/gm of the second stage, puts a left-half-plane zero near the saturated-replica crossover} 480 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1970 0 0 {name=l201 lab=XZ}
 C {lab_pin.sym} 840 2030 0 0 {name=l202 lab=OUT2}
@@ -340,12 +330,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CHOLD model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 0 2170 0 0 {name=l211 lab=VIN}
 C {lab_pin.sym} 0 2230 0 0 {name=l212 lab=FG}
 T {C_hold, 1 pF to VIN, so supply steps reach gate and source alike} 60 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2200 0 0 {name=MPF l=0.4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2170 0 1 {name=l213 lab=VREP}
-C {lab_pin.sym} 400 2200 0 0 {name=l214 lab=FG}
-C {lab_pin.sym} 440 2230 0 1 {name=l215 lab=SENSE}
-C {lab_pin.sym} 440 2200 0 1 {name=l216 lab=VIN}
-T {follower; L of 0.4 um keeps its gate 0.45 V below VIN at 35 uA, ff_hot} 480 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2200 0 0 {name=MPF l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 1 {name=l1084 lab=VREP}
+C {lab_pin.sym} 400 2200 0 0 {name=l1085 lab=FG}
+C {lab_pin.sym} 440 2230 0 1 {name=l1086 lab=SENSE}
+C {lab_pin.sym} 440 2200 0 1 {name=l1087 lab=VIN}
+T {follower; narrow so its gate sits 0.2 V below VIN at 1 uA, ff_hot} 480 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 2200 0 0 {name=CWREP model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 840 2170 0 0 {name=l217 lab=VREP}
 C {lab_pin.sym} 840 2230 0 0 {name=l218 lab=VSS}
