@@ -29,9 +29,14 @@ NULLING_VECTORS = {"NA": "xcore.xsense.na", "NB": "xcore.xsense.nb"}
 ZEROING_HOLDS = {"X2": 0.6, "FG": 0.6}
 
 POINT_VECTORS = {"VCORE": "vcore", "VREP": "xcore.vrep", "FG": "xcore.xsense.fg",
-                 "GATE": "xcore.gate", "SENSE": "vsense"}
+                 "GATE": "xcore.gate", "SENSE": "vsense", "O1": "xcore.xsense.o1",
+                 "X2": "xcore.xsense.x2", "OUT2": "xcore.xsense.out2"}
 
 SWEEP = "ac dec 10 1k 1g"
+
+# First-stage gain at the threshold load
+GAIN_LOAD = "35ma"
+GAIN_SWEEP = "ac lin 1 0.1 0.1"
 LOADS = (("1ma", 1e-3), ("35ma", 35e-3))
 NULLING_LOAD = "1ma"
 
@@ -251,7 +256,38 @@ def amplifying(bench, name, cells, held, nodeset, **options):
     point = bench.operating_point(POINT_VECTORS.values())
     log("%s: %s" % (name.replace("_", " "), ", ".join(
         "%s %.4f V" % (node, point[vector]) for node, vector in POINT_VECTORS.items())))
-    return bench.loop(FOLLOWER_GATE)
+    loop = bench.loop(FOLLOWER_GATE)
+    gain = first_stage_gain(bench) if name.endswith(GAIN_LOAD) else None
+    return point, loop, gain
+
+
+def first_stage_gain(bench):
+    """First-stage gain of the loaded amplifying point, from node voltages at a low frequency.
+
+    The series injection at the follower gate moves VREP, the OTA's inverting input, while VCORE
+    hardly moves, and the first-stage output O1 follows their difference. At 0.1 Hz the Miller
+    capacitor carries nothing, so this is the DC gain of the stage with the second stage on it.
+    """
+    bench.session.command("alter @v.xcore.xsense.vprobe[acmag]=1")
+    bench.session.command("alter @i.xcore.xsense.iprobe[acmag]=0")
+    bench.run(GAIN_SWEEP)
+    output = bench.complex_vector("v(xcore.xsense.o1)", "gain_out")
+    inputs = bench.complex_vector("v(xcore.vrep) - v(vcore)", "gain_in")
+    return gain_from_steps(output[0], inputs[0])
+
+
+def gain_from_steps(output_step, input_step):
+    """Gain in dB of a stage whose output moved by `output_step` for `input_step` at its input."""
+    output_step, input_step = complex(output_step), complex(input_step)
+    if not all(math.isfinite(part) for part in (output_step.real, output_step.imag,
+                                                  input_step.real, input_step.imag)):
+        raise BenchError("the first-stage gain readings are not finite")
+    if abs(input_step) == 0 or abs(output_step) == 0:
+        raise BenchError("the first-stage gain readings are zero")
+    gain = abs(output_step / input_step)
+    log("first stage: output %.4g V for %.4g V at the input, %.1f dB"
+        % (abs(output_step), abs(input_step), 20 * math.log10(gain)))
+    return 20 * math.log10(gain)
 
 
 def closed_loop_guess(core, held, follower):
@@ -294,10 +330,12 @@ def main():
     # Measure the sense loop with the nulling correction held
     for label, current in LOADS:
         guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD[label])
-        frequency, gain = amplifying(bench, "amplifying_%s" % label, follower, held[label], guess,
-                                     load=current)
+        _, (frequency, gain), first_stage = amplifying(bench, "amplifying_%s" % label, follower,
+                                                       held[label], guess, load=current)
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
         figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
+        if first_stage is not None:
+            figures.append(("gain1_db", first_stage))
 
     # Measure the saturated replica while the core charges
     zeroing(bench, "zeroing_ramp", nulling, gate=vdd - 0.55)
@@ -305,7 +343,8 @@ def main():
     held_ramp = {node: bench.scalar(vector) for node, vector in NULLING_VECTORS.items()}
     core_ramp = bench.scalar("vcore")
     guess = closed_loop_guess(core_ramp, held_ramp, FOLLOWER_IN_RAMP)
-    frequency, gain = amplifying(bench, "amplifying_ramp", follower, held_ramp, guess, gate=gate)
+    _, (frequency, gain), _ = amplifying(bench, "amplifying_ramp", follower, held_ramp, guess,
+                                         gate=gate)
     peak = np.max(np.abs(gain))
     if peak < 1:
         log("saturated replica: loop gain peaks at %.1f dB, so the loop has no crossover and no "

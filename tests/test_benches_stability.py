@@ -53,3 +53,20 @@ def test_missing_reading_fails():
         gain = loop_gain(voltage_ratio(load_side, drive_side), current_ratio(probe_current))
     with pytest.raises(StabilityError, match="non-finite"):
         phase_margin(FREQUENCY, gain)
+
+
+def test_first_stage_gain_from_readings():
+    from benches.stability import gain_from_steps
+    print("output 60 mV for 60 uV, then the other way round")
+    assert gain_from_steps(0.06, 60e-6) == pytest.approx(60.0)
+    assert gain_from_steps(-0.06 + 0j, 60e-6) == pytest.approx(60.0)
+    assert gain_from_steps(60e-6, 0.06) == pytest.approx(-60.0)
+    assert gain_from_steps(0.03, 60e-6) == pytest.approx(60.0 - 6.0206, abs=1e-3)
+
+
+def test_first_stage_gain_refuses_garbled_readings():
+    from benches.stability import BenchError, gain_from_steps
+    with pytest.raises(BenchError):
+        gain_from_steps(0.06, 0.0)
+    with pytest.raises(BenchError):
+        gain_from_steps(float("nan"), 1e-6)
