@@ -121,6 +121,26 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).copy()
 
+    def current_plot(self):
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        name = self._lib.ngSpice_CurPlot()
+        if not name:
+            raise SimulationError("ngspice has no current plot")
+        return name.decode()
+
+    def vector_names(self, plot):
+        """Names of the vectors in `plot`."""
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        array = self._lib.ngSpice_AllVecs(plot.encode())
+        names = []
+        index = 0
+        while array and array[index]:
+            names.append(array[index].decode(errors="replace"))
+            index += 1
+        if not names:
+            raise SimulationError("plot %s has no vectors" % plot)
+        return names
+
     def run(self, analysis):
         """Run an analysis in the foreground and fail on any error it printed."""
         self.command(analysis)
