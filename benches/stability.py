@@ -54,6 +54,7 @@ GATE_STEPS = 12
 # from zero. In RAMP the follower sits far lower because the core is held low.
 FOLLOWER_BELOW_VDD = {"1ma": 0.4, "35ma": 0.68}
 FOLLOWER_IN_RAMP = 0.25
+GUESS_SHIFTS = (0.0, -0.05, 0.05, -0.1)
 
 
 class BenchError(RuntimeError):
@@ -251,9 +252,22 @@ def find_gate(bench, vdd):
 
 
 def amplifying(bench, name, cells, held, nodeset, **options):
-    bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=False, holds=held,
-                          nodeset=nodeset, **options))
-    point = bench.operating_point(POINT_VECTORS.values())
+    # Newton from one follower-gate guess fails on some corners, so nearby guesses are tried too
+    point = None
+    for shift in GUESS_SHIFTS:
+        guess = dict(nodeset)
+        for node in ("xcore.xsense.fg", "xcore.xsense.out2"):
+            guess[node] = nodeset[node] + shift
+        bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=False,
+                              holds=held, nodeset=guess, **options))
+        try:
+            point = bench.operating_point(POINT_VECTORS.values())
+            break
+        except BenchError as error:
+            log("%s: no operating point from a follower gate guess of %.3f V (%s)"
+                % (name.replace("_", " "), guess["xcore.xsense.fg"], error))
+    if point is None:
+        raise BenchError("%s: no follower gate guess gave an operating point" % name)
     log("%s: %s" % (name.replace("_", " "), ", ".join(
         "%s %.4f V" % (node, point[vector]) for node, vector in POINT_VECTORS.items())))
     loop = bench.loop(FOLLOWER_GATE)

@@ -179,4 +179,5 @@ Record
       V(SA)     0.2124    0.2125    0.2120
       V(TAIL)    0.6254    0.6257    0.6153
       V(TAILN)    0.6471    0.6471    0.6471
-    worst headroom -26 mV (M5, ff_hot, amp_1ma), aim 50 mV
+    worst headroom, first stage: 53 mV (M7B, ss_hot, amp_40ma), aim 50 mV
+    worst headroom, second stage and follower: -26 mV (M5, ff_hot, amp_1ma), aim 50 mV

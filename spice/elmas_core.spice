@@ -11,7 +11,7 @@ xswitch GATE VIN VCORE VREP elmas_switch
 xdriver SW_ON SW_FULL IB_GD VIN VSS GATE VCORE elmas_gate_driver
 
 * sense loop
-xsense PHI_AZ PHI_AMP IB_SA VIN VSS VCORE VREP VSENSE elmas_sense_amp
+xsense PHI_AZ PHI_AMP IB_SA VIN VSS VCORE VREP VSENSE VREP elmas_sense_amp
 
 * threshold
 xreference CODE0 CODE1 CODE2 CODE3 RAMP_HI VIN VSS VSENSE REF IREF elmas_reference

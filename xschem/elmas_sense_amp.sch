@@ -16,6 +16,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=VCORE}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VREP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=SENSE}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=VREP_SENSE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=azb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHI_AZ}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 1280 830 0 1 {name=l95 lab=GB}
 C {lab_pin.sym} 1280 800 0 1 {name=l96 lab=VIN}
 T {input short to VIN while zeroing} 1320 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 800 0 0 {name=SIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 1 {name=l97 lab=VREP}
+C {lab_pin.sym} 1700 770 0 1 {name=l97 lab=VREP_SENSE}
 C {lab_pin.sym} 1660 800 0 0 {name=l98 lab=amp}
 C {lab_pin.sym} 1700 830 0 1 {name=l99 lab=GA}
 C {lab_pin.sym} 1700 800 0 1 {name=l100 lab=VSS}
@@ -159,7 +160,7 @@ T {input link, transmission gate, passes a low VREP in RAMP} 1740 780 0 0 0.2 0.
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=SIAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l101 lab=GA}
 C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=ampb}
-C {lab_pin.sym} 20 1030 0 1 {name=l103 lab=VREP}
+C {lab_pin.sym} 20 1030 0 1 {name=l103 lab=VREP_SENSE}
 C {lab_pin.sym} 20 1000 0 1 {name=l104 lab=VIN}
 T {input link} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=SIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -297,9 +298,9 @@ C {lab_pin.sym} 1280 1830 0 1 {name=l191 lab=O1}
 C {lab_pin.sym} 1280 1800 0 1 {name=l192 lab=VIN}
 T {stage link} 1320 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CH2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1770 0 0 {name=l193 lab=VIN}
-C {lab_pin.sym} 1680 1830 0 0 {name=l194 lab=X2}
-T {C_h2, 0.5 pF hold of the second-stage input} 1740 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 1770 0 0 {name=l193 lab=X2}
+C {lab_pin.sym} 1680 1830 0 0 {name=l194 lab=VIN}
+T {C_h2, 0.5 pF hold of the second-stage input, X2 on the top plate away from the substrate} 1740 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M5 l=1u w=3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l1080 lab=VIN}
 C {lab_pin.sym} -20 2000 0 0 {name=l1081 lab=X2}
@@ -327,9 +328,9 @@ C {lab_pin.sym} 1700 2030 0 1 {name=l209 lab=OUT2}
 C {lab_pin.sym} 1700 2000 0 1 {name=l210 lab=VIN}
 T {output link} 1740 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CHOLD model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l211 lab=VIN}
-C {lab_pin.sym} 0 2230 0 0 {name=l212 lab=FG}
-T {C_hold, 1 pF to VIN, so supply steps reach gate and source alike} 60 2180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2170 0 0 {name=l211 lab=FG}
+C {lab_pin.sym} 0 2230 0 0 {name=l212 lab=VIN}
+T {C_hold, 1 pF to VIN, so supply steps reach gate and source alike; FG on the top plate} 60 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2200 0 0 {name=MPF l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2170 0 1 {name=l1084 lab=VREP}
 C {lab_pin.sym} 400 2200 0 0 {name=l1085 lab=FG}

@@ -35,5 +35,8 @@ T {VREP} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=SENSE dir=out}
 L 7 80 20 100 20 {}
 T {SENSE} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VREP_SENSE dir=in}
+L 7 -100 40 -80 40 {}
+T {VREP_SENSE} -75 34 0 0 0.2 0.2 {}
 T {@symname} -40 -85 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.2 0.2 {}
