@@ -1,0 +1,143 @@
+"""Nulling loop bench of the sense amplifier with its bias"""
+
+import os
+import sys
+import time
+
+
+
+from benches.stability import BenchError, Bench, current_ratio, margin, voltage_ratio
+from elmas.ngspice import SimulationError
+from elmas.probe import ProbeError, hold_nodes, insert_probe
+from elmas.stability import loop_gain
+
+SENSE_AMP = "elmas_sense_amp"
+BIAS = "elmas_bias"
+NULLING_INPUT = "NA"
+NULLING_GATES = ("az", "azb")
+HOLDS = {"X2": 0.6, "FG": 0.6}
+SWEEP = "ac dec 10 1k 1g"
+
+# Sense resistor of the reference cell at the threshold, as the follower's drain load
+SENSE_LOAD_OHM = 6.2e3
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def subckt_lines(netlist, name):
+    lines = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    raise BenchError("no subcircuit %s in the netlist" % name)
+
+
+def switches_on(netlist, subckt, node, gates):
+    """MOS devices of `subckt` with drain or source on `node` and gate on one of `gates`.
+
+    Names are looked up by connection, because an extracted netlist numbers its devices anew.
+    """
+    found = []
+    wanted = {gate.lower() for gate in gates}
+    for line in subckt_lines(netlist, subckt):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 6 or not words[0][0] in "xXmM" or "mos" not in words[5].lower():
+            continue
+        drain, gate, source = words[1:4]
+        if gate.lower() in wanted and node in (drain, source):
+            found.append(words[0])
+    if not found:
+        raise BenchError("no switch with its gate on %s reaches %s in %s"
+                         % ("/".join(gates), node, subckt))
+    return found
+
+
+def ports(netlist, name):
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError("no subcircuit %s in the netlist" % name)
+
+
+def deck(header, cells, sense_ports, bias_ports):
+    connections = {"PHI_AZ": "VIN", "PHI_AMP": "0", "IB": "IB_SA", "VIN": "VIN", "VSS": "0",
+                   "VCORE": "VIN", "VREP": "VIN", "VREP_SENSE": "VIN", "SENSE": "SENSE"}
+    bias = {"VIN": "VIN", "VSS": "0", "IB_SA": "IB_SA", "IB_CMP": "0", "IB_GD": "0"}
+    try:
+        sense = " ".join(connections[port.upper()] for port in sense_ports)
+        bias_line = " ".join(bias[port.upper()] for port in bias_ports)
+    except KeyError as unknown:
+        raise BenchError("the bench does not know port %s" % unknown) from None
+    lines = ["* nulling loop of the sense amplifier", ".include %s" % header, cells,
+             ".param probe_vac=1 probe_iac=0"]
+    lines += [".param hold_%s=%g" % item for item in HOLDS.items()]
+    lines += [".option rshunt=1e12",
+              "vsource VIN 0 {vdd}",
+              "xbias %s %s" % (bias_line, BIAS),
+              "xsense %s %s" % (sense, SENSE_AMP),
+              "rsense SENSE 0 %g" % SENSE_LOAD_OHM,
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError("%s is not set; run the bench through signoff" % missing) from None
+    log("nulling loop bench at corner %s" % os.environ.get("SIGNOFF_CORNER", "unknown"))
+    started = time.process_time()
+
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    drivers = switches_on(netlist, SENSE_AMP, NULLING_INPUT, NULLING_GATES)
+    log("nulling switches on %s: %s" % (NULLING_INPUT, ", ".join(drivers)))
+    cells = hold_nodes(insert_probe(netlist, SENSE_AMP, NULLING_INPUT, drivers),
+                       SENSE_AMP, HOLDS)
+
+    bench = Bench(folder, header)
+    bench.start()
+    bench.load("nulling", deck(header, cells, ports(netlist, SENSE_AMP), ports(netlist, BIAS)))
+    point = bench.operating_point(["v(xsense.na)", "v(xsense.nb)", "v(xsense.o1)"])
+    log("zeroing leaves NA at %.4f V and NB at %.4f V" % (point["v(xsense.na)"],
+                                                         point["v(xsense.nb)"]))
+
+    load_side = "v(xsense.%s)" % NULLING_INPUT.lower()
+    drive_side = "v(xsense.%s_drive)" % NULLING_INPUT.lower()
+    bench.session.command("alter @v.xsense.vprobe[acmag]=1")
+    bench.session.command("alter @i.xsense.iprobe[acmag]=0")
+    bench.run(SWEEP)
+    frequency = bench.complex_vector("frequency", "sweep").real
+    series = voltage_ratio(bench.complex_vector(load_side, "load"),
+                           bench.complex_vector(drive_side, "drive"))
+    bench.session.command("alter @v.xsense.vprobe[acmag]=0")
+    bench.session.command("alter @i.xsense.iprobe[acmag]=1")
+    bench.run(SWEEP)
+    shunt = current_ratio(bench.complex_vector("i(v.xsense.vprobe)", "probe"))
+    degrees, crossing = margin("nulling loop", frequency, loop_gain(series, shunt))
+
+    log("cpu time %.1f s" % (time.process_time() - started))
+    print("pm_null_deg = %.4g" % degrees)
+    print("fc_null_mhz = %.4g" % (crossing / 1e6))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, ProbeError, OSError, ValueError) as error:
+        print("nulling loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
