@@ -4,344 +4,465 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage Miller OTA with an NMOS folded-cascode first stage, an auxiliary nulling pair and a PMOS follower} -400 -280 0 0 0.3 0.3 {}
-T {PHI_AZ: inputs shorted to VIN, first-stage output nulled onto C_az against a dummy of the second-stage input} -400 -240 0 0 0.3 0.3 {}
-T {PHI_AMP low: second-stage input held on C_h2 and follower gate held on C_hold, so zeroing never moves the follower} -400 -200 0 0 0.3 0.3 {}
-T {Ratioed devices are repeated fingers of one unit, because narrow-width effects spoil plain W ratios in this PDK} -400 -160 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=PHI_AZ}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=PHI_AMP}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=IB}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VIN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=VCORE}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=VREP}
-C {opin.sym} -400 280 0 0 {name=p8 lab=SENSE}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=VREP_SENSE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=azb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHI_AZ}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input inverter, PHI_AZ} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=VIN}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=PHI_AZ}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=azb}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VIN}
-T {input inverter, PHI_AZ} 480 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=az}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=azb}
-C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSS}
-T {true phase for the switches} 900 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VIN}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=azb}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=az}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VIN}
-T {true phase for the switches} 1320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=ampb}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=PHI_AMP}
-C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
-T {input inverter, PHI_AMP} 1740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l21 lab=VIN}
-C {lab_pin.sym} -20 200 0 0 {name=l22 lab=PHI_AMP}
-C {lab_pin.sym} 20 230 0 1 {name=l23 lab=ampb}
-C {lab_pin.sym} 20 200 0 1 {name=l24 lab=VIN}
-T {input inverter, PHI_AMP} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 170 0 1 {name=l25 lab=amp}
-C {lab_pin.sym} 400 200 0 0 {name=l26 lab=ampb}
-C {lab_pin.sym} 440 230 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 440 200 0 1 {name=l28 lab=VSS}
-T {true phase for the switches} 480 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 170 0 1 {name=l29 lab=VIN}
-C {lab_pin.sym} 820 200 0 0 {name=l30 lab=ampb}
-C {lab_pin.sym} 860 230 0 1 {name=l31 lab=amp}
-C {lab_pin.sym} 860 200 0 1 {name=l32 lab=VIN}
-T {true phase for the switches} 900 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 170 0 1 {name=l1004 lab=IB}
-C {lab_pin.sym} 1240 200 0 0 {name=l1005 lab=IB}
-C {lab_pin.sym} 1280 230 0 1 {name=l1006 lab=VSS}
-C {lab_pin.sym} 1280 200 0 1 {name=l1007 lab=VSS}
-T {bias unit, 1 uA from the bias cell; every sink below is a repeat of it} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 200 0 0 {name=RP w=0.5u l=430u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 170 0 0 {name=l1092 lab=VIN}
-C {lab_pin.sym} 1680 230 0 0 {name=l1093 lab=PR}
-T {1.8 times the bias cell's resistor; 0.2 V to 0.25 V over the folding sources} 1740 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNT l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l1008 lab=TAIL}
-C {lab_pin.sym} -20 400 0 0 {name=l1009 lab=IB}
-C {lab_pin.sym} 20 430 0 1 {name=l1010 lab=VSS}
-C {lab_pin.sym} 20 400 0 1 {name=l1011 lab=VSS}
-T {main tail, 8 units for 8 uA; no cascode, the thick-oxide pair leaves 0.26 V at ss_cold} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MPN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l1096 lab=VIN}
-C {lab_pin.sym} 400 400 0 0 {name=l1097 lab=VBP}
-C {lab_pin.sym} 440 430 0 1 {name=l1098 lab=VCN}
-C {lab_pin.sym} 440 400 0 1 {name=l1099 lab=VIN}
-T {1 uA into the NMOS cascode reference} 480 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MNTN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 370 0 1 {name=l1012 lab=TAILN}
-C {lab_pin.sym} 820 400 0 0 {name=l1013 lab=IB}
-C {lab_pin.sym} 860 430 0 1 {name=l1014 lab=VSS}
-C {lab_pin.sym} 860 400 0 1 {name=l1015 lab=VSS}
-T {nulling tail, one unit} 900 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 400 0 0 {name=MN6 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l1016 lab=OUT2}
-C {lab_pin.sym} 1240 400 0 0 {name=l1017 lab=IB}
-C {lab_pin.sym} 1280 430 0 1 {name=l1018 lab=VSS}
-C {lab_pin.sym} 1280 400 0 1 {name=l1019 lab=VSS}
-T {second-stage sink, 5 uA; uncascoded to keep the low swing} 1320 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=MN5D l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l1020 lab=VREF}
-C {lab_pin.sym} 1660 400 0 0 {name=l1021 lab=IB}
-C {lab_pin.sym} 1700 430 0 1 {name=l1022 lab=VSS}
-C {lab_pin.sym} 1700 400 0 1 {name=l1023 lab=VSS}
-T {dummy sink, one fifth of the second stage, drain at the second stage's level} 1740 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l1100 lab=VCN}
-C {lab_pin.sym} -20 600 0 0 {name=l1101 lab=VCN}
-C {lab_pin.sym} 20 630 0 1 {name=l1102 lab=NR}
-C {lab_pin.sym} 20 600 0 1 {name=l1103 lab=VSS}
-T {cascode reference at the output cascodes' density, so SA and SB sit at NR} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MNPB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l1024 lab=VBP}
-C {lab_pin.sym} 400 600 0 0 {name=l1025 lab=IB}
-C {lab_pin.sym} 440 630 0 1 {name=l1026 lab=VSS}
-C {lab_pin.sym} 440 600 0 1 {name=l1027 lab=VSS}
-T {2 uA into the folding-source diode} 480 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RN w=0.5u l=340u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 570 0 0 {name=l1104 lab=NR}
-C {lab_pin.sym} 840 630 0 0 {name=l1105 lab=VSS}
-T {0.2 V over the mirror; tracks the bias cell's resistor} 900 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=MNPC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 1 {name=l1028 lab=VBPC}
-C {lab_pin.sym} 1240 600 0 0 {name=l1029 lab=IB}
-C {lab_pin.sym} 1280 630 0 1 {name=l1030 lab=VSS}
-C {lab_pin.sym} 1280 600 0 1 {name=l1031 lab=VSS}
-T {1 uA into the PMOS cascode reference} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l81 lab=VIN}
-C {lab_pin.sym} -20 800 0 0 {name=l82 lab=VBP}
-C {lab_pin.sym} 20 830 0 1 {name=l83 lab=VBP}
-C {lab_pin.sym} 20 800 0 1 {name=l84 lab=VIN}
-T {folding-source diode, 2 fingers of the folding unit} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 770 0 1 {name=l1032 lab=PR}
-C {lab_pin.sym} 400 800 0 0 {name=l1033 lab=VBPC}
-C {lab_pin.sym} 440 830 0 1 {name=l1034 lab=VBPC}
-C {lab_pin.sym} 440 800 0 1 {name=l1035 lab=VIN}
-T {cascode reference at the cascodes' density, so FA sits at PR} 480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=SZA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 1 {name=l89 lab=VIN}
-C {lab_pin.sym} 820 800 0 0 {name=l90 lab=azb}
-C {lab_pin.sym} 860 830 0 1 {name=l91 lab=GA}
-C {lab_pin.sym} 860 800 0 1 {name=l92 lab=VIN}
-T {input short to VIN while zeroing} 900 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 800 0 0 {name=SZB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l93 lab=VIN}
-C {lab_pin.sym} 1240 800 0 0 {name=l94 lab=azb}
-C {lab_pin.sym} 1280 830 0 1 {name=l95 lab=GB}
-C {lab_pin.sym} 1280 800 0 1 {name=l96 lab=VIN}
-T {input short to VIN while zeroing} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 800 0 0 {name=SIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 1 {name=l97 lab=VREP_SENSE}
-C {lab_pin.sym} 1660 800 0 0 {name=l98 lab=amp}
-C {lab_pin.sym} 1700 830 0 1 {name=l99 lab=GA}
-C {lab_pin.sym} 1700 800 0 1 {name=l100 lab=VSS}
-T {input link, transmission gate, passes a low VREP in RAMP} 1740 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=SIAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l101 lab=GA}
-C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=ampb}
-C {lab_pin.sym} 20 1030 0 1 {name=l103 lab=VREP_SENSE}
-C {lab_pin.sym} 20 1000 0 1 {name=l104 lab=VIN}
-T {input link} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=SIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 970 0 1 {name=l105 lab=VCORE}
-C {lab_pin.sym} 400 1000 0 0 {name=l106 lab=amp}
-C {lab_pin.sym} 440 1030 0 1 {name=l107 lab=GB}
-C {lab_pin.sym} 440 1000 0 1 {name=l108 lab=VSS}
-T {input link, passes VCORE near 0 V at restart} 480 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=SIBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l109 lab=GB}
-C {lab_pin.sym} 820 1000 0 0 {name=l110 lab=ampb}
-C {lab_pin.sym} 860 1030 0 1 {name=l111 lab=VCORE}
-C {lab_pin.sym} 860 1000 0 1 {name=l112 lab=VIN}
-T {input link} 900 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=M1A l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 1 {name=l1036 lab=FA}
-C {lab_pin.sym} 1240 1000 0 0 {name=l1037 lab=GA}
-C {lab_pin.sym} 1280 1030 0 1 {name=l1038 lab=TAIL}
-C {lab_pin.sym} 1280 1000 0 1 {name=l1039 lab=VSS}
-T {main pair, thick oxide: its 0.7 V Vgs at VIN leaves the pair 0.25 V over saturation at ff_hot} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=M1B l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l1040 lab=FB}
-C {lab_pin.sym} 1660 1000 0 0 {name=l1041 lab=GB}
-C {lab_pin.sym} 1700 1030 0 1 {name=l1042 lab=TAIL}
-C {lab_pin.sym} 1700 1000 0 1 {name=l1043 lab=VSS}
-T {main pair, VCORE side} 1740 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M2A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l1044 lab=FB}
-C {lab_pin.sym} -20 1200 0 0 {name=l1045 lab=NA}
-C {lab_pin.sym} 20 1230 0 1 {name=l1046 lab=TAILN}
-C {lab_pin.sym} 20 1200 0 1 {name=l1047 lab=VSS}
-T {nulling pair, 0.5 uA each, wide so the nulling tail keeps 60 mV at ss_cold} 60 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=M2B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1170 0 1 {name=l1048 lab=FA}
-C {lab_pin.sym} 400 1200 0 0 {name=l1049 lab=NB}
-C {lab_pin.sym} 440 1230 0 1 {name=l1050 lab=TAILN}
-C {lab_pin.sym} 440 1200 0 1 {name=l1051 lab=VSS}
-T {nulling pair, crossed drains give negative feedback from O1} 480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=M3A l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1170 0 1 {name=l129 lab=VIN}
-C {lab_pin.sym} 820 1200 0 0 {name=l130 lab=VBP}
-C {lab_pin.sym} 860 1230 0 1 {name=l131 lab=FA}
-C {lab_pin.sym} 860 1200 0 1 {name=l132 lab=VIN}
-T {folding source, 6 uA, wide for 0.15 V saturation} 900 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1200 0 0 {name=M3B l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 1 {name=l133 lab=VIN}
-C {lab_pin.sym} 1240 1200 0 0 {name=l134 lab=VBP}
-C {lab_pin.sym} 1280 1230 0 1 {name=l135 lab=FB}
-C {lab_pin.sym} 1280 1200 0 1 {name=l136 lab=VIN}
-T {folding source} 1320 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=M4A l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l1052 lab=FA}
-C {lab_pin.sym} 1660 1200 0 0 {name=l1053 lab=VBPC}
-C {lab_pin.sym} 1700 1230 0 1 {name=l1054 lab=CA}
-C {lab_pin.sym} 1700 1200 0 1 {name=l1055 lab=VIN}
-T {folded cascode, 1.5 uA} 1740 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M4B l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l1056 lab=FB}
-C {lab_pin.sym} -20 1400 0 0 {name=l1057 lab=VBPC}
-C {lab_pin.sym} 20 1430 0 1 {name=l1058 lab=O1}
-C {lab_pin.sym} 20 1400 0 1 {name=l1059 lab=VIN}
-T {folded cascode, output side} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1400 0 0 {name=M8A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1370 0 1 {name=l1060 lab=CA}
-C {lab_pin.sym} 400 1400 0 0 {name=l1061 lab=VCN}
-C {lab_pin.sym} 440 1430 0 1 {name=l1062 lab=SA}
-C {lab_pin.sym} 440 1400 0 1 {name=l1063 lab=VSS}
-T {mirror cascode, gate from the low-voltage cascode reference} 480 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=M8B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 1 {name=l1064 lab=O1}
-C {lab_pin.sym} 820 1400 0 0 {name=l1065 lab=VCN}
-C {lab_pin.sym} 860 1430 0 1 {name=l1066 lab=SB}
-C {lab_pin.sym} 860 1400 0 1 {name=l1067 lab=VSS}
-T {output cascode} 900 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=M7A l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1370 0 1 {name=l1068 lab=SA}
-C {lab_pin.sym} 1240 1400 0 0 {name=l1069 lab=CA}
-C {lab_pin.sym} 1280 1430 0 1 {name=l1070 lab=VSS}
-C {lab_pin.sym} 1280 1400 0 1 {name=l1071 lab=VSS}
-T {mirror, thick oxide: its Vgs leaves room for the cascode above SA at ff_hot} 1320 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1400 0 0 {name=M7B l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 1 {name=l1072 lab=SB}
-C {lab_pin.sym} 1660 1400 0 0 {name=l1073 lab=CA}
-C {lab_pin.sym} 1700 1430 0 1 {name=l1074 lab=VSS}
-C {lab_pin.sym} 1700 1400 0 1 {name=l1075 lab=VSS}
-T {mirror, output side} 1740 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=SNAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l161 lab=O1}
-C {lab_pin.sym} -20 1600 0 0 {name=l162 lab=az}
-C {lab_pin.sym} 20 1630 0 1 {name=l163 lab=NA}
-C {lab_pin.sym} 20 1600 0 1 {name=l164 lab=VSS}
-T {nulling switch, O1 onto C_az} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=SNAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1570 0 1 {name=l165 lab=NA}
-C {lab_pin.sym} 400 1600 0 0 {name=l166 lab=azb}
-C {lab_pin.sym} 440 1630 0 1 {name=l167 lab=O1}
-C {lab_pin.sym} 440 1600 0 1 {name=l168 lab=VIN}
-T {nulling switch} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=SNBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 1 {name=l169 lab=VREF}
-C {lab_pin.sym} 820 1600 0 0 {name=l170 lab=az}
-C {lab_pin.sym} 860 1630 0 1 {name=l171 lab=NB}
-C {lab_pin.sym} 860 1600 0 1 {name=l172 lab=VSS}
-T {nulling switch, same as its twin so injection cancels} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1600 0 0 {name=SNBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l173 lab=NB}
-C {lab_pin.sym} 1240 1600 0 0 {name=l174 lab=azb}
-C {lab_pin.sym} 1280 1630 0 1 {name=l175 lab=VREF}
-C {lab_pin.sym} 1280 1600 0 1 {name=l176 lab=VIN}
-T {nulling switch} 1320 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1600 0 0 {name=CAZA model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1570 0 0 {name=l177 lab=NA}
-C {lab_pin.sym} 1680 1630 0 0 {name=l178 lab=VSS}
-T {C_az, 1 pF: injection of 0.2 fC moves it 0.2 mV, a tenth of that at the input} 1740 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CAZB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l179 lab=NB}
-C {lab_pin.sym} 0 1830 0 0 {name=l180 lab=VSS}
-T {C_az twin} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=M5D l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1770 0 1 {name=l1076 lab=VIN}
-C {lab_pin.sym} 400 1800 0 0 {name=l1077 lab=VREF}
-C {lab_pin.sym} 440 1830 0 1 {name=l1078 lab=VREF}
-C {lab_pin.sym} 440 1800 0 1 {name=l1079 lab=VIN}
-T {dummy of one second-stage finger at its current density and drain voltage} 480 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1800 0 0 {name=S5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1770 0 1 {name=l185 lab=O1}
-C {lab_pin.sym} 820 1800 0 0 {name=l186 lab=amp}
-C {lab_pin.sym} 860 1830 0 1 {name=l187 lab=X2}
-C {lab_pin.sym} 860 1800 0 1 {name=l188 lab=VSS}
-T {stage link, open while zeroing} 900 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1800 0 0 {name=S5P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 1 {name=l189 lab=X2}
-C {lab_pin.sym} 1240 1800 0 0 {name=l190 lab=ampb}
-C {lab_pin.sym} 1280 1830 0 1 {name=l191 lab=O1}
-C {lab_pin.sym} 1280 1800 0 1 {name=l192 lab=VIN}
-T {stage link} 1320 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1800 0 0 {name=CH2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1770 0 0 {name=l193 lab=X2}
-C {lab_pin.sym} 1680 1830 0 0 {name=l194 lab=VIN}
-T {C_h2, 0.5 pF hold of the second-stage input, X2 on the top plate away from the substrate} 1740 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M5 l=1u w=3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l1080 lab=VIN}
-C {lab_pin.sym} -20 2000 0 0 {name=l1081 lab=X2}
-C {lab_pin.sym} 20 2030 0 1 {name=l1082 lab=OUT2}
-C {lab_pin.sym} 20 2000 0 1 {name=l1083 lab=VIN}
-T {second stage, 5 uA; strong inversion keeps X2 0.5 V below VIN at ff_hot} 60 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 1970 0 0 {name=l1088 lab=X2}
-C {lab_pin.sym} 420 2030 0 0 {name=l1089 lab=XZ}
-T {40 kohm, a few times 1/gm of the second stage, puts a left-half-plane zero near the saturated-replica crossover} 480 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1970 0 0 {name=l201 lab=XZ}
-C {lab_pin.sym} 840 2030 0 0 {name=l202 lab=OUT2}
-T {Miller cap, 1.35 pF; more slows the loop enough to false-trip at the end of RAMP} 900 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2000 0 0 {name=S6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1970 0 1 {name=l203 lab=OUT2}
-C {lab_pin.sym} 1240 2000 0 0 {name=l204 lab=amp}
-C {lab_pin.sym} 1280 2030 0 1 {name=l205 lab=FG}
-C {lab_pin.sym} 1280 2000 0 1 {name=l206 lab=VSS}
-T {output link, wide to keep its pole out of the loop} 1320 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2000 0 0 {name=S6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1970 0 1 {name=l207 lab=FG}
-C {lab_pin.sym} 1660 2000 0 0 {name=l208 lab=ampb}
-C {lab_pin.sym} 1700 2030 0 1 {name=l209 lab=OUT2}
-C {lab_pin.sym} 1700 2000 0 1 {name=l210 lab=VIN}
-T {output link} 1740 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CHOLD model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l211 lab=FG}
-C {lab_pin.sym} 0 2230 0 0 {name=l212 lab=VIN}
-T {C_hold, 1 pF to VIN, so supply steps reach gate and source alike; FG on the top plate} 60 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2200 0 0 {name=MPF l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2170 0 1 {name=l1084 lab=VREP}
-C {lab_pin.sym} 400 2200 0 0 {name=l1085 lab=FG}
-C {lab_pin.sym} 440 2230 0 1 {name=l1086 lab=SENSE}
-C {lab_pin.sym} 440 2200 0 1 {name=l1087 lab=VIN}
-T {follower; narrow so its gate sits 0.2 V below VIN at 1 uA, ff_hot} 480 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2200 0 0 {name=CWREP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 840 2170 0 0 {name=l217 lab=VREP}
-C {lab_pin.sym} 840 2230 0 0 {name=l218 lab=VSS}
-T {VREP line from the replica Kelvin tap} 900 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2200 0 0 {name=CWCORE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 2170 0 0 {name=l219 lab=GB}
-C {lab_pin.sym} 1260 2230 0 0 {name=l220 lab=VSS}
-T {VCORE sense line after its switch} 1320 2180 0 0 0.2 0.2 {}
+T {Two-stage Miller OTA: NMOS folded-cascode first stage with an auxiliary nulling pair, held second stage, PMOS follower} -1400 -1300 0 0 0.3 0.3 {}
+T {PHI_AZ: inputs shorted to VIN, O1 nulled onto C_az against a dummy of the second-stage input. PHI_AMP low: X2 held on C_h2 and FG on C_hold} -1400 -1260 0 0 0.3 0.3 {}
+T {Ratioed devices are repeated fingers of one unit, because narrow-width effects spoil plain W ratios in this PDK} -1400 -1220 0 0 0.3 0.3 {}
+C {iopin.sym} -1400 -1140 0 0 {name=p_vin lab=VIN}
+C {iopin.sym} -1400 -1100 0 0 {name=p_vss lab=VSS}
+C {ipin.sym} -1100 -1000 0 0 {name=p_phi_az lab=PHI_AZ}
+N -1100 -1000 -1020 -1000 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -1050 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -1080 0 1 {name=l1 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -980 -1050 0 1 {name=l2 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -950 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 -920 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -980 -950 0 1 {name=l4 sig_type=std_logic lab=VSS}
+N -1020 -1050 -1020 -1000 {}
+N -1020 -1000 -1020 -950 {}
+N -980 -1020 -980 -1000 {}
+N -980 -1000 -980 -980 {}
+N -980 -1000 -900 -1000 {}
+N -900 -1000 -820 -1000 {}
+C {lab_pin.sym} -900 -1000 0 1 {name=l5 sig_type=std_logic lab=azb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1050 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 -1080 0 1 {name=l6 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -780 -1050 0 1 {name=l7 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -950 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -920 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -780 -950 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N -820 -1050 -820 -1000 {}
+N -820 -1000 -820 -950 {}
+N -780 -1020 -780 -1000 {}
+N -780 -1000 -780 -980 {}
+N -780 -1000 -700 -1000 {}
+C {lab_pin.sym} -700 -1000 0 1 {name=l10 sig_type=std_logic lab=az}
+T {clock inverters, minimum size; the switches take both phases} -1000 -1120 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -1000 0 0 {name=p_phi_amp lab=PHI_AMP}
+N -600 -1000 -520 -1000 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -1050 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -1080 0 1 {name=l11 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -480 -1050 0 1 {name=l12 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -950 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 -920 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -480 -950 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N -520 -1050 -520 -1000 {}
+N -520 -1000 -520 -950 {}
+N -480 -1020 -480 -1000 {}
+N -480 -1000 -480 -980 {}
+N -480 -1000 -400 -1000 {}
+N -400 -1000 -320 -1000 {}
+C {lab_pin.sym} -400 -1000 0 1 {name=l15 sig_type=std_logic lab=ampb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -1050 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -1080 0 1 {name=l16 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -280 -1050 0 1 {name=l17 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -950 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -920 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 -950 0 1 {name=l19 sig_type=std_logic lab=VSS}
+N -320 -1050 -320 -1000 {}
+N -320 -1000 -320 -950 {}
+N -280 -1020 -280 -1000 {}
+N -280 -1000 -280 -980 {}
+N -280 -1000 -200 -1000 {}
+C {lab_pin.sym} -200 -1000 0 1 {name=l20 sig_type=std_logic lab=amp}
+C {ipin.sym} -1400 -780 0 0 {name=p_ib lab=IB}
+N -1400 -780 -1340 -780 {}
+N -1340 -780 -1280 -780 {}
+N -1280 -780 -1280 -730 {}
+N -1340 -780 -1340 -700 {}
+N -1340 -700 -1320 -700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -700 0 0 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 -670 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1280 -700 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {unit, 1 uA from the bias cell} -1260 -664 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1150 -760 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1130 -790 0 1 {name=l23 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -1130 -760 0 1 {name=l24 sig_type=std_logic lab=VIN}
+T {folding-source diode, 2 units} -1130 -830 0 0 0.2 0.2 {}
+N -1170 -760 -1190 -760 {}
+N -1190 -760 -1190 -700 {}
+N -1190 -700 -1130 -700 {}
+N -1130 -730 -1130 -700 {}
+N -1130 -700 -1130 -670 {}
+C {lab_pin.sym} -1190 -700 0 0 {name=l25 sig_type=std_logic lab=VBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1150 -640 0 0 {name=MNPB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1130 -610 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1170 -640 0 0 {name=l27 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -1130 -640 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {2 uA} -1110 -604 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -760 0 0 {name=MPN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -790 0 1 {name=l29 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -1020 -760 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -980 -760 0 1 {name=l31 sig_type=std_logic lab=VIN}
+T {1 uA into the NMOS cascode reference} -980 -830 0 0 0.2 0.2 {}
+N -980 -730 -980 -700 {}
+N -980 -700 -980 -670 {}
+N -1020 -640 -1040 -640 {}
+N -1040 -640 -1040 -700 {}
+N -1040 -700 -980 -700 {}
+C {lab_pin.sym} -1040 -700 0 0 {name=l32 sig_type=std_logic lab=VCN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -640 0 0 {name=MCN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 -640 0 1 {name=l33 sig_type=std_logic lab=VSS}
+T {at the output cascodes' density, so SA and SB sit at NR} -960 -604 0 0 0.2 0.2 {}
+N -980 -610 -980 -590 {}
+C {sg13g2_pr/rppd.sym} -980 -560 0 0 {name=RN w=0.5u l=340u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -980 -530 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {1.5 times the bias cell's resistor, 0.2 V over the mirror} -950 -570 0 0 0.2 0.2 {}
+C {lab_pin.sym} -980 -590 0 1 {name=l35 sig_type=std_logic lab=NR}
+C {sg13g2_pr/rppd.sym} -850 -760 0 0 {name=RP w=0.5u l=430u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -850 -790 0 0 {name=l36 sig_type=std_logic lab=VIN}
+T {1.8 times the bias cell's resistor, 0.2 V over the folding sources} -820 -770 0 0 0.2 0.2 {}
+C {lab_pin.sym} -850 -730 0 1 {name=l37 sig_type=std_logic lab=PR}
+N -850 -730 -850 -700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -870 -670 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -850 -670 0 1 {name=l38 sig_type=std_logic lab=VIN}
+T {at the cascodes' density, so FA and FB sit at PR} -830 -634 0 0 0.2 0.2 {}
+N -890 -670 -910 -670 {}
+N -910 -670 -910 -610 {}
+N -910 -610 -850 -610 {}
+N -850 -640 -850 -610 {}
+N -850 -610 -850 -580 {}
+C {lab_pin.sym} -910 -610 0 0 {name=l39 sig_type=std_logic lab=VBPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} -870 -550 0 0 {name=MNPC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -850 -520 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -890 -550 0 0 {name=l41 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -850 -550 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {1 uA} -830 -514 0 0 0.2 0.2 {}
+C {ipin.sym} -760 -460 0 0 {name=p_vrep_sense lab=VREP_SENSE}
+N -760 -460 -600 -460 {}
+N -600 -460 -520 -460 {}
+N -600 -460 -600 -430 {}
+N -520 -460 -520 -430 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -400 0 0 {name=SIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 -400 0 0 {name=l43 sig_type=std_logic lab=amp}
+C {lab_pin.sym} -600 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 1 {name=SIAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -400 0 1 {name=l45 sig_type=std_logic lab=ampb}
+C {lab_pin.sym} -520 -400 0 0 {name=l46 sig_type=std_logic lab=VIN}
+T {input link, transmission gate, passes a low VREP in RAMP} -700 -300 0 0 0.2 0.2 {}
+N -600 -370 -600 -340 {}
+N -600 -340 -520 -340 {}
+N -520 -370 -520 -340 {}
+N -520 -340 -400 -340 {}
+N -400 -340 -200 -340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -400 0 0 {name=SZA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -400 -430 0 1 {name=l47 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -440 -400 0 0 {name=l48 sig_type=std_logic lab=azb}
+C {lab_pin.sym} -400 -400 0 1 {name=l49 sig_type=std_logic lab=VIN}
+T {input short to VIN while zeroing} -380 -440 0 0 0.2 0.2 {}
+N -400 -370 -400 -340 {}
+C {ipin.sym} -760 140 0 0 {name=p_vcore lab=VCORE}
+N -760 140 -600 140 {}
+N -600 140 -520 140 {}
+N -600 140 -600 170 {}
+N -520 140 -520 170 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 200 0 0 {name=SIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 200 0 0 {name=l50 sig_type=std_logic lab=amp}
+C {lab_pin.sym} -600 200 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 1 {name=SIBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 200 0 1 {name=l52 sig_type=std_logic lab=ampb}
+C {lab_pin.sym} -520 200 0 0 {name=l53 sig_type=std_logic lab=VIN}
+T {input link, passes VCORE near 0 V at restart} -700 300 0 0 0.2 0.2 {}
+N -600 230 -600 260 {}
+N -600 260 -520 260 {}
+N -520 230 -520 260 {}
+N -520 260 -400 260 {}
+N -400 260 -300 260 {}
+N -300 260 960 260 {}
+N 960 260 960 -620 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 200 0 0 {name=SZB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -400 170 0 1 {name=l54 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -440 200 0 0 {name=l55 sig_type=std_logic lab=azb}
+C {lab_pin.sym} -400 200 0 1 {name=l56 sig_type=std_logic lab=VIN}
+N -400 230 -400 260 {}
+C {sg13g2_pr/cap_cpara.sym} -300 290 0 0 {name=CWCORE model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -300 320 0 0 {name=l57 sig_type=std_logic lab=VSS}
+T {VCORE sense line after its switch} -270 280 0 0 0.2 0.2 {}
+N -200 -340 -200 -620 {}
+N -200 -620 -80 -620 {}
+N -80 -620 0 -620 {}
+N -80 -620 -80 -560 {}
+N 0 -620 0 -560 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -560 0 0 {name=M1A1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -560 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -560 0 0 {name=M1A2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -560 0 1 {name=l59 sig_type=std_logic lab=VSS}
+T {main pair, thick oxide, in halves ABBA: its 0.7 V Vgs at VIN leaves 0.28 V over saturation at ff_hot} -200 -760 0 0 0.2 0.2 {}
+N -40 -590 -40 -660 {}
+N -40 -660 40 -660 {}
+N 40 -660 120 -660 {}
+N 120 -660 220 -660 {}
+N 220 -660 300 -660 {}
+N 40 -590 40 -660 {}
+N -40 -530 -40 -470 {}
+N -40 -470 0 -470 {}
+N 0 -470 40 -470 {}
+N 40 -530 40 -470 {}
+N 0 -470 0 -200 {}
+N 0 -200 420 -200 {}
+N 420 -200 820 -200 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -560 0 1 {name=M1B1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -560 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -560 0 1 {name=M1B2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -560 0 0 {name=l61 sig_type=std_logic lab=VSS}
+N 820 -620 900 -620 {}
+N 900 -620 960 -620 {}
+N 820 -620 820 -560 {}
+N 900 -620 900 -560 {}
+N 780 -590 780 -700 {}
+N 860 -590 860 -700 {}
+N 780 -530 780 -470 {}
+N 780 -470 820 -470 {}
+N 820 -470 860 -470 {}
+N 860 -530 860 -470 {}
+N 820 -470 820 -200 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -170 0 0 {name=MNT l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -140 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -170 0 0 {name=l63 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 420 -170 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {main tail, 8 units; no cascode, the thick-oxide pair leaves 0.26 V at ss_cold} 440 -134 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=M2B1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -560 0 0 {name=l65 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 -560 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -560 0 0 {name=M2B2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -560 0 0 {name=l67 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 300 -560 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -560 0 0 {name=M2A1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -560 0 0 {name=l69 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 460 -560 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -560 0 0 {name=M2A2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -560 0 0 {name=l71 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 540 -560 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {nulling pair in halves ABBA, 0.25 uA a half, about a tenth of the main gm} 160 -500 0 0 0.2 0.2 {}
+N 220 -590 220 -660 {}
+N 300 -590 300 -660 {}
+N 460 -590 460 -700 {}
+N 460 -700 540 -700 {}
+N 540 -700 700 -700 {}
+N 700 -700 780 -700 {}
+N 780 -700 860 -700 {}
+N 540 -590 540 -700 {}
+N 220 -530 220 -480 {}
+N 220 -480 300 -480 {}
+N 300 -480 380 -480 {}
+N 380 -480 460 -480 {}
+N 460 -480 540 -480 {}
+N 300 -530 300 -480 {}
+N 460 -530 460 -480 {}
+N 540 -530 540 -480 {}
+N 380 -480 380 -450 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -420 0 0 {name=MNTN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -390 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 -420 0 0 {name=l74 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 380 -420 0 1 {name=l75 sig_type=std_logic lab=VSS}
+T {nulling tail, one unit} 400 -384 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -80 0 0 {name=M1D1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -110 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -50 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 -80 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -80 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1D2 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -50 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 -80 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -80 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -80 0 0 {name=M2D1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -110 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 -50 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -80 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 -80 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M2D2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -110 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -50 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 -80 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -80 0 1 {name=l91 sig_type=std_logic lab=VSS}
+T {row-end dummies of the main and nulling pairs} -100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -760 0 0 {name=M3A l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -790 0 1 {name=l92 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 80 -760 0 0 {name=l93 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 120 -760 0 1 {name=l94 sig_type=std_logic lab=VIN}
+T {folding source, 6 uA} 140 -724 0 0 0.2 0.2 {}
+N 120 -730 120 -660 {}
+N 120 -660 120 -590 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M4A l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -560 0 0 {name=l95 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 120 -560 0 1 {name=l96 sig_type=std_logic lab=VIN}
+N 120 -530 120 -500 {}
+N 120 -500 120 -470 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=M8A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -440 0 0 {name=l97 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 120 -440 0 1 {name=l98 sig_type=std_logic lab=VSS}
+N 120 -410 120 -370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -340 0 0 {name=M7A l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -310 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 -340 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {mirror, thick oxide: its Vgs leaves room for the cascode over SA at ff_hot} 140 -320 0 0 0.2 0.2 {}
+N 120 -500 60 -500 {}
+N 60 -500 60 -340 {}
+N 60 -340 80 -340 {}
+N 60 -340 60 -280 {}
+N 60 -280 760 -280 {}
+N 760 -280 760 -340 {}
+N 760 -340 740 -340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -760 0 1 {name=M3B l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -790 0 0 {name=l101 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 740 -760 0 1 {name=l102 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 700 -760 0 0 {name=l103 sig_type=std_logic lab=VIN}
+N 700 -730 700 -700 {}
+N 700 -700 700 -590 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -560 0 1 {name=M4B l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -560 0 1 {name=l104 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 700 -560 0 0 {name=l105 sig_type=std_logic lab=VIN}
+N 700 -530 700 -500 {}
+N 700 -500 700 -470 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -440 0 1 {name=M8B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -440 0 1 {name=l106 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 700 -440 0 0 {name=l107 sig_type=std_logic lab=VSS}
+N 700 -410 700 -370 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -340 0 1 {name=M7B l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -310 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -340 0 0 {name=l109 sig_type=std_logic lab=VSS}
+N 700 -500 1100 -500 {}
+N 1100 -500 1100 -620 {}
+N 1100 -620 1180 -620 {}
+N 1100 -620 1100 -700 {}
+N 1100 -700 1720 -700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -560 0 0 {name=SNAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -560 0 0 {name=l110 sig_type=std_logic lab=az}
+C {lab_pin.sym} 1180 -560 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -560 0 1 {name=SNAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -560 0 1 {name=l112 sig_type=std_logic lab=azb}
+C {lab_pin.sym} 1240 -560 0 0 {name=l113 sig_type=std_logic lab=VIN}
+N 1180 -590 1180 -620 {}
+N 1180 -620 1240 -620 {}
+N 1240 -620 1240 -590 {}
+N 1180 -530 1180 -480 {}
+N 1180 -480 1240 -480 {}
+N 1240 -480 1320 -480 {}
+N 1240 -530 1240 -480 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 -450 0 0 {name=CAZA model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -420 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {C_az, 1 pF: 0.2 fC of injection moves it 0.2 mV, a tenth of that at the input} 1350 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -480 0 1 {name=l115 sig_type=std_logic lab=NA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=SNBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -300 0 0 {name=l116 sig_type=std_logic lab=az}
+C {lab_pin.sym} 1180 -300 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 1 {name=SNBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -300 0 1 {name=l118 sig_type=std_logic lab=azb}
+C {lab_pin.sym} 1240 -300 0 0 {name=l119 sig_type=std_logic lab=VIN}
+T {nulling switches, equal so their injection cancels} 1080 -640 0 0 0.2 0.2 {}
+N 1180 -330 1180 -360 {}
+N 1180 -360 1240 -360 {}
+N 1240 -360 1360 -360 {}
+N 1360 -360 1480 -360 {}
+N 1480 -360 1480 -230 {}
+N 1240 -360 1240 -330 {}
+N 1180 -270 1180 -240 {}
+N 1180 -240 1240 -240 {}
+N 1240 -240 1320 -240 {}
+N 1240 -270 1240 -240 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 -210 0 0 {name=CAZB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {C_az twin} 1350 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -240 0 1 {name=l121 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1360 -360 0 1 {name=l122 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -230 0 0 {name=M5D l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -260 0 1 {name=l123 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1540 -230 0 1 {name=l124 sig_type=std_logic lab=VIN}
+T {one second-stage finger at its density} 1560 -194 0 0 0.2 0.2 {}
+N 1500 -230 1480 -230 {}
+N 1480 -230 1480 -180 {}
+N 1480 -180 1540 -180 {}
+N 1540 -200 1540 -180 {}
+N 1540 -180 1540 -150 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -120 0 0 {name=MN5D l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 -90 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -120 0 0 {name=l126 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1540 -120 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {one fifth of the second-stage sink, drain on VREF} 1560 -84 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -640 0 0 {name=S5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -640 0 0 {name=l128 sig_type=std_logic lab=amp}
+C {lab_pin.sym} 1720 -640 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -640 0 1 {name=S5P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -640 0 1 {name=l130 sig_type=std_logic lab=ampb}
+C {lab_pin.sym} 1780 -640 0 0 {name=l131 sig_type=std_logic lab=VIN}
+T {stage link, open while zeroing} 1660 -760 0 0 0.2 0.2 {}
+N 1720 -670 1720 -700 {}
+N 1720 -700 1780 -700 {}
+N 1780 -700 1780 -670 {}
+N 1720 -610 1720 -580 {}
+N 1720 -580 1780 -580 {}
+N 1780 -580 1860 -580 {}
+N 1780 -610 1780 -580 {}
+C {sg13g2_pr/cap_cmim.sym} 1860 -550 0 0 {name=CH2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 -520 0 0 {name=l132 sig_type=std_logic lab=VIN}
+T {C_h2, 0.5 pF, X2 on the top plate} 1890 -560 0 0 0.2 0.2 {}
+N 1860 -580 1940 -580 {}
+N 1940 -580 1940 -500 {}
+N 1940 -500 1980 -500 {}
+N 1940 -500 1940 -440 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5 l=1u w=3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -530 0 1 {name=l133 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2020 -500 0 1 {name=l134 sig_type=std_logic lab=VIN}
+T {second stage, 5 uA; X2 sits 0.5 V below VIN at ff_hot} 2040 -464 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1940 -410 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {40 kohm, left-half-plane zero near the saturated-replica crossover} 1970 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 -380 0 0 {name=l135 sig_type=std_logic lab=XZ}
+N 1940 -380 1940 -350 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {Miller cap, 1.35 pF; more slows the loop enough to false-trip at the end of RAMP} 1970 -330 0 0 0.2 0.2 {}
+N 1940 -290 1940 -260 {}
+N 1940 -260 2020 -260 {}
+N 2020 -470 2020 -260 {}
+N 2020 -260 2020 -230 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MN6 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 -200 0 0 {name=l137 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 -200 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {second-stage sink, 5 uA, uncascoded for swing} 2040 -164 0 0 0.2 0.2 {}
+N 2020 -260 2100 -260 {}
+N 2100 -260 2100 -390 {}
+N 2100 -390 2180 -390 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -330 0 0 {name=S6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 -330 0 0 {name=l139 sig_type=std_logic lab=amp}
+C {lab_pin.sym} 2180 -330 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -330 0 1 {name=S6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -330 0 1 {name=l141 sig_type=std_logic lab=ampb}
+C {lab_pin.sym} 2240 -330 0 0 {name=l142 sig_type=std_logic lab=VIN}
+T {output link, wide to keep its pole out of the loop} 2120 -460 0 0 0.2 0.2 {}
+N 2180 -360 2180 -390 {}
+N 2180 -390 2240 -390 {}
+N 2240 -390 2240 -360 {}
+N 2180 -300 2180 -270 {}
+N 2180 -270 2240 -270 {}
+N 2240 -270 2340 -270 {}
+N 2340 -270 2440 -270 {}
+N 2240 -300 2240 -270 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 -240 0 0 {name=CHOLD model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 -210 0 0 {name=l143 sig_type=std_logic lab=VIN}
+T {C_hold, 1 pF to VIN, FG on the top plate} 2370 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -270 0 0 {name=MPF l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 -270 0 1 {name=l144 sig_type=std_logic lab=VIN}
+T {follower, narrow so FG sits 0.2 V below VIN at 1 uA, ff_hot} 2500 -234 0 0 0.2 0.2 {}
+C {iopin.sym} 2640 -340 0 0 {name=p_vrep lab=VREP}
+N 2480 -300 2480 -340 {}
+N 2480 -340 2560 -340 {}
+N 2560 -340 2640 -340 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 -310 0 0 {name=CWREP model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2560 -280 0 0 {name=l145 sig_type=std_logic lab=VSS}
+T {VREP line from the replica} 2590 -320 0 0 0.2 0.2 {}
+C {opin.sym} 2640 -200 0 0 {name=p_sense lab=SENSE}
+N 2480 -240 2480 -200 {}
+N 2480 -200 2640 -200 {}
+C {lab_pin.sym} -200 -340 0 0 {name=l146 sig_type=std_logic lab=GA}
+C {lab_pin.sym} -300 260 0 0 {name=l147 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 120 -660 0 1 {name=l148 sig_type=std_logic lab=FA}
+C {lab_pin.sym} 700 -700 0 0 {name=l149 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 120 -500 0 1 {name=l150 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 1100 -500 0 1 {name=l151 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 120 -410 0 1 {name=l152 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 700 -410 0 0 {name=l153 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 420 -200 0 1 {name=l154 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 380 -480 0 1 {name=l155 sig_type=std_logic lab=TAILN}
+C {lab_pin.sym} 1860 -580 0 1 {name=l156 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2020 -260 0 1 {name=l157 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 2340 -270 0 0 {name=l158 sig_type=std_logic lab=FG}
