@@ -16,7 +16,8 @@ SECTIONS = (("cornerMOSlv.lib", "mos", "process"), ("cornerMOShv.lib", "mos", "p
             ("cornerHBT.lib", "hbt", "hbt"), ("cornerDIO.lib", "dio", "process"))
 
 # Signal-path devices with their model instance, in signal order
-DEVICES = (("M1A", "hv_nmos"), ("M1B", "hv_nmos"), ("M2A", "lv_nmos"), ("M2B", "lv_nmos"),
+DEVICES = (("M1A1", "hv_nmos"), ("M1A2", "hv_nmos"), ("M1B1", "hv_nmos"), ("M1B2", "hv_nmos"),
+           ("M2A1", "lv_nmos"), ("M2A2", "lv_nmos"), ("M2B1", "lv_nmos"), ("M2B2", "lv_nmos"),
            ("MNT", "lv_nmos"), ("MNTN", "lv_nmos"),
            ("M3A", "lv_pmos"), ("M3B", "lv_pmos"), ("M4A", "lv_pmos"), ("M4B", "lv_pmos"),
            ("M8A", "lv_nmos"), ("M8B", "lv_nmos"), ("M7A", "hv_nmos"), ("M7B", "hv_nmos"),

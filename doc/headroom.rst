@@ -46,10 +46,14 @@ Record
 
     corner tt (tt, 1.20 V, 27 C), Vds - Vdsat in mV
       device      zero   amp_1ma  amp_40ma
-      M1A          415       416       429
-      M1B          416       416       429
-      M2A          472       473       473
-      M2B          472       473       473
+      M1A1         415       416       429
+      M1A2         415       416       429
+      M1B1         416       416       429
+      M1B2         416       416       429
+      M2A1         472       473       473
+      M2A2         472       473       473
+      M2B1         472       473       473
+      M2B2         472       473       473
       MNT          309       309       296
       MNTN         261       261       261
       M3A           93        93        92
@@ -73,10 +77,14 @@ Record
       V(TAILN)    0.3907    0.3908    0.3908
     corner ss_cold (ss, 1.08 V, -40 C), Vds - Vdsat in mV
       device      zero   amp_1ma  amp_40ma
-      M1A          505       506       522
-      M1B          502       503       519
-      M2A          617       618       618
-      M2B          620       621       621
+      M1A1         505       506       522
+      M1A2         505       506       522
+      M1B1         502       503       519
+      M1B2         502       503       519
+      M2A1         617       618       618
+      M2A2         617       618       618
+      M2B1         620       621       621
+      M2B2         620       621       621
       MNT          174       174       158
       MNTN          68        68        68
       M3A           96        96        96
@@ -100,10 +108,14 @@ Record
       V(TAILN)    0.1710    0.1710    0.1710
     corner ss_hot (ss, 1.08 V, 125 C), Vds - Vdsat in mV
       device      zero   amp_1ma  amp_40ma
-      M1A          318       318       336
-      M1B          317       317       336
-      M2A          392       393       393
-      M2B          393       394       394
+      M1A1         318       318       336
+      M1A2         318       318       336
+      M1B1         317       317       336
+      M1B2         317       317       336
+      M2A1         392       393       393
+      M2A2         392       393       393
+      M2B1         393       394       394
+      M2B2         393       394       394
       MNT          197       197       179
       MNTN         129       129       129
       M3A           74        74        73
@@ -127,10 +139,14 @@ Record
       V(TAILN)    0.3003    0.3003    0.3003
     corner ff_cold (ff, 1.32 V, -40 C), Vds - Vdsat in mV
       device      zero   amp_1ma  amp_40ma
-      M1A          457       457       466
-      M1B          458       459       467
-      M2A          485       486       485
-      M2B          483       484       484
+      M1A1         457       457       466
+      M1A2         457       457       466
+      M1B1         458       459       467
+      M1B2         458       459       467
+      M2A1         485       486       485
+      M2A2         485       486       485
+      M2B1         483       484       484
+      M2B2         483       484       484
       MNT          439       439       430
       MNTN         422       422       422
       M3A          112       112       111
@@ -154,10 +170,14 @@ Record
       V(TAILN)    0.5264    0.5265    0.5265
     corner ff_hot (ff, 1.32 V, 125 C), Vds - Vdsat in mV
       device      zero   amp_1ma  amp_40ma
-      M1A          281       281       291
-      M1B          284       284       294
-      M2A          270       270       270
-      M2B          267       268       267
+      M1A1         281       281       291
+      M1A2         281       281       291
+      M1B1         284       284       294
+      M1B2         284       284       294
+      M2A1         270       270       270
+      M2A2         270       270       270
+      M2B1         267       268       267
+      M2B2         267       268       267
       MNT          452       452       442
       MNTN         474       474       474
       M3A           86        86        86

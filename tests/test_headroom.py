@@ -29,11 +29,11 @@ def readings(vds, vdss):
 
 def test_margin_is_vds_less_vdss_for_both_types():
     print("NMOS pair 0.3 V over 0.2 V, PMOS folding source 0.25 V over 0.15 V")
-    margins = headroom.headroom(FakeSession(readings({"M1A": 0.3, "M3A": 0.25},
-                                                     {"M1A": 0.2, "M3A": 0.15})))
-    assert margins["M1A"] == pytest.approx(100.0)
+    margins = headroom.headroom(FakeSession(readings({"M1A1": 0.3, "M3A": 0.25},
+                                                     {"M1A1": 0.2, "M3A": 0.15})))
+    assert margins["M1A1"] == pytest.approx(100.0)
     assert margins["M3A"] == pytest.approx(100.0)
-    assert margins["M1B"] == pytest.approx(400.0)
+    assert margins["M1B1"] == pytest.approx(400.0)
 
 
 def test_triode_device_gives_a_negative_margin():
