@@ -55,12 +55,21 @@ def switches_on(netlist, subckt, node, gates):
         if len(words) < 6 or not words[0][0] in "xXmM" or "mos" not in words[5].lower():
             continue
         drain, gate, source = words[1:4]
-        if gate.lower() in wanted and node in (drain, source):
+        if gate.lower() in wanted and node.lower() in (drain.lower(), source.lower()):
             found.append(words[0])
     if not found:
         raise BenchError("no switch with its gate on %s reaches %s in %s"
                          % ("/".join(gates), node, subckt))
     return found
+
+
+def spelled(netlist, subckt, node):
+    """The node's name as the netlist spells it; an extracted netlist writes inner nets in lower case."""
+    for line in subckt_lines(netlist, subckt):
+        for word in line.split()[1:]:
+            if word.lower() == node.lower():
+                return word
+    raise BenchError("no node %s in %s" % (node, subckt))
 
 
 def ports(netlist, name):
@@ -71,7 +80,7 @@ def ports(netlist, name):
     raise BenchError("no subcircuit %s in the netlist" % name)
 
 
-def deck(header, cells, sense_ports, bias_ports):
+def deck(header, cells, sense_ports, bias_ports, holds=HOLDS):
     connections = {"PHI_AZ": "VIN", "PHI_AMP": "0", "IB": "IB_SA", "VIN": "VIN", "VSS": "0",
                    "VCORE": "VIN", "VREP": "VIN", "VREP_SENSE": "VIN", "SENSE": "SENSE"}
     bias = {"VIN": "VIN", "VSS": "0", "IB_SA": "IB_SA", "IB_CMP": "0", "IB_GD": "0"}
@@ -82,7 +91,7 @@ def deck(header, cells, sense_ports, bias_ports):
         raise BenchError("the bench does not know port %s" % unknown) from None
     lines = ["* nulling loop of the sense amplifier", ".include %s" % header, cells,
              ".param probe_vac=1 probe_iac=0"]
-    lines += [".param hold_%s=%g" % item for item in HOLDS.items()]
+    lines += [".param hold_%s=%g" % item for item in holds.items()]
     lines += [".option rshunt=1e12",
               "vsource VIN 0 {vdd}",
               "xbias %s %s" % (bias_line, BIAS),
@@ -106,12 +115,14 @@ def main():
         netlist = handle.read()
     drivers = switches_on(netlist, SENSE_AMP, NULLING_INPUT, NULLING_GATES)
     log("nulling switches on %s: %s" % (NULLING_INPUT, ", ".join(drivers)))
-    cells = hold_nodes(insert_probe(netlist, SENSE_AMP, NULLING_INPUT, drivers),
-                       SENSE_AMP, HOLDS)
+    node = spelled(netlist, SENSE_AMP, NULLING_INPUT)
+    holds = {spelled(netlist, SENSE_AMP, name): value for name, value in HOLDS.items()}
+    cells = hold_nodes(insert_probe(netlist, SENSE_AMP, node, drivers), SENSE_AMP, holds)
 
     bench = Bench(folder, header)
     bench.start()
-    bench.load("nulling", deck(header, cells, ports(netlist, SENSE_AMP), ports(netlist, BIAS)))
+    bench.load("nulling", deck(header, cells, ports(netlist, SENSE_AMP), ports(netlist, BIAS),
+                               holds))
     point = bench.operating_point(["v(xsense.na)", "v(xsense.nb)", "v(xsense.o1)"])
     log("zeroing leaves NA at %.4f V and NB at %.4f V" % (point["v(xsense.na)"],
                                                          point["v(xsense.nb)"]))

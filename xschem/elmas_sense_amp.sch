@@ -174,9 +174,6 @@ C {lab_pin.sym} -400 170 0 1 {name=l54 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -440 200 0 0 {name=l55 sig_type=std_logic lab=azb}
 C {lab_pin.sym} -400 200 0 1 {name=l56 sig_type=std_logic lab=VIN}
 N -400 230 -400 260 {}
-C {sg13g2_pr/cap_cpara.sym} -300 290 0 0 {name=CWCORE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 320 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {VCORE sense line after its switch} -270 280 0 0 0.2 0.2 {}
 N -200 -340 -200 -620 {}
 N -200 -620 -80 -620 {}
 N -80 -620 0 -620 {}
@@ -447,9 +444,6 @@ C {iopin.sym} 2640 -340 0 0 {name=p_vrep lab=VREP}
 N 2480 -300 2480 -340 {}
 N 2480 -340 2560 -340 {}
 N 2560 -340 2640 -340 {}
-C {sg13g2_pr/cap_cpara.sym} 2560 -310 0 0 {name=CWREP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2560 -280 0 0 {name=l145 sig_type=std_logic lab=VSS}
-T {VREP line from the replica} 2590 -320 0 0 0.2 0.2 {}
 C {opin.sym} 2640 -200 0 0 {name=p_sense lab=SENSE}
 N 2480 -240 2480 -200 {}
 N 2480 -200 2640 -200 {}
