@@ -8,7 +8,7 @@ import time
 
 from benches.stability import BenchError, Bench, current_ratio, margin, voltage_ratio
 from elmas.ngspice import SimulationError
-from elmas.probe import ProbeError, hold_nodes, insert_probe
+from elmas.probe import ProbeError, hold_nodes, insert_probe, spelled, switches_on
 from elmas.stability import loop_gain
 
 SENSE_AMP = "elmas_sense_amp"
@@ -24,52 +24,6 @@ SENSE_LOAD_OHM = 6.2e3
 
 def log(text):
     print(text, flush=True)
-
-
-def subckt_lines(netlist, name):
-    lines = []
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            return lines
-        elif inside:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    raise BenchError("no subcircuit %s in the netlist" % name)
-
-
-def switches_on(netlist, subckt, node, gates):
-    """MOS devices of `subckt` with drain or source on `node` and gate on one of `gates`.
-
-    Names are looked up by connection, because an extracted netlist numbers its devices anew.
-    """
-    found = []
-    wanted = {gate.lower() for gate in gates}
-    for line in subckt_lines(netlist, subckt):
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) < 6 or not words[0][0] in "xXmM" or "mos" not in words[5].lower():
-            continue
-        drain, gate, source = words[1:4]
-        if gate.lower() in wanted and node.lower() in (drain.lower(), source.lower()):
-            found.append(words[0])
-    if not found:
-        raise BenchError("no switch with its gate on %s reaches %s in %s"
-                         % ("/".join(gates), node, subckt))
-    return found
-
-
-def spelled(netlist, subckt, node):
-    """The node's name as the netlist spells it; an extracted netlist writes inner nets in lower case."""
-    for line in subckt_lines(netlist, subckt):
-        for word in line.split()[1:]:
-            if word.lower() == node.lower():
-                return word
-    raise BenchError("no node %s in %s" % (node, subckt))
 
 
 def ports(netlist, name):

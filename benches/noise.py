@@ -21,8 +21,8 @@ STOP_HZ = 3e6
 POINTS_PER_DECADE = 20
 OUTPUT = "v(xcore.vrep,vcore)"
 
-# Resistors whose thermal noise must show up, or the kit's rppd is silent in .noise
-RESISTORS = ("n.xcore.xsense.xrz.", "n.xcore.xreference.xrs")
+# Cells whose rppd thermal noise must show up, or the kit's rppd is silent in .noise
+RESISTORS = ("n.xcore.xsense.", "n.xcore.xreference.")
 TOTAL_PREFIX = "onoise_total_"
 CONTRIBUTORS_SHOWN = 6
 
@@ -89,8 +89,10 @@ def main():
     started = time.process_time()
 
     cells = stability.read_cells(netlist)
-    zeroing_cells = hold_nodes(cells, stability.SENSE_AMP, stability.ZEROING_HOLDS)
-    amplifying_cells = hold_nodes(cells, stability.SENSE_AMP, stability.NULLING_VECTORS)
+    zeroing_cells = hold_nodes(cells, stability.SENSE_AMP,
+                               stability.as_spelled(cells, stability.ZEROING_HOLDS))
+    amplifying_cells = hold_nodes(cells, stability.SENSE_AMP,
+                                  stability.as_spelled(cells, stability.NULLING_VECTORS))
     bench = stability.Bench(folder, header)
     bench.start()
 
@@ -128,7 +130,8 @@ def main():
         log("  %-48s %.3g uV rms" % (name, 1e6 * value))
     for resistor in RESISTORS:
         share = [value for name, value in totals.items()
-                 if name.startswith(TOTAL_PREFIX + resistor) and "thermal" in name and value > 0]
+                 if name.startswith(TOTAL_PREFIX + resistor) and "body thermal" in name
+                 and value > 0]
         if not share:
             raise BenchError("no thermal noise from %s, so the resistor model is silent" % resistor)
         log("  thermal noise of %s*: %.3g uV rms" % (resistor, 1e6 * math.sqrt(sum(v * v for v in share))))

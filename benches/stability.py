@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from elmas.ngspice import Session, SimulationError
-from elmas.probe import ProbeError, hold_nodes, insert_probe
+from elmas.probe import ProbeError, hold_nodes, insert_probe, spelled, switches_on
 from elmas.stability import StabilityError, loop_gain, phase_margin
 
 SENSE_AMP = "elmas_sense_amp"
@@ -19,9 +19,9 @@ SCHEMATICS = "build/xschem"
 
 # Loop breaks and held capacitor nodes of the sense amplifier
 FOLLOWER_GATE = "FG"
-FOLLOWER_SWITCHES = ("XS6N", "XS6P")
+FOLLOWER_CLOCKS = ("amp", "ampb")
 NULLING_INPUT = "NA"
-NULLING_SWITCHES = ("XSNAN", "XSNAP")
+NULLING_CLOCKS = ("az", "azb")
 NULLING_VECTORS = {"NA": "xcore.xsense.na", "NB": "xcore.xsense.nb"}
 
 # Hold the second-stage input and the follower gate during zeroing, as their capacitors do. Left
@@ -80,6 +80,21 @@ def read_cells(netlist_path):
             with open(path) as handle:
                 parts.append(handle.read())
     return "\n".join(parts)
+
+
+def as_spelled(cells, nodes):
+    """Node names as the sense amplifier's netlist spells them, an extracted one in lower case."""
+    return [spelled(cells, SENSE_AMP, node) for node in nodes]
+
+
+def break_loop(cells, node, clocks):
+    """Probe at `node`, between the switches clocked by `clocks` and the node's other loads.
+
+    The switches are found by their connections, because an extracted netlist numbers its
+    devices anew.
+    """
+    drivers = switches_on(cells, SENSE_AMP, node, clocks)
+    return insert_probe(cells, SENSE_AMP, spelled(cells, SENSE_AMP, node), drivers)
 
 
 def logic(levels):
@@ -323,10 +338,10 @@ def main():
 
     # Break the nulling loop at NA and the sense loop at the follower gate
     cells = read_cells(netlist)
-    nulling = hold_nodes(insert_probe(cells, SENSE_AMP, NULLING_INPUT, NULLING_SWITCHES),
-                         SENSE_AMP, ZEROING_HOLDS)
-    follower = hold_nodes(insert_probe(cells, SENSE_AMP, FOLLOWER_GATE, FOLLOWER_SWITCHES),
-                          SENSE_AMP, NULLING_VECTORS)
+    nulling = hold_nodes(break_loop(cells, NULLING_INPUT, NULLING_CLOCKS), SENSE_AMP,
+                         as_spelled(cells, ZEROING_HOLDS))
+    follower = hold_nodes(break_loop(cells, FOLLOWER_GATE, FOLLOWER_CLOCKS), SENSE_AMP,
+                          as_spelled(cells, NULLING_VECTORS))
 
     bench = Bench(folder, header)
     bench.start()

@@ -2,7 +2,8 @@
 
 import pytest
 
-from benches.amp_stability import BenchError, deck, ports, switches_on
+from benches.amp_stability import BenchError, deck, ports
+from elmas.probe import ProbeError, switches_on
 
 NETLIST = """* extracted
 .subckt elmas_sense_amp PHI_AZ PHI_AMP IB VIN VSS VCORE VREP SENSE VREP_SENSE
@@ -25,10 +26,19 @@ def test_switches_are_found_by_connection():
 
 
 def test_missing_switch_fails():
-    with pytest.raises(BenchError):
+    with pytest.raises(ProbeError):
         switches_on(NETLIST, "elmas_sense_amp", "NA", ("phi",))
-    with pytest.raises(BenchError):
+    with pytest.raises(ProbeError):
         switches_on(NETLIST, "elmas_other", "NA", ("az",))
+
+
+def test_node_is_spelled_as_the_netlist_does():
+    from elmas.probe import spelled
+    lower = NETLIST.replace(" NA ", " na ").replace(" NB ", " nb ")
+    assert spelled(lower, "elmas_sense_amp", "NA") == "na"
+    assert spelled(NETLIST, "elmas_sense_amp", "na") == "NA"
+    with pytest.raises(ProbeError):
+        spelled(NETLIST, "elmas_sense_amp", "FG")
 
 
 def test_deck_follows_the_port_order():
