@@ -210,7 +210,7 @@ proc row {devices x0 y0 pitch} {
 set XL 12.0
 
 # Trunk columns in the left margin, one for each net that spans channels
-set trunks {VSS VIN TAIL OUT2 VREF VBP VBPC VCN FA FB CA O1 GA GB NA NB X2 FG PR}
+set trunks {VSS X2 VIN FG TAIL OUT2 VBP O1 VBPC NA VCN NB FA VREF FB CA GA GB PR}
 set i 0
 foreach net $trunks {
     set tx($net) [expr {0.5 + 0.55 * $i}]
@@ -218,18 +218,18 @@ foreach net $trunks {
 }
 
 # Channel rails, bottom to top
-proc rails {channel y0 nets} {
+proc rails {channel y0 nets {pitch 0.6}} {
     set y $y0
-    foreach net $nets { rail $channel $net $y; set y [expr {$y + 0.6}] }
+    foreach net $nets { rail $channel $net $y; set y [expr {$y + $pitch}] }
 }
 rails C0 0.4 {VSS NR PR VIN}
-rails C1 6.9 {IB TAIL TAILN OUT2 VREF VBP VBPC VCN VSS}
-rails C2 16.5 {FA FB CA O1 SA SB NA NB VSS}
+rails C1 6.9 {IB TAIL TAILN VREF VBP VBPC VCN OUT2 VSS}
+rails C2 16.5 {NA NB CA FA FB SA SB O1 VSS}
 rails C3 27.9 {TAIL GB VSS}
 rails C4 37.4 {GA VSS FA FB VBP VCN}
 rails C5 51.0 {VIN FA FB PR VBPC}
-rails C6 60.2 {CA O1 VIN VREP VREF}
-rails C7 67.2 {OUT2 VREF SENSE X2 FG}
+rails C6 60.2 {O1 CA VIN VREP VREF}
+rails C7 67.2 {X2 VREF SENSE OUT2 FG}
 
 # Row 1: unit sinks from IB, and the NMOS cascode reference
 set sinks {MNB}
@@ -427,11 +427,11 @@ rterm $x1 $y1 C0 PR
 rterm $x2 $y2 C0 VIN
 
 # Top channel rails under the switch row, and the clock rails along the top edge
-rails C8 76.0 {VSS NA NB X2 XZ FG OUT2 O1 VREF GA GB VREP_SENSE VCORE VIN}
-rails C9 87.6 {PHI_AZ PHI_AMP azb az ampb amp}
+rails C8 76.0 {VSS OUT2 FG VCORE VREP_SENSE NA NB VREF GA GB O1 X2 XZ VIN} 0.9
+rails C9 92.8 {PHI_AZ PHI_AMP azb az ampb amp}
 
 # Switch row: NMOS switches and clock inverters, then the PMOS ones in one well
-set YS 85.3
+set YS 90.5
 set nswitch {
     {MI1N sg13_lv_nmos 0.5 0.13} {MI2N sg13_lv_nmos 0.5 0.13} {MI3N sg13_lv_nmos 0.5 0.13}
     {MI4N sg13_lv_nmos 0.5 0.13} {SIAN sg13_lv_nmos 0.5 0.13} {SIBN sg13_lv_nmos 0.5 0.13}
