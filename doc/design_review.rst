@@ -93,3 +93,33 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
      - The procedure checks the ratio V(VSENSE) / V(IREF) against the range of codes 0 to 15, and
        keeps only wide absolute windows that catch an open or shorted pin.
      - ``test_high_rppd_and_high_replica_still_trims`` in ``tests/test_trim.py``.
+   * - R11
+     - The OTA's first stage left saturation at both supply extremes, and the nulling reference
+       sat 32 mV from the second stage's input, so the residual-change row read -0.249 mV.
+     - Erodes residual_change
+     - Thick-oxide input pair and mirror, low-voltage cascode references for the folding and
+       output cascodes, and a nulling dummy whose sink drain sits on VREF.
+     - ``python3 -m benches.headroom`` (recorded in ``doc/headroom.rst``), and
+       ``stability.gain1_db``, own row first_stage_gain, at least 60 dB at every corner.
+   * - R16
+     - The noise of the sense amplifier was booked nowhere in the threshold budget.
+     - A threshold term nobody books
+     - A .noise bench of the amplifying phase, integrated from 1 Hz to 3 MHz.
+     - ``noise.input_uv_rms`` and ``noise.threshold_share_pct`` (estimate from .noise), stretch
+       row noise_share.
+   * - R19
+     - The OTA's inverting input shared its node with the follower's source.
+     - 1% to 2.4% of threshold after trim
+     - The sense amplifier has a VREP_SENSE port for the OTA input, apart from VREP.
+     - ``spice/elmas_core.spice`` joins VREP_SENSE to the replica drain; the switch's Kelvin
+       row stands in its own configuration.
+   * - R23
+     - The sense amplifier's own row needed its neighbours.
+     - An ideal stand-in between blocks
+     - ``amp_stability`` runs the nulling loop of the drawn cell with the bias schematic.
+     - ``amp_stability.pm_null_deg`` in ``signoff/elmas_sense_amp.toml``.
+   * - R27
+     - The hold capacitors had the hold node on the bottom plate.
+     - Substrate coupling onto FG and X2
+     - C_h2, C_hold and both C_az halves have the hold node first, on the top plate.
+     - LVS of the drawn sense amplifier, which compares the plates in order.
