@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from elmas.ngspice import Session, SimulationError
-from elmas.probe import ProbeError, hold_nodes, insert_probe
+from elmas.probe import ProbeError, hold_nodes, insert_probe, spelled, switches_on
 from elmas.stability import StabilityError, loop_gain, phase_margin
 
 SENSE_AMP = "elmas_sense_amp"
@@ -19,9 +19,9 @@ SCHEMATICS = "build/xschem"
 
 # Loop breaks and held capacitor nodes of the sense amplifier
 FOLLOWER_GATE = "FG"
-FOLLOWER_SWITCHES = ("XS6N", "XS6P")
+FOLLOWER_CLOCKS = ("amp", "ampb")
 NULLING_INPUT = "NA"
-NULLING_SWITCHES = ("XSNAN", "XSNAP")
+NULLING_CLOCKS = ("az", "azb")
 NULLING_VECTORS = {"NA": "xcore.xsense.na", "NB": "xcore.xsense.nb"}
 
 # Hold the second-stage input and the follower gate during zeroing, as their capacitors do. Left
@@ -29,9 +29,14 @@ NULLING_VECTORS = {"NA": "xcore.xsense.na", "NB": "xcore.xsense.nb"}
 ZEROING_HOLDS = {"X2": 0.6, "FG": 0.6}
 
 POINT_VECTORS = {"VCORE": "vcore", "VREP": "xcore.vrep", "FG": "xcore.xsense.fg",
-                 "GATE": "xcore.gate", "SENSE": "vsense"}
+                 "GATE": "xcore.gate", "SENSE": "vsense", "O1": "xcore.xsense.o1",
+                 "X2": "xcore.xsense.x2", "OUT2": "xcore.xsense.out2"}
 
 SWEEP = "ac dec 10 1k 1g"
+
+# First-stage gain at the threshold load
+GAIN_LOAD = "35ma"
+GAIN_SWEEP = "ac lin 1 0.1 0.1"
 LOADS = (("1ma", 1e-3), ("35ma", 35e-3))
 NULLING_LOAD = "1ma"
 
@@ -47,8 +52,9 @@ GATE_STEPS = 12
 
 # Follower gate guesses that start Newton near the closed loop. The cold corners do not converge
 # from zero. In RAMP the follower sits far lower because the core is held low.
-FOLLOWER_BELOW_VDD = 0.55
+FOLLOWER_BELOW_VDD = {"1ma": 0.4, "35ma": 0.68}
 FOLLOWER_IN_RAMP = 0.25
+GUESS_SHIFTS = (0.0, -0.05, 0.05, -0.1)
 
 
 class BenchError(RuntimeError):
@@ -74,6 +80,21 @@ def read_cells(netlist_path):
             with open(path) as handle:
                 parts.append(handle.read())
     return "\n".join(parts)
+
+
+def as_spelled(cells, nodes):
+    """Node names as the sense amplifier's netlist spells them, an extracted one in lower case."""
+    return [spelled(cells, SENSE_AMP, node) for node in nodes]
+
+
+def break_loop(cells, node, clocks):
+    """Probe at `node`, between the switches clocked by `clocks` and the node's other loads.
+
+    The switches are found by their connections, because an extracted netlist numbers its
+    devices anew.
+    """
+    drivers = switches_on(cells, SENSE_AMP, node, clocks)
+    return insert_probe(cells, SENSE_AMP, spelled(cells, SENSE_AMP, node), drivers)
 
 
 def logic(levels):
@@ -246,12 +267,56 @@ def find_gate(bench, vdd):
 
 
 def amplifying(bench, name, cells, held, nodeset, **options):
-    bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=False, holds=held,
-                          nodeset=nodeset, **options))
-    point = bench.operating_point(POINT_VECTORS.values())
+    # Newton from one follower-gate guess fails on some corners, so nearby guesses are tried too
+    point = None
+    for shift in GUESS_SHIFTS:
+        guess = dict(nodeset)
+        for node in ("xcore.xsense.fg", "xcore.xsense.out2"):
+            guess[node] = nodeset[node] + shift
+        bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=False,
+                              holds=held, nodeset=guess, **options))
+        try:
+            point = bench.operating_point(POINT_VECTORS.values())
+            break
+        except BenchError as error:
+            log("%s: no operating point from a follower gate guess of %.3f V (%s)"
+                % (name.replace("_", " "), guess["xcore.xsense.fg"], error))
+    if point is None:
+        raise BenchError("%s: no follower gate guess gave an operating point" % name)
     log("%s: %s" % (name.replace("_", " "), ", ".join(
         "%s %.4f V" % (node, point[vector]) for node, vector in POINT_VECTORS.items())))
-    return bench.loop(FOLLOWER_GATE)
+    loop = bench.loop(FOLLOWER_GATE)
+    gain = first_stage_gain(bench) if name.endswith(GAIN_LOAD) else None
+    return point, loop, gain
+
+
+def first_stage_gain(bench):
+    """First-stage gain of the loaded amplifying point, from node voltages at a low frequency.
+
+    The series injection at the follower gate moves VREP, the OTA's inverting input, while VCORE
+    hardly moves, and the first-stage output O1 follows their difference. At 0.1 Hz the Miller
+    capacitor carries nothing, so this is the DC gain of the stage with the second stage on it.
+    """
+    bench.session.command("alter @v.xcore.xsense.vprobe[acmag]=1")
+    bench.session.command("alter @i.xcore.xsense.iprobe[acmag]=0")
+    bench.run(GAIN_SWEEP)
+    output = bench.complex_vector("v(xcore.xsense.o1)", "gain_out")
+    inputs = bench.complex_vector("v(xcore.vrep) - v(vcore)", "gain_in")
+    return gain_from_steps(output[0], inputs[0])
+
+
+def gain_from_steps(output_step, input_step):
+    """Gain in dB of a stage whose output moved by `output_step` for `input_step` at its input."""
+    output_step, input_step = complex(output_step), complex(input_step)
+    if not all(math.isfinite(part) for part in (output_step.real, output_step.imag,
+                                                  input_step.real, input_step.imag)):
+        raise BenchError("the first-stage gain readings are not finite")
+    if abs(input_step) == 0 or abs(output_step) == 0:
+        raise BenchError("the first-stage gain readings are zero")
+    gain = abs(output_step / input_step)
+    log("first stage: output %.4g V for %.4g V at the input, %.1f dB"
+        % (abs(output_step), abs(input_step), 20 * math.log10(gain)))
+    return 20 * math.log10(gain)
 
 
 def closed_loop_guess(core, held, follower):
@@ -273,10 +338,10 @@ def main():
 
     # Break the nulling loop at NA and the sense loop at the follower gate
     cells = read_cells(netlist)
-    nulling = hold_nodes(insert_probe(cells, SENSE_AMP, NULLING_INPUT, NULLING_SWITCHES),
-                         SENSE_AMP, ZEROING_HOLDS)
-    follower = hold_nodes(insert_probe(cells, SENSE_AMP, FOLLOWER_GATE, FOLLOWER_SWITCHES),
-                          SENSE_AMP, NULLING_VECTORS)
+    nulling = hold_nodes(break_loop(cells, NULLING_INPUT, NULLING_CLOCKS), SENSE_AMP,
+                         as_spelled(cells, ZEROING_HOLDS))
+    follower = hold_nodes(break_loop(cells, FOLLOWER_GATE, FOLLOWER_CLOCKS), SENSE_AMP,
+                          as_spelled(cells, NULLING_VECTORS))
 
     bench = Bench(folder, header)
     bench.start()
@@ -293,11 +358,13 @@ def main():
 
     # Measure the sense loop with the nulling correction held
     for label, current in LOADS:
-        guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD)
-        frequency, gain = amplifying(bench, "amplifying_%s" % label, follower, held[label], guess,
-                                     load=current)
+        guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD[label])
+        _, (frequency, gain), first_stage = amplifying(bench, "amplifying_%s" % label, follower,
+                                                       held[label], guess, load=current)
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
         figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
+        if first_stage is not None:
+            figures.append(("gain1_db", first_stage))
 
     # Measure the saturated replica while the core charges
     zeroing(bench, "zeroing_ramp", nulling, gate=vdd - 0.55)
@@ -305,7 +372,8 @@ def main():
     held_ramp = {node: bench.scalar(vector) for node, vector in NULLING_VECTORS.items()}
     core_ramp = bench.scalar("vcore")
     guess = closed_loop_guess(core_ramp, held_ramp, FOLLOWER_IN_RAMP)
-    frequency, gain = amplifying(bench, "amplifying_ramp", follower, held_ramp, guess, gate=gate)
+    _, (frequency, gain), _ = amplifying(bench, "amplifying_ramp", follower, held_ramp, guess,
+                                         gate=gate)
     peak = np.max(np.abs(gain))
     if peak < 1:
         log("saturated replica: loop gain peaks at %.1f dB, so the loop has no crossover and no "
