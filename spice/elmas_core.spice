@@ -7,11 +7,11 @@
 xbias VIN VSS IB_SA IB_CMP IB_GD elmas_bias
 
 * switch, replica and driver
-xswitch GATE VIN VCORE VREP elmas_switch
+xswitch GATE VIN VCORE VREP VCORE_SENSE elmas_switch
 xdriver SW_ON SW_FULL IB_GD VIN VSS GATE VCORE elmas_gate_driver
 
 * sense loop
-xsense PHI_AZ PHI_AMP IB_SA VIN VSS VCORE VREP VSENSE elmas_sense_amp
+xsense PHI_AZ PHI_AMP IB_SA VIN VSS VCORE_SENSE VREP VSENSE elmas_sense_amp
 
 * threshold
 xreference CODE0 CODE1 CODE2 CODE3 RAMP_HI VIN VSS VSENSE REF IREF elmas_reference

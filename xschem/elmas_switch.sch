@@ -11,6 +11,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=GATE}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VIN}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=VCORE}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VREP}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=VCORE_SENSE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=0.13u w=250u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
@@ -140,15 +141,31 @@ T {replica, one finger} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MPD1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 1 {name=l85 lab=VIN}
 C {lab_pin.sym} 400 800 0 0 {name=l86 lab=VIN}
-C {lab_pin.sym} 440 830 0 1 {name=l87 lab=VIN}
+C {lab_pin.sym} 440 830 0 1 {name=l87 lab=VCORE}
 C {lab_pin.sym} 440 800 0 1 {name=l88 lab=VIN}
-T {dummy finger, left of the replica} 480 780 0 0 0.2 0.2 {}
+T {dummy finger between the last main drain and a source strip} 480 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=MPD2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 770 0 1 {name=l89 lab=VIN}
 C {lab_pin.sym} 820 800 0 0 {name=l90 lab=VIN}
 C {lab_pin.sym} 860 830 0 1 {name=l91 lab=VIN}
 C {lab_pin.sym} 860 800 0 1 {name=l92 lab=VIN}
-T {dummy finger, right of the replica} 900 780 0 0 0.2 0.2 {}
+T {dummy finger next to the replica source} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1000 0 0 {name=MPD3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 970 0 1 {name=l99 lab=VREP}
+C {lab_pin.sym} 400 1000 0 0 {name=l100 lab=VIN}
+C {lab_pin.sym} 440 1030 0 1 {name=l101 lab=VREP}
+C {lab_pin.sym} 440 1000 0 1 {name=l102 lab=VIN}
+T {dummy finger next to the replica drain} 480 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=MPD4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l103 lab=VREP}
+C {lab_pin.sym} 820 1000 0 0 {name=l104 lab=VIN}
+C {lab_pin.sym} 860 1030 0 1 {name=l105 lab=VCORE}
+C {lab_pin.sym} 860 1000 0 1 {name=l106 lab=VIN}
+T {dummy finger between a replica drain strip and the first main drain; VREP and VCORE sit equal, so it leaks nothing} 900 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/ntap1.sym} 1260 1000 0 0 {name=R1 model=ntap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
+C {lab_pin.sym} 1260 970 0 0 {name=l107 lab=VCORE}
+C {lab_pin.sym} 1260 1030 0 0 {name=l108 lab=VCORE_SENSE}
+T {sense tap on the drain strap beside the replica; it carries no current} 1320 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 800 0 0 {name=CW1 model=cparasitic C=400f spiceprefix=X}
 C {lab_pin.sym} 1260 770 0 0 {name=l93 lab=GATE}
 C {lab_pin.sym} 1260 830 0 0 {name=l94 lab=VIN}
