@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LAYOUT_CELLS :=
+LAYOUT_CELLS += elmas_switch
 CELLS := elmas_switch elmas_gate_driver elmas_sense_amp elmas_reference elmas_comparator elmas_bias
 BUILD := build
 

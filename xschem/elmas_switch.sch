@@ -212,16 +212,3 @@ N 1200 490 1300 490 {lab=VCORE_SENSE}
 C {iopin.sym} 1300 490 0 0 {name=p5 lab=VCORE_SENSE}
 T {Kelvin tap on the drain strap beside the replica. It carries no current, so the} 1320 480 0 0 0.2 0.2 {}
 T {tie is a wire in LVS and only sits in series with the OTA input in simulation} 1320 500 0 0 0.2 0.2 {}
-T {Estimated wire loads until the layout is extracted} -160 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=CW1 model=cparasitic C=400f spiceprefix=X}
-C {lab_pin.sym} 0 710 0 0 {name=l23 lab=GATE}
-C {lab_pin.sym} 0 770 0 0 {name=l24 lab=VIN}
-T {gate wiring across 20 rows} 20 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 740 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 240 710 0 0 {name=l25 lab=VREP}
-C {lab_pin.sym} 240 770 0 0 {name=l26 lab=VIN}
-T {replica drain wiring} 260 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 740 0 0 {name=CW3 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 480 710 0 0 {name=l27 lab=VCORE}
-C {lab_pin.sym} 480 770 0 0 {name=l28 lab=VIN}
-T {drain straps} 500 780 0 0 0.2 0.2 {}
