@@ -14,7 +14,8 @@ SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 all: netlists rtl layout
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
-layout: $(LAYOUTS)
+MERGED := $(BUILD)/layout/elmas_switch.merged.spice
+layout: $(LAYOUTS) $(MERGED)
 
 netlists: $(NETLISTS)
 rtl: $(SEQUENCER)
@@ -36,6 +37,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) </dev/null
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+# Extract the switch cell by cell and merge each row's fingers into one device
+# Magic's extraction runs in a folder of its own, so its .ext files stay apart from the drawing.
+$(MERGED): $(BUILD)/layout/elmas_switch.gds layout/extract_switch.tcl elmas/merge.py
+	@mkdir -p $(BUILD)/layout/extract
+	cp $< $(BUILD)/layout/extract/
+	cd $(BUILD)/layout/extract && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath layout/extract_switch.tcl) </dev/null >extract.log
+	python3 -m elmas.merge $(BUILD)/layout/extract/elmas_switch.hier.spice $(BUILD)/layout/extract/elmas_switch.ext $@ \
+	  --top elmas_switch --ports "GATE VIN VCORE VREP VCORE_SENSE"
 
 # Compile the sequencer for d_cosim
 $(SEQUENCER): rtl/elmas_sequencer.sv

@@ -24,11 +24,11 @@ snap internal
 # Rows of 50 fingers, and the replica row: 25 main, two dummies, the replica, two dummies, 25 main
 set shift [expr {-5 * $pitch / 2}]
 set replica_y [expr {$replica_row * $row_pitch}]
-make left_main 25 $shift $replica_y
+make row9_left 25 $shift $replica_y
 make left_dummies 2 [expr {$shift + 25 * $pitch}] $replica_y
 make replica 1 [expr {$shift + 27 * $pitch}] $replica_y
 make right_dummies 2 [expr {$shift + 28 * $pitch}] $replica_y
-make right_main 25 [expr {$shift + 30 * $pitch}] $replica_y
+make row9_right 25 [expr {$shift + 30 * $pitch}] $replica_y
 for {set r 0} {$r < $rows} {incr r} {
     if {$r != $replica_row} {make row$r 50 0 [expr {$r * $row_pitch}]}
 }
