@@ -25,7 +25,7 @@ def number(text):
 def cards(text):
     lines = []
     for line in text.splitlines():
-        line = line.strip()
+        line = line.split(" $")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -12,10 +12,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc make {cell fingers x y} {
+proc make {cell fingers x y {extra {}}} {
     global defaults finger
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_lv_pmos $cell {*}[dict merge $defaults $finger [list nf $fingers]]
+    magic::gencell sg13g2::sg13_lv_pmos $cell {*}[dict merge $defaults $finger [list nf $fingers] $extra]
 }
 
 load elmas_switch
@@ -24,10 +24,13 @@ snap internal
 # Rows of 50 fingers, and the replica row: 25 main, two dummies, the replica, two dummies, 25 main
 set shift [expr {-5 * $pitch / 2}]
 set replica_y [expr {$replica_row * $row_pitch}]
+# The replica's strips carry one finger's current, where a main strip carries two, so they get half
+# the contacts and vias and drop as much as a main strip does.
+set half {diffcov 45 viasrc 50 viadrn 50}
 make row9_left 25 $shift $replica_y
-make left_dummies 2 [expr {$shift + 25 * $pitch}] $replica_y
-make replica 1 [expr {$shift + 27 * $pitch}] $replica_y
-make right_dummies 2 [expr {$shift + 28 * $pitch}] $replica_y
+make left_dummies 2 [expr {$shift + 25 * $pitch}] $replica_y $half
+make replica 1 [expr {$shift + 27 * $pitch}] $replica_y $half
+make right_dummies 2 [expr {$shift + 28 * $pitch}] $replica_y $half
 make row9_right 25 [expr {$shift + 30 * $pitch}] $replica_y
 for {set r 0} {$r < $rows} {incr r} {
     if {$r != $replica_row} {make row$r 50 0 [expr {$r * $row_pitch}]}
@@ -42,7 +45,7 @@ proc strips {r} {
         return $nets
     }
     for {set k 0} {$k <= 25} {incr k} {lappend nets [expr {$k % 2 ? "VCORE" : "VIN"}]}
-    lappend nets VIN VIN VREP VREP
+    lappend nets VIN VIN VREP TAP
     for {set k 0} {$k <= 25} {incr k} {lappend nets [expr {$k % 2 ? "VIN" : "VCORE"}]}
     return $nets
 }
@@ -87,7 +90,7 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$net eq "VIN"} {
             rect metal1 [expr {$xs - 0.05}] [expr {$y - 0.7}] [expr {$xs + 0.25}] [expr {$y + 0.38}]
         }
-        if {$net ne "VREP"} {
+        if {$net in {VIN VCORE}} {
             if {$net eq [lower_net $r]} {
                 rect via2 $xs [expr {$y + 0.45}] [expr {$xs + 0.2}] [expr {$y + 2.55}]
             } else {
@@ -178,13 +181,20 @@ set source_x [expr {$shift + 0.36 + 31 * $pitch}]
 rect metal2 $dummy_gate [expr {$y + 5.68}] [expr {$source_x + 0.2}] [expr {$y + 5.88}]
 rect metal2 $source_x [expr {$y + 5.2}] [expr {$source_x + 0.2}] [expr {$y + 5.88}]
 
-# Kelvin taps: VCORE_SENSE from the drain strip left of the dummies, VREP at the replica drain
-set tap_x [expr {$shift + 0.36 + 25 * $pitch}]
+# Full-length metal on the strips with fewer contacts
+for {set k 26} {$k <= 29} {incr k} {
+    set xs [expr {$shift + 0.36 + $k * $pitch}]
+    rect metal1 [expr {$xs - 0.05}] [expr {$y + 0.38}] [expr {$xs + 0.25}] [expr {$y + 5.24}]
+    rect metal2 $xs [expr {$y + 0.34}] [expr {$xs + 0.2}] [expr {$y + 5.28}]
+}
+
+# Kelvin taps: VCORE_SENSE from a strip beside the replica that only the first main drain feeds, VREP at the replica drain
 set rep_x [expr {$shift + 0.36 + 28 * $pitch}]
-rect metal2 $tap_x [expr {$y - 0.7}] [expr {$tap_x + 0.2}] [expr {$y + 0.4}]
-rect metal2 -1.7 [expr {$y - 0.7}] [expr {$tap_x + 0.2}] [expr {$y - 0.5}]
-rect metal2 $rep_x [expr {$y - 0.3}] [expr {$rep_x + 0.2 + $pitch}] [expr {$y + 0.4}]
-rect metal2 $rep_x [expr {$y - 0.3}] [expr {$bus_right + 1.0}] [expr {$y - 0.1}]
+set tap_x [expr {$rep_x + $pitch}]
+rect metal2 $tap_x [expr {$y - 0.7}] [expr {$tap_x + 0.2 + $pitch}] [expr {$y + 0.4}]
+rect metal2 $tap_x [expr {$y - 0.7}] [expr {$bus_right + 1.0}] [expr {$y - 0.5}]
+rect metal2 $rep_x [expr {$y - 0.3}] [expr {$rep_x + 0.2}] [expr {$y + 0.4}]
+rect metal2 -1.7 [expr {$y - 0.3}] [expr {$rep_x + 0.2}] [expr {$y - 0.1}]
 
 # Ports
 proc port_label {name layer x y} {
@@ -200,7 +210,7 @@ port_label VIN metal7 $vin_x -5.0
 port_label VCORE metal7 $vcore_x [expr {$top + 4.0}]
 rect metal2 $rep_x [expr {$replica_y + 2.7}] [expr {$rep_x + 0.2}] [expr {$replica_y + 2.9}]
 port_label VREP metal2 [expr {$rep_x + 0.1}] [expr {$replica_y + 2.8}]
-port_label VCORE_SENSE metal2 -1.6 [expr {$replica_y - 0.6}]
+port_label VCORE_SENSE metal2 [expr {$bus_right + 0.9}] [expr {$replica_y - 0.6}]
 
 gds write elmas_switch
 quit -noprompt

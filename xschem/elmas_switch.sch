@@ -184,23 +184,23 @@ T {replica: one finger, 1/1000 of the core current} 300 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 400 0 0 {name=MPD3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 560 370 560 340 {lab=VREP}
 C {lab_pin.sym} 560 340 3 0 {name=l13 lab=VREP}
-N 560 430 560 460 {lab=VREP}
-C {lab_pin.sym} 560 460 1 0 {name=l14 lab=VREP}
+N 560 430 560 460 {lab=VCORE}
+C {lab_pin.sym} 560 460 1 0 {name=l14 lab=VCORE}
 N 520 400 480 400 {lab=VIN}
 C {lab_pin.sym} 480 400 0 0 {name=l15 lab=VIN}
 N 560 400 600 400 {lab=VIN}
 C {lab_pin.sym} 600 400 0 1 {name=l16 lab=VIN}
-T {replica drain to a second VREP strip} 480 515 0 0 0.2 0.2 {}
+T {replica drain to the idle sense strip; VREP and VCORE sit equal, so it leaks nothing} 480 515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MPD4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 370 740 340 {lab=VREP}
-C {lab_pin.sym} 740 340 3 0 {name=l17 lab=VREP}
+N 740 370 740 340 {lab=VCORE}
+C {lab_pin.sym} 740 340 3 0 {name=l17 lab=VCORE}
 N 740 430 740 460 {lab=VCORE}
 C {lab_pin.sym} 740 460 1 0 {name=l18 lab=VCORE}
 N 700 400 660 400 {lab=VIN}
 C {lab_pin.sym} 660 400 0 0 {name=l19 lab=VIN}
 N 740 400 780 400 {lab=VIN}
 C {lab_pin.sym} 780 400 0 1 {name=l20 lab=VIN}
-T {VREP strip to the next main drain; VREP and VCORE sit equal, so it leaks nothing} 660 490 0 0 0.2 0.2 {}
+T {idle sense strip to the next main drain, shorted} 660 490 0 0 0.2 0.2 {}
 C {iopin.sym} 1300 340 0 0 {name=p4 lab=VREP}
 N 1200 340 1300 340 {lab=VREP}
 C {lab_pin.sym} 1200 340 0 0 {name=l21 lab=VREP}
@@ -210,5 +210,5 @@ N 1200 430 1200 410 {lab=VCORE}
 C {lab_pin.sym} 1200 410 3 0 {name=l22 lab=VCORE}
 N 1200 490 1300 490 {lab=VCORE_SENSE}
 C {iopin.sym} 1300 490 0 0 {name=p5 lab=VCORE_SENSE}
-T {Kelvin tap on the drain strap beside the replica. It carries no current, so the} 1320 480 0 0 0.2 0.2 {}
+T {Kelvin tap on the idle strip beside the replica drain. It carries no current, so the} 1320 480 0 0 0.2 0.2 {}
 T {tie is a wire in LVS and only sits in series with the OTA input in simulation} 1320 500 0 0 0.2 0.2 {}
