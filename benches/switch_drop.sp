@@ -23,7 +23,8 @@ xswitch GATE VIN VCORE VREP VCORE_SENSE elmas_switch
 xdsa IB_SA IB_SA 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 xdcmp IB_CMP IB_CMP 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
-.option method=gear reltol=1e-4
+* KLU, because the operating point of the switch's resistance network fails at ss_cold with Sparse
+.option method=gear reltol=1e-4 klu
 .control
 save v(VIN) v(VCORE) v(GATE) i(vsource)
 tran 10n 3u 0 50n

@@ -138,8 +138,8 @@ for {set r 0} {$r <= $rows} {incr r} {
 }
 
 # Buses in steps, each as wide as the current it carries, so every finger sees the same strap drop
-set bus_min 3.0
-set bus_span 20.0
+set bus_min 2.2
+set bus_span 27.0
 for {set r 0} {$r < $rows} {incr r} {
     set y1 [expr {$r == 0 ? -4.0 : $r * $row_pitch}]
     set y2 [expr {$r == $rows - 1 ? $top + 3.0 : ($r + 1) * $row_pitch}]

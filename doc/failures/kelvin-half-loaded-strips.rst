@@ -19,4 +19,5 @@ with the coverage and left the dummies' gates and the sense strip open in LVS.
 
 The VCORE sense tap first sat on a drain strip that a main finger fed. It now sits on an idle strip
 between the replica's drain dummy and the first main drain of the right half, joined to that drain
-strip at its end, so it carries no current. The kelvin bench gives 0.017 mV at ff_cold.
+strip at its end, so it carries no current. The kelvin bench gives 0.017 mV at ff_cold with these
+fixes, and 0.0046 mV once the buses were widened (both extracted with wire resistance).
