@@ -93,3 +93,33 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
      - The procedure checks the ratio V(VSENSE) / V(IREF) against the range of codes 0 to 15, and
        keeps only wide absolute windows that catch an open or shorted pin.
      - ``test_high_rppd_and_high_replica_still_trims`` in ``tests/test_trim.py``.
+   * - R15
+     - Magic extracts one device per finger, so the extracted switch has over 1000 devices and
+       the guard's benches run 6.8 times slower.
+     - Risks the CI time limit
+     - ``make layout`` extracts the switch cell by cell and ``elmas.merge`` merges each row's
+       fingers into one device of 50 fingers, keeping the replica, the dummies and the wiring
+       capacitance. It is the switch's ``extracted`` netlist in ``signoff/elmas.toml``.
+     - ``tests/test_merge.py`` (known answer, rows kept apart, garbled and missing inputs).
+       signoff's pex check holds the netlist against the schematic and Magic's capacitance.
+   * - R19
+     - The sense taps were not Kelvin connections, and no check saw the metal.
+     - Blocks threshold_trimmed by 1% to 2.4%
+     - elmas_switch has a VCORE_SENSE port on an idle strip beside the replica, VREP is taken at
+       the replica drain, and the buses feed VIN and VCORE from opposite ends in steps sized to
+       their current. The replica's strips have half the contacts, because they carry half a main
+       strip's current.
+     - ``kelvin_error`` in ``signoff/elmas_switch.toml`` (switch extracted with wire resistance,
+       ff_cold), and the planted fault ``replica_full_contacts``. ``doc/layout.rst`` gives the
+       hand estimate.
+   * - R22
+     - One device merged from 1000 fingers gets the kit's fixed width and length error once.
+     - Degrades the replica ratio sigma
+     - The merge keeps one device for each row of 50 fingers, as the schematic has them.
+     - ``tests/test_merge.py`` (rows stay apart).
+   * - R28
+     - The dummies beside the replica share diffusion with VREP and VCORE, while the schematic
+       tied every dummy terminal to VIN.
+     - Blocks LVS
+     - The schematic writes each dummy with the strips it touches in the layout.
+     - The lvs check of ``signoff/elmas_switch.toml``.

@@ -127,6 +127,7 @@ open or shorted pin would leave, or if the code falls outside 0 to 15.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: switch, gate driver, sense amplifier, reference, comparator, bias |
+| `layout/` | Magic scripts of the drawn cells, and the switch's hierarchical extraction |
 | `spice/elmas_core.spice`, `spice/elmas.spice` | Analog core, and the guard with the sequencer through d_cosim |
 | `rtl/elmas_sequencer.sv` | Sequencer: zeroing frame, states, synchroniser, hold-off and retry |
 | `benches/` | ngspice benches; `benches/lib/` holds the bench load, SCR and drivers |
@@ -134,6 +135,7 @@ open or shorted pin would leave, or if the code falls outside 0 to 15.
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
 | `doc/` | Design review table and notes on design failures |
+| `doc/layout.rst` | Switch layout, its Kelvin taps and the hand estimate of the Kelvin error |
 
 ## Simulation cost
 
