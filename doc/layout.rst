@@ -25,14 +25,14 @@ Straps
 Each row's source and drain strips drop through Via2 into half-row bars on Metal3, the sources into
 one half and the drains into the other. Neighbouring rows are mirrored, so like halves meet and are
 merged across the gap between rows. Metal3, Metal4 and Metal5 form one stack over each bar, and
-TopMetal1 and TopMetal2 bars lie over them, 2.2 um apart at the middle of each row. The VIN bars
+TopMetal1 and TopMetal2 bars lie over them, 2.1 um apart at the middle of each row. The VIN bars
 reach out to a bus on the left and the VCORE bars to a bus on the right. VIN enters at the bottom of
 its bus and VCORE leaves at the top of its own. Each bus is drawn in steps, 2.2 um wide plus 27 um in
 proportion to the current that it carries past a row, so the sum of the two bus drops is nearly
 the same for every row.
 
 The wide lines keep the wide-metal spaces of the specification: 0.3 um between Metal3 to Metal5 bars
-(0.24 um is needed for widths over 0.39 um) and 2.2 um on TopMetal1 and TopMetal2. No TopMetal2
+(0.24 um is needed for widths over 0.39 um) and at least 2.1 um on TopMetal1 and TopMetal2. No TopMetal2
 line wider than 5 um runs for more than 50 um beside another net.
 
 Kelvin taps
@@ -110,9 +110,9 @@ the replica read low.
      -
      - -0.083 mV
 
-The estimate and the bench agree in sign and both stay under the limit. The bench figure is
-an eighteenth of the estimate, because the extraction spreads the current of the wide buses and bars over
-more than the one-dimensional paths of the estimate. Without the reduced coverage, the first term
+The estimate and the bench agree in sign and both stay under the limit. The bench figure is an
+eighteenth of the estimate, because the extraction spreads the current of the wide buses and bars
+over more than the one-dimensional paths of the estimate. Without the reduced coverage, the first term
 becomes +0.157 mV, and the planted fault ``tests/faults/replica_full_contacts.patch`` reads
 0.140 mV at ff_cold, which fails the row.
 
