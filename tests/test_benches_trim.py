@@ -66,11 +66,11 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 def test_search_length_counts_every_ramp():
     print("checking the search's time budget")
-    # Code 15 ramps from 35.8 mA to 62.1 mA at 1 mA/us; fine attempts from 2, 3 and 4 mA below
-    # and, for each more code, from 0.8, 1.8 and 2.8 mA below, all at 50 mA/s up to 0.5 mA above
-    coarse = 47.778e-3 * 0.55 / 1e3
-    fine = sum(3.5e-6 + (below + 0.5e-3) / 50 + 0.2e-6 for below in (2e-3, 3e-3, 4e-3))
-    estimate = sum(3.5e-6 + (below + 0.5e-3) / 50 + 0.2e-6 for below in (0.8e-3, 1.8e-3, 2.8e-3))
+    # Code 15 ramps from 40.6 mA to 62.1 mA at 1 mA/us; fine attempts from 1.8, 2.8 and 3.8 mA
+    # below and, for each more code, from 1, 2 and 3 mA below, all at 100 mA/s up to 0.5 mA above
+    coarse = 47.778e-3 * 0.45 / 1e3
+    fine = sum(3.5e-6 + (below + 0.5e-3) / 100 + 0.2e-6 for below in (1.8e-3, 2.8e-3, 3.8e-3))
+    estimate = sum(3.5e-6 + (below + 0.5e-3) / 100 + 0.2e-6 for below in (1e-3, 2e-3, 3e-3))
     expected = 12e-6 + coarse + 0.2e-6 + fine + estimate
     assert bench.search_length() == pytest.approx(expected, rel=1e-3)
     assert bench.search_length(estimated_codes=2) == pytest.approx(expected + estimate, rel=1e-3)
@@ -78,9 +78,9 @@ def test_search_length_counts_every_ramp():
 
 def test_search_that_cannot_fit_fails_before_running():
     with pytest.raises(bench.BenchError, match="threshold search needs"):
-        bench.search_length(limit=250e-6)
+        bench.search_length(limit=200e-6)
     with pytest.raises(bench.BenchError, match="threshold search needs"):
-        bench.search_length(estimated_codes=3)
+        bench.search_length(estimated_codes=6)
 
 
 def test_ramp_past_the_run_end_fails():
