@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and each finding below was
 then fixed in the plan. A second reading of the plan against the specification added R9 and R10.
 The last column names the bench, figure or test that now shows the fix, as it stands in this
-schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the five corners.
+build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +80,11 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
        extracted core. A clock phase coupled into one C_az half in layout could move the
        threshold by the whole 10% while the schematic row still passes.
      - Blocks threshold_trimmed sign-off
-     - A configuration of kind analog will carry the drawn sense amplifier and switch with DRC,
-       LVS and extraction, and the trim bench will run on their extracted netlist for
-       threshold_trimmed.
-     - Not built yet. It stands on the pending list until the layouts exist. Until then the
-       schematic figure is printed and says that it is schematic.
+     - Each drawn cell has a configuration of kind analog with DRC, LVS and extraction, and
+       signoff/elmas.toml gives both cells their layout, so every bench, the trim bench
+       included, simulates them extracted.
+     - ``threshold_trimmed`` in ``signoff run signoff/elmas.toml``, with the sense amplifier on
+       signoff's extraction and the switch on its row-merged extraction.
    * - R10
      - An absolute window of 0.2 V to 0.3 V on V(VSENSE) rejects good chips, because V(VSENSE)
        follows the absolute rppd value. A chip with rppd 10% high and a replica reading 12% high
@@ -97,9 +97,11 @@ schematic build. Bench figures are judged by ``signoff run signoff/elmas.toml`` 
 Review of the transistor-level build
 ------------------------------------
 
-A second review read the schematic build's netlists, benches and waveforms. The rows below answer
-the findings that concern the gate driver, the bias start-up and the trim bench. Figures are from
-single-bench runs of ``signoff sim`` on the schematics.
+A second review read the part-1 build's netlists, benches and waveforms, and a review of the
+third revision of the plan (layout, model, logic, test-floor trim and CI time) read it with the
+kit's extraction and DRC files. The rows below answer their findings that concern this build. R21,
+R25 and R26 concern the model and the sequencer's benches, which are not built yet. Figures are
+from single-bench runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +112,14 @@ single-bench runs of ``signoff sim`` on the schematics.
      - Severity
      - Fix
      - Covered by
+   * - R11
+     - The OTA's first stage left saturation at both supply extremes, and the nulling reference
+       sat 32 mV from the second stage's input, so the residual-change row read -0.249 mV.
+     - Erodes residual_change
+     - Thick-oxide input pair and mirror, low-voltage cascode references for the folding and
+       output cascodes, and a nulling dummy whose sink drain sits on VREF.
+     - ``python3 -m benches.headroom`` (recorded in ``doc/headroom.rst``), and
+       ``stability.gain1_db``, own row first_stage_gain, at least 60 dB at every corner.
    * - R12
      - The 40 um pull-up cut 200 mA in 1.73 ns on the trip bench at tt, and with 1 nH and
        0.1 ohm of package VIN rose 10.1% over the source (17.1% at ff_cold in a short deck of
@@ -135,6 +145,31 @@ single-bench runs of ``signoff sim`` on the schematics.
        longer, a bias of nanoamps, printed no settling time and the row was reported as not
        measured. A scratch copy with the start-up device MP7 removed still started on leakage
        as VIN passes 0.4 V to 0.6 V, in 1.06 us at tt and 14.1 us at ss_cold, and passed.
+   * - R14
+     - The follower-gate step and the sense kick at PHI_AMP rise were printed and judged nowhere,
+       and no_false_trip runs without mismatch.
+     - Blocks no_false_trip under mismatch, unseen
+     - Own sampled rows hold both against the comparator's margin at the highest normal load.
+       At 20 mA the sense node sits 100 mV under the lowest trimmed trip level (36 mA), half of
+       which is given to the kick, and the follower's gain of at most 6.25 from gate to sense
+       node turns that into 8 mV at the gate.
+     - ``offset.sense_kick_mv`` (within 50 mV) and ``offset.fg_step_mv`` (within 8 mV), own rows
+       reconnection_kick_sense and reconnection_kick_gate, 3 sigma of 30 samples at every corner.
+   * - R15
+     - Magic extracts one device per finger, so the extracted switch has over 1000 devices and
+       the guard's benches run 6.8 times slower.
+     - Risks the CI time limit
+     - ``make layout`` extracts the switch cell by cell and ``elmas.merge`` merges each row's
+       fingers into one device of 50 fingers, keeping the replica, the dummies and the wiring
+       capacitance. It is the switch's ``extracted`` netlist in ``signoff/elmas.toml``.
+     - ``tests/test_merge.py`` (known answer, rows kept apart, garbled and missing inputs).
+       signoff's pex check holds the netlist against the schematic and Magic's capacitance.
+   * - R16
+     - The noise of the sense amplifier was booked nowhere in the threshold budget.
+     - A threshold term nobody books
+     - A .noise bench of the amplifying phase, integrated from 1 Hz to 3 MHz.
+     - ``noise.input_uv_rms`` and ``noise.threshold_share_pct`` (estimate from .noise), stretch
+       row noise_share.
    * - R17
      - A 1 Mohm meter on V(IREF) and V(VSENSE) trims one code high.
      - Trims one code high
@@ -149,6 +184,17 @@ single-bench runs of ``signoff sim`` on the schematics.
        each ramp against the run's end before it starts.
      - ``test_search_length_counts_every_ramp``, ``test_search_that_cannot_fit_fails_before_running``
        and ``test_ramp_past_the_run_end_fails`` in ``tests/test_benches_trim.py``.
+   * - R19
+     - The sense taps were not Kelvin connections: the OTA's inverting input shared its node with
+       the follower's source, and no check saw the metal.
+     - Blocks threshold_trimmed by 1% to 2.4%
+     - elmas_sense_amp has a VREP_SENSE port for the OTA input apart from VREP, and elmas_switch
+       a VCORE_SENSE port on an idle strip beside the replica. VREP is taken at the replica drain,
+       and the buses feed VIN and VCORE from opposite ends in steps sized to their current. The
+       replica's strips have half the contacts, because they carry half a main strip's current.
+     - ``kelvin_error`` in ``signoff/elmas_switch.toml`` (switch extracted with wire resistance,
+       ff_cold), and the planted fault ``replica_full_contacts``. ``doc/layout.rst`` gives the
+       hand estimate.
    * - R20
      - The test-floor trim counts the core's own current, about +2.5% of threshold per mA.
      - Good dies fail
@@ -158,63 +204,42 @@ single-bench runs of ``signoff sim`` on the schematics.
      - ``trim.background_shift_pct`` (-0.14% and -0.11% on two samples at tt) and
        ``trim.threshold_background_ma``. Tests at 0 mA and 3 mA, an uncorrected reading, an
        inverted ratio and a current off by a factor of 2 in ``tests/test_trim.py``.
-   * - R11
-     - The OTA's first stage left saturation at both supply extremes, and the nulling reference
-       sat 32 mV from the second stage's input, so the residual-change row read -0.249 mV.
-     - Erodes residual_change
-     - Thick-oxide input pair and mirror, low-voltage cascode references for the folding and
-       output cascodes, and a nulling dummy whose sink drain sits on VREF.
-     - ``python3 -m benches.headroom`` (recorded in ``doc/headroom.rst``), and
-       ``stability.gain1_db``, own row first_stage_gain, at least 60 dB at every corner.
-   * - R16
-     - The noise of the sense amplifier was booked nowhere in the threshold budget.
-     - A threshold term nobody books
-     - A .noise bench of the amplifying phase, integrated from 1 Hz to 3 MHz.
-     - ``noise.input_uv_rms`` and ``noise.threshold_share_pct`` (estimate from .noise), stretch
-       row noise_share.
-   * - R19
-     - The OTA's inverting input shared its node with the follower's source.
-     - 1% to 2.4% of threshold after trim
-     - The sense amplifier has a VREP_SENSE port for the OTA input, apart from VREP.
-     - ``spice/elmas_core.spice`` joins VREP_SENSE to the replica drain; the switch's Kelvin
-       row stands in its own configuration.
-   * - R23
-     - The sense amplifier's own row needed its neighbours.
-     - An ideal stand-in between blocks
-     - ``amp_stability`` runs the nulling loop of the drawn cell with the bias schematic.
-     - ``amp_stability.pm_null_deg`` in ``signoff/elmas_sense_amp.toml``.
-   * - R27
-     - The hold capacitors had the hold node on the bottom plate.
-     - Substrate coupling onto FG and X2
-     - C_h2, C_hold and both C_az halves have the hold node first, on the top plate.
-     - LVS of the drawn sense amplifier, which compares the plates in order.
-   * - R15
-     - Magic extracts one device per finger, so the extracted switch has over 1000 devices and
-       the guard's benches run 6.8 times slower.
-     - Risks the CI time limit
-     - ``make layout`` extracts the switch cell by cell and ``elmas.merge`` merges each row's
-       fingers into one device of 50 fingers, keeping the replica, the dummies and the wiring
-       capacitance. It is the switch's ``extracted`` netlist in ``signoff/elmas.toml``.
-     - ``tests/test_merge.py`` (known answer, rows kept apart, garbled and missing inputs).
-       signoff's pex check holds the netlist against the schematic and Magic's capacitance.
-   * - R19
-     - The sense taps were not Kelvin connections, and no check saw the metal.
-     - Blocks threshold_trimmed by 1% to 2.4%
-     - elmas_switch has a VCORE_SENSE port on an idle strip beside the replica, VREP is taken at
-       the replica drain, and the buses feed VIN and VCORE from opposite ends in steps sized to
-       their current. The replica's strips have half the contacts, because they carry half a main
-       strip's current.
-     - ``kelvin_error`` in ``signoff/elmas_switch.toml`` (switch extracted with wire resistance,
-       ff_cold), and the planted fault ``replica_full_contacts``. ``doc/layout.rst`` gives the
-       hand estimate.
    * - R22
      - One device merged from 1000 fingers gets the kit's fixed width and length error once.
      - Degrades the replica ratio sigma
      - The merge keeps one device for each row of 50 fingers, as the schematic has them.
      - ``tests/test_merge.py`` (rows stay apart).
+   * - R23
+     - The sense amplifier's own row needed its neighbours.
+     - An ideal stand-in between blocks
+     - ``amp_stability`` runs the nulling loop of the drawn cell with the bias schematic.
+     - ``amp_stability.pm_null_deg`` in ``signoff/elmas_sense_amp.toml``.
+   * - R24
+     - Part 1's CI already used most of the cores' time, and extraction slows every bench.
+     - Misses the CI time aim
+     - With both cells extracted (125 MOS in the sense amplifier, 25 in the row-merged switch),
+       one trim sample took 62 s of CPU at tt and the guard bench 324 s. On the schematic a trim
+       sample took 28 s to 33 s, and part 1's CI table gives the guard bench 184 s at tt. The trim bench's coarse ramp now
+       starts 15% under the code's tap value instead of 25%, and its fine ramps run at 0.1 mA/us
+       from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
+       threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
+     - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
+   * - R27
+     - The hold capacitors had the hold node on the bottom plate.
+     - Substrate coupling onto FG and X2
+     - C_h2, C_hold and both C_az halves have the hold node first, on the top plate.
+     - LVS of the drawn sense amplifier, which compares the plates in order.
    * - R28
      - The dummies beside the replica share diffusion with VREP and VCORE, while the schematic
        tied every dummy terminal to VIN.
      - Blocks LVS
      - The schematic writes each dummy with the strips it touches in the layout.
      - The lvs check of ``signoff/elmas_switch.toml``.
+   * - R29
+     - LU.b counts N+ outside NWell, which the switch has none of, so the own check could not
+       fail there, and LU.a was checked nowhere.
+     - A check that cannot fail
+     - ``elmas.rules`` measures LU.b and the wide-metal spacing rules on both cells and LU.a on
+       the switch, with ``make rules`` in CI. The switch has NWell ties under every row.
+     - ``tests/test_rules.py``: a case just inside and just outside each rule, in both orders, and
+       a missing and a garbled file.
