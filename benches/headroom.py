@@ -11,16 +11,16 @@ from elmas.probe import ProbeError, hold_nodes
 
 LIMITS = "signoff/elmas.limits.toml"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-SECTIONS = (("cornerMOSlv.lib", "mos", "process"), ("cornerMOShv.lib", "mos", "process"),
-            ("cornerRES.lib", "res", "res"), ("cornerCAP.lib", "cap", "cap"),
-            ("cornerHBT.lib", "hbt", "hbt"), ("cornerDIO.lib", "dio", "process"))
+SECTIONS = (("cornerMOSlv.lib", "mos", "process"), ("cornerRES.lib", "res", "res"),
+            ("cornerCAP.lib", "cap", "cap"), ("cornerHBT.lib", "hbt", "hbt"),
+            ("cornerDIO.lib", "dio", "process"))
 
 # Signal-path devices with their model instance, in signal order
-DEVICES = (("M1A1", "hv_nmos"), ("M1A2", "hv_nmos"), ("M1B1", "hv_nmos"), ("M1B2", "hv_nmos"),
+DEVICES = (("M1A1", "lv_nmos"), ("M1A2", "lv_nmos"), ("M1B1", "lv_nmos"), ("M1B2", "lv_nmos"),
            ("M2A1", "lv_nmos"), ("M2A2", "lv_nmos"), ("M2B1", "lv_nmos"), ("M2B2", "lv_nmos"),
            ("MNT", "lv_nmos"), ("MNTN", "lv_nmos"),
            ("M3A", "lv_pmos"), ("M3B", "lv_pmos"), ("M4A", "lv_pmos"), ("M4B", "lv_pmos"),
-           ("M8A", "lv_nmos"), ("M8B", "lv_nmos"), ("M7A", "hv_nmos"), ("M7B", "hv_nmos"),
+           ("M8B", "lv_nmos"), ("M7A", "lv_nmos"), ("M7B", "lv_nmos"),
            ("M5", "lv_pmos"), ("MN6", "lv_nmos"), ("MPF", "lv_pmos"))
 
 FIRST_STAGE = {device for device, _ in DEVICES if device not in ("M5", "MN6", "MPF")}

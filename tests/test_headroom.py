@@ -43,9 +43,15 @@ def test_triode_device_gives_a_negative_margin():
 
 def test_missing_device_fails():
     values = readings({}, {})
-    del values["@%s[vdss]" % headroom.instance("M7B", "hv_nmos")]
+    del values["@%s[vdss]" % headroom.instance("M7B", "lv_nmos")]
     with pytest.raises(SimulationError):
         headroom.headroom(FakeSession(values))
+
+
+def test_signal_path_is_thin_oxide():
+    print("every signal-path device is an sg13_lv MOS")
+    assert all(model in ("lv_nmos", "lv_pmos") for _, model in headroom.DEVICES)
+    assert "M8A" not in dict(headroom.DEVICES)
 
 
 def test_header_takes_the_corner_sections(tmp_path):
@@ -53,6 +59,7 @@ def test_header_takes_the_corner_sections(tmp_path):
               "cap": "wcs", "hbt": "wcs"}
     text = open(headroom.header(corner, str(tmp_path))).read()
     assert "cornerMOSlv.lib mos_ss" in text
+    assert "cornerMOShv" not in text
     assert "cornerRES.lib res_wcs" in text
     assert ".temp -40" in text and ".param vdd=1.08" in text
     typical = open(headroom.header({"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27},

@@ -74,7 +74,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -700 0 0 {name=MNB l=2u w=2u ng=1 m=1 model
 C {lab_pin.sym} -1280 -670 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1280 -700 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {unit, 1 uA from the bias cell} -1260 -664 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1150 -760 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1150 -760 0 0 {name=MPB l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1130 -790 0 1 {name=l23 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -1130 -760 0 1 {name=l24 sig_type=std_logic lab=VIN}
 T {folding-source diode, 2 units} -1130 -830 0 0 0.2 0.2 {}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -1130 -610 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1170 -640 0 0 {name=l27 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -1130 -640 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {2 uA} -1110 -604 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -760 0 0 {name=MPN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -760 0 0 {name=MPN l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -790 0 1 {name=l29 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -1020 -760 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -980 -760 0 1 {name=l31 sig_type=std_logic lab=VIN}
@@ -100,22 +100,22 @@ N -1020 -640 -1040 -640 {}
 N -1040 -640 -1040 -700 {}
 N -1040 -700 -980 -700 {}
 C {lab_pin.sym} -1040 -700 0 0 {name=l32 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -640 0 0 {name=MCN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -640 0 0 {name=MCN l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -640 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {at the output cascodes' density, so SA and SB sit at NR} -960 -604 0 0 0.2 0.2 {}
+T {at the output cascode's length, so SB sits near NR} -960 -604 0 0 0.2 0.2 {}
 N -980 -610 -980 -590 {}
-C {sg13g2_pr/rppd.sym} -980 -560 0 0 {name=RN w=0.5u l=340u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -980 -560 0 0 {name=RN w=0.5u l=450u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -980 -530 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {1.5 times the bias cell's resistor, 0.2 V over the mirror} -950 -570 0 0 0.2 0.2 {}
+T {2.0 times the bias cell's resistor, so SB clears the strong-inversion mirror's vdss} -950 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} -980 -590 0 1 {name=l35 sig_type=std_logic lab=NR}
-C {sg13g2_pr/rppd.sym} -850 -760 0 0 {name=RP w=0.5u l=430u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -850 -760 0 0 {name=RP w=0.5u l=400u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -850 -790 0 0 {name=l36 sig_type=std_logic lab=VIN}
-T {1.8 times the bias cell's resistor, 0.2 V over the folding sources} -820 -770 0 0 0.2 0.2 {}
+T {1.8 times the bias cell's resistor, so the pair and the folding source split the room at ff_hot} -820 -770 0 0 0.2 0.2 {}
 C {lab_pin.sym} -850 -730 0 1 {name=l37 sig_type=std_logic lab=PR}
 N -850 -730 -850 -700 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -870 -670 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -870 -670 0 0 {name=MPC l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -850 -670 0 1 {name=l38 sig_type=std_logic lab=VIN}
-T {at the cascodes' density, so FA and FB sit at PR} -830 -634 0 0 0.2 0.2 {}
+T {at the cascodes' length, so FA and FB sit near PR} -830 -634 0 0 0.2 0.2 {}
 N -890 -670 -910 -670 {}
 N -910 -670 -910 -610 {}
 N -910 -610 -850 -610 {}
@@ -179,11 +179,11 @@ N -200 -620 -80 -620 {}
 N -80 -620 0 -620 {}
 N -80 -620 -80 -560 {}
 N 0 -620 0 -560 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 -560 0 0 {name=M1A1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -560 0 0 {name=M1A1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -560 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -560 0 0 {name=M1A2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -560 0 0 {name=M1A2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -560 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {main pair, thick oxide, in halves ABBA: its 0.7 V Vgs at VIN leaves 0.28 V over saturation at ff_hot} -200 -760 0 0 0.2 0.2 {}
+T {main pair in halves ABBA, narrow and long: strong inversion lifts Vgs at VIN to 0.75 V at ff_hot, room for the pair and the folding source} -200 -760 0 0 0.2 0.2 {}
 N -40 -590 -40 -660 {}
 N -40 -660 40 -660 {}
 N 40 -660 120 -660 {}
@@ -197,9 +197,9 @@ N 40 -530 40 -470 {}
 N 0 -470 0 -200 {}
 N 0 -200 420 -200 {}
 N 420 -200 820 -200 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -560 0 1 {name=M1B1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 1 {name=M1B1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -560 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 -560 0 1 {name=M1B2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -560 0 1 {name=M1B2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -560 0 0 {name=l61 sig_type=std_logic lab=VSS}
 N 820 -620 900 -620 {}
 N 900 -620 960 -620 {}
@@ -216,7 +216,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -170 0 0 {name=MNT l=2u w=16u ng=8 m=1 model=
 C {lab_pin.sym} 420 -140 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -170 0 0 {name=l63 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 -170 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {main tail, 8 units; no cascode, the thick-oxide pair leaves 0.26 V at ss_cold} 440 -134 0 0 0.2 0.2 {}
+T {main tail, 8 units; no cascode, room for one device only at ss_cold} 440 -134 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=M2B1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -560 0 0 {name=l65 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 -560 0 1 {name=l66 sig_type=std_logic lab=VSS}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 460 -560 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -560 0 0 {name=M2A2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -560 0 0 {name=l71 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 540 -560 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {nulling pair in halves ABBA, 0.25 uA a half, about a tenth of the main gm} 160 -500 0 0 0.2 0.2 {}
+T {nulling pair in halves ABBA, 0.25 uA a half, about three quarters of the main gm} 160 -500 0 0 0.2 0.2 {}
 N 220 -590 220 -660 {}
 N 300 -590 300 -660 {}
 N 460 -590 460 -700 {}
@@ -252,12 +252,12 @@ C {lab_pin.sym} 380 -390 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 -420 0 0 {name=l74 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 -420 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {nulling tail, one unit} 400 -384 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -80 0 0 {name=M1D1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -80 0 0 {name=M1D1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -110 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -50 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 -80 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -80 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1D2 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M1D2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -80 0 0 {name=l82 sig_type=std_logic lab=VSS}
@@ -273,49 +273,54 @@ C {lab_pin.sym} 220 -50 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -80 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -80 0 1 {name=l91 sig_type=std_logic lab=VSS}
 T {row-end dummies of the main and nulling pairs} -100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -760 0 0 {name=M3A l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -760 0 0 {name=M3A l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -790 0 1 {name=l92 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 80 -760 0 0 {name=l93 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 -760 0 1 {name=l94 sig_type=std_logic lab=VIN}
-T {folding source, 6 uA} 140 -724 0 0 0.2 0.2 {}
+T {folding source, 6 uA, 1 um long for low vdss} 140 -724 0 0 0.2 0.2 {}
 N 120 -730 120 -660 {}
 N 120 -660 120 -590 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M4A l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M4A l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -560 0 0 {name=l95 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 120 -560 0 1 {name=l96 sig_type=std_logic lab=VIN}
 N 120 -530 120 -500 {}
 N 120 -500 120 -470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=M8A l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=M8A l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M8B's twin, shorted: a cascode on the diode side would fight the diode} 170 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -440 0 0 {name=l97 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 120 -440 0 1 {name=l98 sig_type=std_logic lab=VSS}
-N 120 -410 120 -370 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -340 0 0 {name=M7A l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 120 -410 120 -390 {}
+N 120 -390 120 -370 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -340 0 0 {name=M7A l=6u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -340 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {mirror, thick oxide: its Vgs leaves room for the cascode over SA at ff_hot} 140 -320 0 0 0.2 0.2 {}
-N 120 -500 60 -500 {}
-N 60 -500 60 -340 {}
+T {mirror, diode at SA in strong inversion, so that a diode is above its vdss at ff_hot} 140 -320 0 0 0.2 0.2 {}
+N 120 -390 60 -390 {}
+N 60 -390 60 -340 {}
+N 120 -500 160 -500 {}
+N 160 -500 160 -390 {}
+N 160 -390 120 -390 {}
 N 60 -340 80 -340 {}
 N 60 -340 60 -280 {}
 N 60 -280 760 -280 {}
 N 760 -280 760 -340 {}
 N 760 -340 740 -340 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -760 0 1 {name=M3B l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -760 0 1 {name=M3B l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -790 0 0 {name=l101 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 740 -760 0 1 {name=l102 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 700 -760 0 0 {name=l103 sig_type=std_logic lab=VIN}
 N 700 -730 700 -700 {}
 N 700 -700 700 -590 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -560 0 1 {name=M4B l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -560 0 1 {name=M4B l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -560 0 1 {name=l104 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 700 -560 0 0 {name=l105 sig_type=std_logic lab=VIN}
 N 700 -530 700 -500 {}
 N 700 -500 700 -470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -440 0 1 {name=M8B l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -440 0 1 {name=M8B l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -440 0 1 {name=l106 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 700 -440 0 0 {name=l107 sig_type=std_logic lab=VSS}
 N 700 -410 700 -370 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -340 0 1 {name=M7B l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -340 0 1 {name=M7B l=6u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -310 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 -340 0 0 {name=l109 sig_type=std_logic lab=VSS}
 N 700 -500 1100 -500 {}
@@ -338,7 +343,7 @@ N 1240 -480 1320 -480 {}
 N 1240 -530 1240 -480 {}
 C {sg13g2_pr/cap_cmim.sym} 1320 -450 0 0 {name=CAZA model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 -420 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {C_az, 1 pF: 0.2 fC of injection moves it 0.2 mV, a tenth of that at the input} 1350 -460 0 0 0.2 0.2 {}
+T {C_az, 1 pF: 0.2 fC of injection moves it 0.2 mV, three quarters of that at the input} 1350 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -480 0 1 {name=l115 sig_type=std_logic lab=NA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=SNBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -300 0 0 {name=l116 sig_type=std_logic lab=az}
@@ -451,7 +456,6 @@ C {lab_pin.sym} -200 -340 0 0 {name=l146 sig_type=std_logic lab=GA}
 C {lab_pin.sym} -300 260 0 0 {name=l147 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 120 -660 0 1 {name=l148 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 700 -700 0 0 {name=l149 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 120 -500 0 1 {name=l150 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 1100 -500 0 1 {name=l151 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 120 -410 0 1 {name=l152 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 700 -410 0 0 {name=l153 sig_type=std_logic lab=SB}
