@@ -118,6 +118,11 @@ proc pin {name term channel net} {
         set end [expr {$far + $away * 0.1}]
         rect metal2 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
     }
+    # Lengthen a narrow device's Metal1 strip away from its gate, to reach the minimum area
+    if {$::width($name) < 0.5} {
+        set end [expr {$y + $away * 0.45}]
+        rect metal1 [expr {$x - 0.08}] [expr {min($y, $end)}] [expr {$x + 0.08}] [expr {max($y, $end)}]
+    }
     via3 $x $y
     set ry [touch $channel $net $x]
     m4v $net $x $y $ry
@@ -210,7 +215,7 @@ proc row {devices x0 y0 pitch} {
 set XL 12.0
 
 # Trunk columns in the left margin, one for each net that spans channels
-set trunks {VSS X2 VIN FG TAIL OUT2 VBP O1 VBPC NA VCN NB FA VREF FB CA GA GB PR}
+set trunks {VSS X2 VIN FG TAIL OUT2 VBP O1 VBPC NA VCN NB FA VREF FB SA GA GB PR}
 set i 0
 foreach net $trunks {
     set tx($net) [expr {0.5 + 0.55 * $i}]
@@ -224,11 +229,11 @@ proc rails {channel y0 nets {pitch 0.6}} {
 }
 rails C0 0.4 {VSS NR PR VIN}
 rails C1 6.9 {IB TAIL TAILN VREF VBP VBPC VCN OUT2 VSS}
-rails C2 16.5 {NA NB CA FA FB SA SB O1 VSS}
+rails C2 16.5 {NA NB FA FB SA SB O1 VSS}
 rails C3 27.9 {TAIL GB VSS}
 rails C4 37.4 {GA VSS FA FB VBP VCN}
 rails C5 51.0 {VIN FA FB PR VBPC}
-rails C6 60.2 {O1 CA VIN VREP VREF}
+rails C6 60.2 {O1 SA VIN VREP VREF}
 rails C7 67.2 {X2 VREF SENSE OUT2 FG}
 
 # Row 1: unit sinks from IB, and the NMOS cascode reference
@@ -239,8 +244,8 @@ foreach i {1 2 3 4 5} { lappend sinks MN6_$i }
 lappend sinks MN5D MNPB1 MNPB2 MNPC
 set devices {}
 foreach name $sinks { lappend devices [list $name sg13_lv_nmos 2 2] }
-lappend devices {gap} {MCN1 sg13_lv_nmos 2 2 B} {MCN2 sg13_lv_nmos 2 2 B}
 row $devices $XL 4.37 3.4
+row {{MCN1 sg13_lv_nmos 2 4 B} {MCN2 sg13_lv_nmos 2 4 B}} [expr {$XL + 19 * 3.4}] 4.37 5.4
 set drain [dict create MNB IB MNTN TAILN MN5D VREF MNPB1 VBP MNPB2 VBP MNPC VBPC]
 foreach name $sinks {
     if {[dict exists $drain $name]} {
@@ -262,10 +267,13 @@ gates {MCN1 MCN2} GB VCN C1 [expr {$XL + 19 * 3.4 + 1.3}]
 
 # Row 2: nulling pair ABBA between dummies, then the output cascodes ABAB
 set devices {}
-foreach name {M2D1 M2A1 M2B1 M2B2 M2A2 M2D2 gap M8A1 M8B1 M8A2 M8B2} {
+foreach name {M2D1 M2A1 M2B1 M2B2 M2A2 M2D2} {
     lappend devices [list $name sg13_lv_nmos 2 2 [expr {[string match M2B* $name] ? "B" : "T"}]]
 }
 row $devices $XL 14.37 3.4
+set devices {}
+foreach name {M8A1 M8B1 M8A2 M8B2} { lappend devices [list $name sg13_lv_nmos 2 4] }
+row $devices [expr {$XL + 7.2 * 3.4}] 14.37 5.4
 foreach name {M2D1 M2D2} {
     pin $name D C2 VSS
     pin $name S C1 VSS
@@ -276,16 +284,16 @@ foreach name {M2A1 M2A2} { pin $name D C2 FB; pin $name S C1 TAILN }
 foreach name {M2B1 M2B2} { pin $name D C2 FA; pin $name S C1 TAILN }
 gates {M2A1 M2A2} GT NA C2 [lindex $::pin(M2A2,GT) 0]
 gates {M2B1 M2B2} GB NB C2 [lindex $::pin(M2B1,GB) 0]
-foreach name {M8A1 M8A2} { pin $name D C2 CA; pin $name S C2 SA }
+foreach name {M8A1 M8A2} { pin $name D C2 SA; pin $name S C2 SA }
 foreach name {M8B1 M8B2} { pin $name D C2 O1; pin $name S C2 SB }
 gates {M8A1 M8B1 M8A2 M8B2} GT VCN C1 [expr {$XL + 6 * 3.4 + 1.3}]
 
-# Row 3: mirror, thick oxide, ABABABAB
+# Row 3: mirror ABABABAB
 set devices {}
 foreach i {1 2 3 4} {
-    lappend devices [list M7A$i sg13_hv_nmos 4 1] [list M7B$i sg13_hv_nmos 4 1]
+    lappend devices [list M7A$i sg13_lv_nmos 1 6] [list M7B$i sg13_lv_nmos 1 6]
 }
-row $devices [expr {$XL + 4.2}] 24.87 2.8
+row $devices [expr {$XL + 5.8}] 24.87 7.6
 foreach i {1 2 3 4} {
     pin M7A$i D C2 SA
     pin M7B$i D C2 SB
@@ -294,30 +302,31 @@ foreach i {1 2 3 4} {
 }
 set mirror {}
 foreach i {1 2 3 4} { lappend mirror M7A$i M7B$i }
-gates $mirror GT CA C2 [expr {$XL + 0.6}]
+gates $mirror GT SA C2 [expr {$XL + 0.6}]
 
-# Row 4: input pair, thick oxide, halves ABBA between dummies
+# Row 4: input pair, halves ABBA between dummies
 set devices {}
-foreach name {M1D1 M1A1a M1A1b M1B1a M1B1b M1B2a M1B2b M1A2a M1A2b M1D2} {
-    lappend devices [list $name sg13_hv_nmos 5 1 [expr {[string match M1B* $name] ? "B" : "T"}]]
+foreach name {M1D1 M1A1 M1B1 M1B2 M1A2 M1D2} {
+    lappend devices [list $name sg13_lv_nmos 0.3 4 [expr {[string match M1B* $name] ? "B" : "T"}]]
 }
-row $devices $XL 32.87 2.8
+row $devices $XL 32.87 5.4
 foreach name {M1D1 M1D2} {
     pin $name D C4 VSS
     pin $name S C3 VSS
     lassign $::pin($name,GT) gx gy
     gates [list $name] GT VSS C4 $gx
 }
-foreach name {M1A1a M1A1b M1A2a M1A2b} { pin $name D C4 FA; pin $name S C3 TAIL }
-foreach name {M1B1a M1B1b M1B2a M1B2b} { pin $name D C4 FB; pin $name S C3 TAIL }
-gates {M1A1a M1A1b M1A2a M1A2b} GT GA C4 [lindex $::pin(M1A1a,GT) 0]
-gates {M1B1a M1B1b M1B2a M1B2b} GB GB C3 [lindex $::pin(M1B1a,GB) 0]
+foreach name {M1A1 M1A2} { pin $name D C4 FA; pin $name S C3 TAIL }
+foreach name {M1B1 M1B2} { pin $name D C4 FB; pin $name S C3 TAIL }
+# Take each pair gate to its rail alone, because a track over the row would cross the other side's pins
+foreach name {M1A1 M1A2} { gates [list $name] GT GA C4 [lindex $::pin($name,GT) 0] }
+foreach name {M1B1 M1B2} { gates [list $name] GB GB C3 [lindex $::pin($name,GB) 0] }
 
 # Row 5: folding sources ABAB with their diode and the NMOS reference's source
-set devices {{MPB1 sg13_lv_pmos 8 2 B} {MPB2 sg13_lv_pmos 8 2 B} {MPN sg13_lv_pmos 8 2 B}}
+set devices {{MPB1 sg13_lv_pmos 8 1 B} {MPB2 sg13_lv_pmos 8 1 B} {MPN sg13_lv_pmos 8 1 B}}
 set folding {}
 foreach i {1 2 3 4 5 6} {
-    lappend devices [list M3A$i sg13_lv_pmos 8 2 B] [list M3B$i sg13_lv_pmos 8 2 B]
+    lappend devices [list M3A$i sg13_lv_pmos 8 1 B] [list M3B$i sg13_lv_pmos 8 1 B]
     lappend folding M3A$i M3B$i
 }
 row $devices [expr {$XL + 1.5}] 45.87 3.3
@@ -333,14 +342,14 @@ foreach i {1 2 3 4 5 6} {
 gates [concat {MPB1 MPB2 MPN} $folding] GB VBP C4 [lindex $::pin(MPB1,GB) 0]
 
 # Row 6: cascodes ABAB and their reference
-set devices {{MPC1 sg13_lv_pmos 4 0.5 B} {MPC2 sg13_lv_pmos 4 0.5 B} {gap}
-    {M4A1 sg13_lv_pmos 4 0.5 B} {M4B1 sg13_lv_pmos 4 0.5 B} {M4A2 sg13_lv_pmos 4 0.5 B}
-    {M4B2 sg13_lv_pmos 4 0.5 B}}
-row $devices $XL 56.87 2.0
+set devices {{MPC1 sg13_lv_pmos 4 2 B} {MPC2 sg13_lv_pmos 4 2 B} {gap}
+    {M4A1 sg13_lv_pmos 4 2 B} {M4B1 sg13_lv_pmos 4 2 B} {M4A2 sg13_lv_pmos 4 2 B}
+    {M4B2 sg13_lv_pmos 4 2 B}}
+row $devices $XL 56.87 3.6
 foreach name {MPC1 MPC2} { pin $name D C5 VBPC; pin $name S C5 PR }
-foreach name {M4A1 M4A2} { pin $name S C5 FA; pin $name D C6 CA }
+foreach name {M4A1 M4A2} { pin $name S C5 FA; pin $name D C6 SA }
 foreach name {M4B1 M4B2} { pin $name S C5 FB; pin $name D C6 O1 }
-gates {MPC1 MPC2 M4A1 M4B1 M4A2 M4B2} GB VBPC C5 [expr {$XL + 2 * 2.0 + 0.9}]
+gates {MPC1 MPC2 M4A1 M4B1 M4A2 M4B2} GB VBPC C5 [expr {$XL + 2 * 3.6 + 1.7}]
 
 # Row 7: second stage with its dummy, and the follower
 set devices {{M5D sg13_lv_pmos 0.6 1 B}}
@@ -419,10 +428,10 @@ proc rterm {x y channel net} {
 }
 
 set XR 92.0
-lassign [resistor RN 8 42.5 $XR 3.2 1.5] x1 y1 x2 y2
+lassign [resistor RN 12 37.5 $XR 3.2 1.5] x1 y1 x2 y2
 rterm $x1 $y1 C0 NR
 rterm $x2 $y2 C0 VSS
-lassign [resistor RP 10 43 [expr {$XR + 13.0}] 3.2 1.5] x1 y1 x2 y2
+lassign [resistor RP 10 40 [expr {$XR + 19.5}] 3.2 1.5] x1 y1 x2 y2
 rterm $x1 $y1 C0 PR
 rterm $x2 $y2 C0 VIN
 
@@ -518,7 +527,7 @@ rterm $x2 $y2 C8 XZ
 # Trunks
 foreach {net channels} {
     VSS {C0 C1 C2 C3 C4 C8} VIN {C0 C5 C6 C8} TAIL {C1 C3} OUT2 {C1 C7 C8} VREF {C1 C6 C7 C8}
-    VBP {C1 C4} VBPC {C1 C5} VCN {C1 C4} FA {C2 C4 C5} FB {C2 C4 C5} CA {C2 C6}
+    VBP {C1 C4} VBPC {C1 C5} VCN {C1 C4} FA {C2 C4 C5} FB {C2 C4 C5} SA {C2 C6}
     O1 {C2 C6 C8} GA {C4 C8} GB {C3 C8} NA {C2 C8} NB {C2 C8} X2 {C7 C8} FG {C7 C8} PR {C0 C5}
 } { trunk $net $tx($net) $channels }
 
@@ -539,7 +548,7 @@ foreach {channel net} {C0 VSS C0 VIN C1 IB C6 VREP C7 SENSE C8 VREP_SENSE C8 VCO
                        C9 PHI_AMP} {
     name_rail $channel $net [expr {$net eq "VSS" || $net eq "VIN" ? 11.6 : 0.5}] 1
 }
-foreach {channel net} {C1 TAIL C1 TAILN C1 VBP C1 VBPC C1 VCN C0 NR C0 PR C2 FA C2 FB C2 CA
+foreach {channel net} {C1 TAIL C1 TAILN C1 VBP C1 VBPC C1 VCN C0 NR C0 PR C2 FA C2 FB
                        C2 O1 C2 SA C2 SB C2 NA C2 NB C4 GA C3 GB C7 OUT2 C7 VREF C7 X2 C7 FG
                        C8 XZ C9 az C9 azb C9 amp C9 ampb} {
     name_rail $channel $net 11.6
