@@ -18,8 +18,16 @@ cascodes from 0.5 um to 2 um (+1 dB), the output cascodes and their reference fr
 (+0.6 dB), the mirror from 3 um to 6 um at the same W/L (+1.3 dB). Longer folding sources (2 um)
 gave nothing at ff_hot, because their smaller headroom cancels the longer channel.
 
-Proposed repair, not built. Shift the pair's gates down with NMOS source followers from GA and GB,
-so that a wide pair in weak inversion gets its gain while its source stays low enough for the pair
-and the folding source. The followers should run near their zero-temperature-coefficient point,
-because the tail at ss_cold leaves a window of about 0.5 V for the followers' and the pair's Vgs
-together across the corners. The followers' own mismatch is removed by the auto-zero.
+Level shift, tried on the schematic and not kept. NMOS source followers from GA and GB (W 1 um,
+L 1 um, one bias unit each) shift the pair's gates down, so that a wide pair in weak inversion has
+room at VIN. With a pair of W 4 um and L 1 um a half, the headroom record showed the pair 212 mV
+over its vdss at ff_hot and the tail 150 mV at ss_cold, and the stability bench printed 57.4 dB of
+first-stage gain at ff_hot. The higher transconductance speeds up the loop, though, and the
+saturated-replica phase margin fell to 41.6 deg at ff_hot. With a pair 2 um long and folding
+sources 2 um long, the gain rose to 58.7 dB at ff_hot and 66.4 dB at ff_cold, while the
+saturated-replica margin fell to 32.5 deg and 27.1 deg. A nulling resistor of 80 kohm made that
+margin worse (5.9 deg at ff_hot), because the faster loop then crosses near the zero's companion
+pole. The level shift is the way to the gain, but it needs the Miller compensation redesigned for
+a first-stage transconductance several times larger, and the comment beside the Miller capacitor
+warns that a larger capacitor slows the loop enough to false-trip at the end of RAMP. It is
+therefore left open, and the cell stays on the strong-inversion pair.
