@@ -25,9 +25,9 @@ over its vdss at ff_hot and the tail 150 mV at ss_cold, and the stability bench 
 first-stage gain at ff_hot. The higher transconductance speeds up the loop, though, and the
 saturated-replica phase margin fell to 41.6 deg at ff_hot. With a pair 2 um long and folding
 sources 2 um long, the gain rose to 58.7 dB at ff_hot and 66.4 dB at ff_cold, while the
-saturated-replica margin fell to 32.5 deg and 27.1 deg. A nulling resistor of 80 kohm made that
-margin worse (5.9 deg at ff_hot), because the faster loop then crosses near the zero's companion
-pole. The level shift is the way to the gain, but it needs the Miller compensation redesigned for
+saturated-replica margin fell to 32.5 deg and 27.1 deg. A nulling resistor of 80 kohm, tried together with
+PMOS cascodes 4 um long, made that margin worse (5.9 deg at ff_hot, -22.9 deg at ff_cold) and was
+not studied further. The level shift is the way to the gain, but it needs the Miller compensation redesigned for
 a first-stage transconductance several times larger, and the comment beside the Miller capacitor
 warns that a larger capacitor slows the loop enough to false-trip at the end of RAMP. It is
 therefore left open, and the cell stays on the strong-inversion pair.
