@@ -165,7 +165,7 @@ single-bench runs of ``signoff sim`` on the schematics.
      - Thin-oxide MOS only: a narrow, long input pair in strong inversion, a mirror that is a
        diode at its own drain, low-voltage cascode references for the folding and output
        cascodes, and a nulling dummy whose sink drain sits on VREF. The first stage keeps at
-       least 29 mV (M8B, ss_hot) against the 50 mV aim, and the gain misses 60 dB (49.3 dB at
+       least 29 mV (M8B, ss_hot) against the 50 mV aim, and the gain misses 60 dB (48.8 dB at
        ff_hot on the schematic). Open, see the failure note on the thin-oxide gain.
      - ``python3 -m benches.headroom`` (recorded in ``doc/headroom.rst``), and
        ``stability.gain1_db``, own row first_stage_gain, at least 60 dB at every corner.

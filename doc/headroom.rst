@@ -58,7 +58,7 @@ the same amount, and more room for the mirror costs the output cascode, so 50 mV
 on both sides at once with thin-oxide devices.
 
 The narrow pair costs gain. Its transconductance at ff_hot is 17 uS a side, against the folding
-branch's output resistance of about 15 Mohm, and the first-stage gain reads 49.3 dB at ff_hot,
+branch's output resistance of about 15 Mohm, and the first-stage gain reads 48.8 dB at ff_hot,
 56.5 dB at ff_cold and 56.6 dB at ss_cold on the schematic (stability bench), below the 60 dB of
 first_stage_gain. The failure note "First-stage gain with a thin-oxide pair" gives the cause and
 the proposed repair.

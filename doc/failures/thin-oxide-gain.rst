@@ -2,7 +2,8 @@ First-stage gain with a thin-oxide pair
 =======================================
 
 The first stage misses first_stage_gain (at least 60 dB) on the schematic: the stability bench
-prints 49.3 dB at ff_hot, 56.5 dB at ff_cold and 56.6 dB at ss_cold.
+prints 48.8 dB at ff_hot, 56.5 dB at ff_cold and 56.6 dB at ss_cold. On the extracted cell it
+prints 48.8 dB at ff_hot and 56.5 dB at ff_cold.
 
 Cause. With both inputs at VIN, the input pair's Vgs must hold its own vdss, the folding source's
 vdss and both margins. A thin-oxide NMOS has a threshold of only 0.13 V to 0.2 V at ff_hot, so the
