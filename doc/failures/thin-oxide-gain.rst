@@ -28,7 +28,13 @@ saturated-replica phase margin fell to 41.6 deg at ff_hot. With a pair 2 um long
 sources 2 um long, the gain rose to 58.7 dB at ff_hot and 66.4 dB at ff_cold, while the
 saturated-replica margin fell to 32.5 deg and 27.1 deg. A nulling resistor of 80 kohm, tried together with
 PMOS cascodes 4 um long, made that margin worse (5.9 deg at ff_hot, -22.9 deg at ff_cold) and was
-not studied further. The level shift is the way to the gain, but it needs the Miller compensation redesigned for
-a first-stage transconductance several times larger, and the comment beside the Miller capacitor
-warns that a larger capacitor slows the loop enough to false-trip at the end of RAMP. It is
-therefore left open, and the cell stays on the strong-inversion pair.
+not studied further. A moderate pair behind the followers (W 2 um, L 4 um a half) with folding sources 2 um long kept
+the phase margin: the stability bench printed 55.7 dB of gain and 57.6 deg of saturated-replica
+margin at ff_hot, and 62.4 dB and 56.8 deg at ff_cold. At ff_hot the folding source then limits
+the gain, because it sits only 43 mV over its vdss (gm/gds of 67) under the PMOS cascode, whose
+drain is held by O1 at the second stage's input level.
+
+The level shift with a moderate pair is the most promising way to the gain. It still needs about
+4 dB at ff_hot from the output branch (more room for the folding source, wider and longer PMOS
+cascodes), and it adds two followers and two bias units to the layout. It is therefore left open,
+and the cell stays on the strong-inversion pair.
