@@ -6,17 +6,15 @@ import time
 
 
 
-from benches.stability import BenchError, Bench, current_ratio, margin, voltage_ratio
+from benches.stability import BenchError, Bench, margin
 from elmas.ngspice import SimulationError
 from elmas.probe import ProbeError, hold_nodes, insert_probe, spelled, switches_on
-from elmas.stability import loop_gain
 
 SENSE_AMP = "elmas_sense_amp"
 BIAS = "elmas_bias"
 NULLING_INPUT = "NA"
 NULLING_GATES = ("az", "azb")
 HOLDS = {"X2": 0.6, "FG": 0.6}
-SWEEP = "ac dec 10 1k 1g"
 
 # Sense resistor of the reference cell at the threshold, as the follower's drain load
 SENSE_LOAD_OHM = 6.2e3
@@ -81,19 +79,7 @@ def main():
     log("zeroing leaves NA at %.4f V and NB at %.4f V" % (point["v(xsense.na)"],
                                                          point["v(xsense.nb)"]))
 
-    load_side = "v(xsense.%s)" % NULLING_INPUT.lower()
-    drive_side = "v(xsense.%s_drive)" % NULLING_INPUT.lower()
-    bench.session.command("alter @v.xsense.vprobe[acmag]=1")
-    bench.session.command("alter @i.xsense.iprobe[acmag]=0")
-    bench.run(SWEEP)
-    frequency = bench.complex_vector("frequency", "sweep").real
-    series = voltage_ratio(bench.complex_vector(load_side, "load"),
-                           bench.complex_vector(drive_side, "drive"))
-    bench.session.command("alter @v.xsense.vprobe[acmag]=0")
-    bench.session.command("alter @i.xsense.iprobe[acmag]=1")
-    bench.run(SWEEP)
-    shunt = current_ratio(bench.complex_vector("i(v.xsense.vprobe)", "probe"))
-    degrees, crossing = margin("nulling loop", frequency, loop_gain(series, shunt))
+    degrees, crossing = margin("nulling loop", *bench.loop(NULLING_INPUT, instance="xsense"))
 
     log("cpu time %.1f s" % (time.process_time() - started))
     print("pm_null_deg = %.4g" % degrees)

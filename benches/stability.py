@@ -205,21 +205,22 @@ class Bench:
         self.session.command("let %s_im = imag(%s)" % (name, expression))
         return self.session.vector(name + "_re") + 1j * self.session.vector(name + "_im")
 
-    def loop(self, node):
-        """Loop gain through the probe at `node` from one voltage and one current injection."""
-        load_side = "v(xcore.xsense.%s)" % node.lower()
-        drive_side = "v(xcore.xsense.%s_drive)" % node.lower()
-        probe = "i(v.xcore.xsense.vprobe)"
+    def loop(self, node, instance="xcore.xsense"):
+        """Loop gain through the probe at `node` of `instance`, from one voltage and one current
+        injection."""
+        load_side = "v(%s.%s)" % (instance, node.lower())
+        drive_side = "v(%s.%s_drive)" % (instance, node.lower())
+        probe = "i(v.%s.vprobe)" % instance
 
-        self.session.command("alter @v.xcore.xsense.vprobe[acmag]=1")
-        self.session.command("alter @i.xcore.xsense.iprobe[acmag]=0")
+        self.session.command("alter @v.%s.vprobe[acmag]=1" % instance)
+        self.session.command("alter @i.%s.iprobe[acmag]=0" % instance)
         self.run(SWEEP)
         frequency = self.complex_vector("frequency", "sweep").real
         series = voltage_ratio(self.complex_vector(load_side, "load"),
                                self.complex_vector(drive_side, "drive"))
 
-        self.session.command("alter @v.xcore.xsense.vprobe[acmag]=0")
-        self.session.command("alter @i.xcore.xsense.iprobe[acmag]=1")
+        self.session.command("alter @v.%s.vprobe[acmag]=0" % instance)
+        self.session.command("alter @i.%s.iprobe[acmag]=1" % instance)
         self.run(SWEEP)
         shunt = current_ratio(self.complex_vector(probe, "probe"))
         return frequency, loop_gain(series, shunt)
