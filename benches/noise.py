@@ -12,6 +12,9 @@ from elmas.probe import ProbeError, hold_nodes
 
 LOAD = 40e-3
 FOLLOWER_BELOW_VDD = stability.FOLLOWER_BELOW_VDD["35ma"]
+# Light load from which the closed loop is continued where the threshold load finds no point
+START_LOAD = 1e-3
+START_BELOW_VDD = 0.4
 
 # From 1 Hz, with no credit for the auto-zero's removal of low-frequency noise, to about three
 # times the sense loop's crossover (0.6 MHz to 0.9 MHz at 35 mA). The loop rolls the noise off
@@ -100,9 +103,22 @@ def main():
     held, core = stability.zeroing(bench, "zeroing", zeroing_cells, load=LOAD)
 
     # Close the sense loop with the nulling correction held
+    # Sparse finds no point at ss_cold from the guess alone, so KLU finds it first and its node
+    # voltages start Newton in the Sparse deck that .noise needs.
     guess = stability.closed_loop_guess(core, held, vdd - FOLLOWER_BELOW_VDD)
+    try:
+        point, _, _ = stability.amplifying(bench, "closed_loop", amplifying_cells, held, guess,
+                                           measure=False, load=LOAD)
+    except stability.BenchError as error:
+        log("%s; continuing from %.0f mA" % (error, 1e3 * START_LOAD))
+        start_guess = stability.closed_loop_guess(core, held, vdd - START_BELOW_VDD)
+        start, _, _ = stability.amplifying(bench, "closed_loop_start", amplifying_cells, held,
+                                           start_guess, measure=False, load=START_LOAD)
+        point, _, _ = stability.continued(bench, "closed_loop", amplifying_cells, held, start,
+                                          START_LOAD, LOAD, measure=False)
+    guess = {vector: point[vector] for vector in stability.GUESS_VECTORS}
     text = stability.deck(header, amplifying_cells, "noise amplifying", zeroing=False, holds=held,
-                          nodeset=guess, load=LOAD)
+                          nodeset=guess, load=LOAD, solver="sparse")
     bench.load("amplifying", noise_deck(text))
     point = bench.operating_point(["v(vin)", "v(vcore)", "v(xcore.vrep)"])
     drop = point["v(vin)"] - point["v(vcore)"]

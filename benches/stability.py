@@ -54,7 +54,10 @@ GATE_STEPS = 12
 # from zero. In RAMP the follower sits far lower because the core is held low.
 FOLLOWER_BELOW_VDD = {"1ma": 0.4, "35ma": 0.68}
 FOLLOWER_IN_RAMP = 0.25
-GUESS_SHIFTS = (0.0, -0.05, 0.05, -0.1)
+GUESS_VECTORS = ("vcore", "xcore.vrep", "xcore.xsense.o1", "xcore.xsense.x2", "xcore.xsense.fg",
+                 "xcore.xsense.out2")
+CONTINUATION_STEPS = 4
+GUESS_SHIFTS = (0.0, -0.05, 0.05, -0.1, 0.1, -0.15, -0.2, -0.25)
 
 
 class BenchError(RuntimeError):
@@ -105,7 +108,8 @@ def logic(levels):
     return lines
 
 
-def deck(header, cells, title, zeroing, load=0.0, gate=None, holds=None, nodeset=None):
+def deck(header, cells, title, zeroing, load=0.0, gate=None, holds=None, nodeset=None,
+         solver="klu"):
     """Analog core at one phase, with the probe and hold sources already in `cells`.
 
     A given `gate` holds the core at the saturated-replica point of RAMP, with the switch gate at
@@ -127,7 +131,9 @@ def deck(header, cells, title, zeroing, load=0.0, gate=None, holds=None, nodeset
 
     # A path to ground for the nodes held on capacitors. Without it Newton fails on the whole core
     # and ngspice falls back to a transient operating point, which can stall or end on NaN.
-    lines.append(".option rshunt=1e12")
+    # KLU finds the extracted sense amplifier's point at 35 mA and ss_cold, where Sparse fails
+    # from every guess.
+    lines.append(".option rshunt=1e12 %s" % solver)
     if nodeset:
         lines.append(".nodeset " + " ".join("v(%s)=%.6g" % item for item in nodeset.items()))
 
@@ -267,7 +273,7 @@ def find_gate(bench, vdd):
                      % (1e3 * SATURATED_CURRENT, GATE_STEPS))
 
 
-def amplifying(bench, name, cells, held, nodeset, **options):
+def amplifying(bench, name, cells, held, nodeset, measure=True, **options):
     # Newton from one follower-gate guess fails on some corners, so nearby guesses are tried too
     point = None
     for shift in GUESS_SHIFTS:
@@ -286,6 +292,8 @@ def amplifying(bench, name, cells, held, nodeset, **options):
         raise BenchError("%s: no follower gate guess gave an operating point" % name)
     log("%s: %s" % (name.replace("_", " "), ", ".join(
         "%s %.4f V" % (node, point[vector]) for node, vector in POINT_VECTORS.items())))
+    if not measure:
+        return point, None, None
     loop = bench.loop(FOLLOWER_GATE)
     gain = first_stage_gain(bench) if name.endswith(GAIN_LOAD) else None
     return point, loop, gain
@@ -318,6 +326,25 @@ def gain_from_steps(output_step, input_step):
     log("first stage: output %.4g V for %.4g V at the input, %.1f dB"
         % (abs(output_step), abs(input_step), 20 * math.log10(gain)))
     return 20 * math.log10(gain)
+
+
+def continued(bench, name, cells, held, start, start_load, load, measure=True, **options):
+    """Amplifying point at `load`, reached in steps of load from a point found at `start_load`.
+
+    Each step starts Newton from the node voltages of the step before. The extracted sense
+    amplifier at ss_cold finds no point at 35 mA from any follower-gate guess alone.
+    """
+    point = start
+    for step in range(1, CONTINUATION_STEPS + 1):
+        current = start_load + (load - start_load) * step / CONTINUATION_STEPS
+        last = step == CONTINUATION_STEPS
+        guess = {vector: point[vector] for vector in GUESS_VECTORS}
+        log("%s: continuing at %.2f mA" % (name.replace("_", " "), current * 1e3))
+        point, loop, first_stage = amplifying(bench, name if last else "%s_step%d" % (name, step),
+                                              cells, held, guess, measure=measure and last,
+                                              load=current,
+                                              **options)
+    return point, loop, first_stage
 
 
 def closed_loop_guess(core, held, follower):
@@ -358,10 +385,20 @@ def main():
             figures += [("pm_null_deg", degrees), ("fc_null_mhz", crossing / 1e6)]
 
     # Measure the sense loop with the nulling correction held
+    previous = None
     for label, current in LOADS:
+        name = "amplifying_%s" % label
         guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD[label])
-        _, (frequency, gain), first_stage = amplifying(bench, "amplifying_%s" % label, follower,
-                                                       held[label], guess, load=current)
+        try:
+            point, (frequency, gain), first_stage = amplifying(bench, name, follower,
+                                                               held[label], guess, load=current)
+        except BenchError as error:
+            if previous is None:
+                raise
+            log("%s; continuing from %.0f mA" % (error, previous[1] * 1e3))
+            point, (frequency, gain), first_stage = continued(
+                bench, name, follower, held[label], previous[0], previous[1], current)
+        previous = (point, current)
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
         figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
         if first_stage is not None:

@@ -517,7 +517,7 @@ mim CAZA 26 26 $XR $YC NA VSS -4.0
 mim CAZB 26 26 [expr {$XR + 29.2}] $YC NB VSS 4.0
 mim CH2 18 18 [expr {$XR + 58.4}] $YC X2 VIN 4.0
 mim CHOLD 26 26 [expr {$XR + 79.6}] $YC FG VIN 4.0
-mim CC 30 30 [expr {$XR + 108.8}] $YC XZ OUT2 4.0
+mim CC 25 25 [expr {$XR + 108.8}] $YC XZ OUT2 4.0
 
 # Nulling resistor beside the Miller capacitor, both ends up to the channel
 lassign [resistor RZ 2 40 [expr {$XR + 142.0}] 33.0 1.5 1] x1 y1 x2 y2

@@ -410,8 +410,8 @@ C {sg13g2_pr/rppd.sym} 1940 -410 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS s
 T {40 kohm, left-half-plane zero near the saturated-replica crossover} 1970 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 -380 0 0 {name=l135 sig_type=std_logic lab=XZ}
 N 1940 -380 1940 -350 {}
-C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-T {Miller cap, 1.35 pF; more slows the loop enough to false-trip at the end of RAMP} 1970 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+T {Miller cap, 0.94 pF; the thin-oxide pair has little gm, and more slows the trip past 2 us at ff_hot} 1970 -330 0 0 0.2 0.2 {}
 N 1940 -290 1940 -260 {}
 N 1940 -260 2020 -260 {}
 N 2020 -470 2020 -260 {}
