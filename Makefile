@@ -85,7 +85,7 @@ demo: setup all
 # One simulation runs at a time, and every run goes on after a miss, so the log is complete.
 CROSSING_CONFIG := crossings/elmas.toml
 CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := drop startup comparator stability offset
+CROSSING_BENCHES := drop startup comparator stability offset amp_stability switch_drop
 crossings: netlists rtl
 	@mkdir -p $(BUILD)/crossings
 	@rm -f $(BUILD)/crossings/summary.txt
