@@ -1,5 +1,41 @@
-Switch layout
-=============
+Layouts
+=======
+
+Two cells are drawn, each by one Magic script in ``layout/`` that places the kit's device
+generators and paints the wires. ``make layout`` writes their GDS files into ``build/layout/``,
+``make rules`` measures LU.a, LU.b and the wide-metal spacing rules of the specification on them
+with ``elmas.rules``, and ``make pictures`` draws the two pictures below (``layout/pictures.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area (signoff figure)
+   * - elmas_sense_amp
+     - 236.1 um by 95.9 um
+     - 22,644 um\ :sup:`2`
+   * - elmas_switch
+     - 91.4 um by 147 um
+     - 13,436 um\ :sup:`2`
+
+Sense amplifier
+---------------
+
+.. image:: elmas_sense_amp_layout.png
+
+The transistors stand in rows on the left, one finger a device, with their pins taken on Metal4
+to Metal3 rails in the channels between the rows. The input pair and the nulling pair are split
+into halves and drawn ABBA with a dummy at each row end, and the folding sources, cascodes and
+mirror are interdigitated. Every NMOS channel has a substrate tie strip. The two C_az halves sit
+side by side, mirror-symmetric, followed by the stage-2 hold capacitor, C_hold and the Miller
+capacitor, each with its hold node on the top plate. The clock rails run on Metal3 along the top
+edge and cross none of NA, NB, X2 or FG.
+
+Switch
+------
+
+.. image:: elmas_switch_layout.png
 
 The switch (``layout/elmas_switch.tcl``) is drawn by one Magic script that places the kit's
 ``sg13_lv_pmos`` generator and paints the wires. ``make layout`` writes
@@ -8,7 +44,7 @@ The cell measures 91.4 um by 147 um (13,436 um\ :sup:`2`, the ``elmas_switch.are
 ``signoff run signoff/elmas_switch.toml``).
 
 Floorplan
----------
+~~~~~~~~~
 
 The 1000 main fingers (5 um by 0.13 um) stand in 20 rows of 50 at a pitch of 0.51 um, one row every
 6.8 um. The replica is the middle finger of row 10, with two dummies on each side at the same pitch,
@@ -20,7 +56,7 @@ An N+ well tie runs under every row, with the source strips' Metal1 taken down o
 diffusion lies more than 7 um from a tie (LU.a asks for 20 um).
 
 Straps
-------
+~~~~~~
 
 Each row's source and drain strips drop through Via2 into half-row bars on Metal3, the sources into
 one half and the drains into the other. Neighbouring rows are mirrored, so like halves meet and are
@@ -36,7 +72,7 @@ The wide lines keep the wide-metal spaces of the specification: 0.3 um between M
 line wider than 5 um runs for more than 50 um beside another net.
 
 Kelvin taps
------------
+~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +107,7 @@ fingers. The replica and its dummies are therefore generated with 45% contact co
 via carries the same current as in a main strip.
 
 Kelvin error
-------------
+~~~~~~~~~~~~
 
 The Kelvin row (``kelvin_error``) holds the difference between what the sense taps see and the
 average main finger's drain-source voltage at 40 mA to 0.1 mV at ff_cold. The kelvin bench sinks
@@ -117,7 +153,7 @@ becomes +0.157 mV, and the planted fault ``tests/faults/replica_full_contacts.pa
 0.140 mV at ff_cold, which fails the row.
 
 Extraction
-----------
+~~~~~~~~~~
 
 Magic extracts one device a finger, over 1000 in all. ``make layout`` therefore also runs
 ``layout/extract_switch.tcl``, which extracts the cell hierarchy by hierarchy, and ``elmas.merge``,
