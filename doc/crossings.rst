@@ -40,10 +40,11 @@ mismatch there.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on 2026-12-24 on the schematics
-(no layout is drawn), with the sense amplifier as committed in 2a2174f and the gate driver with the
-current-limited pull-up of 43d3147. The sense amplifier is being rebiased on another branch, so
-its figures stand for that schematic only.
+The figures below come from one run of ``make crossings`` on 2026-12-24 at commit 4adaded, with
+the sense amplifier simulated on signoff's extraction of its layout (thin-oxide first stage,
+0.94 pF Miller capacitor), the switch on its row-merged extraction, and the other blocks from
+their schematics. It took 7.5 minutes of CPU. signoff prints these rows as "on the schematic"
+because the bias, gate driver, reference and comparator have no layout.
 
 .. list-table::
    :header-rows: 1
@@ -53,16 +54,21 @@ its figures stand for that schematic only.
      - ff_hot_low
      - ss_cold_bcs
      - ff_hot_wcs
-   * - Switch drop at 20 mA (switch_drop)
+   * - Switch drop at 20 mA (switch_drop, whole core)
      - at most 50 mV
      - 7.86 mV
      - 10.19 mV
      - 6.42 mV
-   * - Bias settled within 1 uA +-5% (bias_startup)
+   * - Drop of the drawn switch alone (switch_drop bench)
+     - at most 50 mV
+     - 7.84 mV
+     - 10.15 mV
+     - 6.41 mV
+   * - Bias within its nominal current +-5% (bias_startup)
      - at most 20 us
-     - not met, 1.093 uA to 1.100 uA
-     - not met, 1.142 uA to 1.162 uA
-     - not met, 0.939 uA to 0.948 uA
+     - 0.18 us
+     - 0.193 us
+     - 0 us
    * - Comparator delay at 10% overdrive (comparator_delay)
      - at most 300 ns
      - 156.0 ns
@@ -70,47 +76,60 @@ its figures stand for that schematic only.
      - 178.1 ns
    * - Sense-loop phase margin at 1 mA
      - at least 45 deg
-     - 94.0 deg
-     - 88.3 deg
-     - 93.1 deg
+     - 93.2 deg
+     - not measured
+     - 93.3 deg
    * - Sense-loop phase margin at 35 mA
      - at least 45 deg
-     - 83.5 deg
-     - 73.2 deg
-     - 85.8 deg
-   * - Nulling-loop phase margin
+     - 86.8 deg
+     - not measured
+     - 87.9 deg
+   * - Nulling-loop phase margin (stability bench)
      - at least 45 deg
-     - 88.5 deg
-     - 88.5 deg
-     - 88.5 deg
+     - 79.1 deg
+     - not measured
+     - 80.5 deg
+   * - Nulling-loop phase margin of the drawn cell (amp_stability)
+     - at least 45 deg
+     - 79.1 deg
+     - 75.4 deg
+     - 80.5 deg
    * - Phase margin, replica saturated in RAMP
      - at least 45 deg
-     - 48.1 deg
-     - 52.4 deg
-     - 53.1 deg
+     - 59.3 deg
+     - not measured
+     - 63.2 deg
+   * - First-stage gain (own row)
+     - at least 60 dB
+     - missed, 47.4 dB
+     - not measured
+     - missed, 47.9 dB
    * - Offset after auto-zero, no mismatch
      - -1 mV to 1 mV
-     - -0.169 mV
-     - -0.005 mV
-     - -0.109 mV
+     - -0.094 mV
+     - -0.152 mV
+     - -0.029 mV
    * - Residual change against 27 C and 1.2 V, no mismatch
      - -0.25 mV to 0.25 mV
-     - -0.146 mV
-     - 0.006 mV
-     - -0.083 mV
+     - -0.051 mV
+     - -0.025 mV
+     - 0.007 mV
 
-The comparator bench also printed the delay at code 0's reference with 200 ns edges
-(delay_low_ref_ns): 190.3 ns, 162.1 ns and 214.2 ns.
+The bias nominals were 1.09 uA to 1.10 uA at ff_hot_low, 1.14 uA to 1.16 uA at ss_cold_bcs and
+0.94 uA to 0.95 uA at ff_hot_wcs, all inside the 1 uA +-30% design window. The comparator bench
+also printed the delay at code 0's reference with 200 ns edges (delay_low_ref_ns): 190.3 ns,
+162.1 ns and 214.2 ns.
 
-The gate driver's turn-off has no bench of its own in this configuration. A short scratch deck of
-the switch, the gate driver and the bias with the bench supply (not committed, same day) cut
-200 mA in 26.5 ns, 26.6 ns and 34.2 ns with VIN at most 1.24% over the source, inside the
-20 ns to 40 ns of the trip bench's row.
+Two results fail. The first-stage gain misses 60 dB at both fast crossings, as it does at the
+signed-off corners, and stands in signoff/pending with its attempts. The stability bench found
+no amplifying point at ss_cold_bcs: the 35 mA point, continued from 1 mA, stopped at its second
+step (18 mA) with ngspice's transient fallback at every follower-gate guess, so its four margins
+and the gain are not measured there. The nulling loop of the drawn cell, measured by its own
+bench, has 75.4 deg at that crossing. This case is not mended and is listed in the README.
 
-Every block works at the three crossings. The one row missed is bias_startup, at all three. The
-bias starts after both ramps and both dips, but its branches settle outside 1 uA +-5%, and further
-out than at the signed-off corners, because its current is a threshold step over an rppd resistor:
-slow MOS raise the step while bcs rppd lowers the resistor, so ss_cold_bcs sits 16% high, and fast
-MOS with wcs rppd sit 6% low. The same row misses at ss_cold and ff_hot of the signed-off corners,
-and it stands in signoff/pending until the bias holds that window. The two lowest phase margins
-stay with the saturated replica, as at the signed-off corners (47.9 deg at ff_hot).
+The gate driver's turn-off has no bench of its own in this configuration. An earlier scratch deck
+of the switch, the gate driver and the bias with the bench supply (not committed, same day, on the
+schematics) cut 200 mA in 26.5 ns, 26.6 ns and 34.2 ns with VIN at most 1.24% over the source.
+
+An earlier run on the same day, on the part-1 sense amplifier schematic, is kept in the history of
+this file.
