@@ -38,7 +38,7 @@ save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN)
 
 * residual at the corner, one frame after zeroing
 * Each run starts from zero, because the operating point fails for some mismatch samples at ff_cold.
-tran 10n 15.5u 0 20n uic
+tran 10n 15.5u 0 10n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran corner_residual avg error from=11.7u to=15.4u
 meas tran fg_before find v(xcore.xsense.FG) at=9.69u
@@ -61,7 +61,7 @@ let sense_kick = 1e3 * (sense_high - sense_before)
 alterparam supply=1.2
 reset
 option temp=27
-tran 10n 15.5u 0 20n uic
+tran 10n 15.5u 0 10n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran trim_residual avg error from=11.7u to=15.4u
 
