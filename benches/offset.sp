@@ -3,13 +3,11 @@
 .include spice/elmas_core.spice
 .include benches/lib/core_load.spice
 .include benches/lib/supply.spice
+.include benches/lib/bench_supply.spice
 
-* supply ramped up from zero, reference current and load at the trim current
-.param supply={vdd}
-vsource SOURCE 0 pwl(0 0 100n {supply})
-rsource SOURCE VIN 20m
-* on-chip decoupling at the pin; a bare 20 mohm node stalls the time step at the comparator edge
-cvin VIN 0 100p
+* bench supply with its package, ramped up from zero at the start of each run
+* A bare 20 mohm source on the 100 pF pin stalled the time step in some samples.
+xsupply VIN 0 bench_supply
 iref 0 IREF 10u
 vload ILOAD 0 40m
 xload VCORE 0 ILOAD core_load
@@ -57,10 +55,10 @@ end
 let sense_kick = 1e3 * (sense_high - sense_before)
 
 * the same die at the trim condition
-* reset takes the new supply and sets the corner's temperature again, so temp follows it
-alterparam supply=1.2
+* reset sets the corner's temperature again, so temp and the supply level follow it
 reset
 option temp=27
+alter v.xsupply.vlevel dc=1.2
 tran 10n 15.5u 0 10n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran trim_residual avg error from=11.7u to=15.4u

@@ -9,3 +9,9 @@ at that die was too long to recover from.
 
 Fix. The offset bench's two transients take steps of at most 10 ns, as the trim bench does. The
 sample then finished (offset -0.213 mV to 0.162 mV over samples 1 and 2 at ff_hot, `signoff sim`).
+
+The 10 ns cap was not enough. In the next CI run four other samples (tt sample 11, ff_cold
+sample 8 and two more) stalled on VIN at 4.4 us to 4.5 us. The VIN node had only the 20 mohm
+source against 100 pF, a 2 ps time constant. The offset bench now takes VIN from the bench supply
+with its package, as the whole-guard benches do, and sets the supply level of the trim-condition
+run with ``alter``. All 150 samples then finished (`signoff sim` at each corner with 30 samples).
