@@ -19,111 +19,119 @@ reference current come from outside.
   + replica finger    │
   GATE ◄──────────────┼── elmas_gate_driver ◄── SW_ON, SW_FULL
        │       │      │
-     VCORE    VREP    │
+     VCORE    VREP    VCORE_SENSE (Kelvin tap beside the replica)
+       │       │      │
        │       │   elmas_sense_amp   folded-cascode OTA, nulling pair on C_az,
-       │       └──►  IN−             held second stage and follower gate
-       └──────────►  IN+             ◄── PHI_AZ, PHI_AMP
-                       │
-                     SENSE ─────────────── VSENSE (trim pin)
-                       │
-                 elmas_reference     R_sense, ladder and 16-way tap mux
-                       │             ◄── CODE[3:0], RAMP_HI, IREF
-                 elmas_comparator    with hysteresis ── TRIP_RAW
-                       │
-                 elmas_sequencer     (SystemVerilog) ◄── CLK, RST_N, TRIM[3:0] ── TRIP
+       │       ├──►  IN− (VREP_SENSE) held second stage and follower gate
+       │       └──   follower source (VREP)
+       │          ◄── IN+ (VCORE_SENSE) ◄── PHI_AZ, PHI_AMP
+       │               │
+       │             SENSE ─────────────── VSENSE (trim pin)
+       │               │
+       │         elmas_reference     R_sense, ladder and 16-way tap mux
+       │               │             ◄── CODE[3:0], RAMP_HI, IREF
+       │         elmas_comparator    with hysteresis ── TRIP_RAW
+       │               │
+       │         elmas_sequencer     (SystemVerilog) ◄── CLK, RST_N, TRIM[3:0] ── TRIP
 ```
+
+The sense amplifier and the switch are drawn in Magic and simulated from their extracted
+netlists. The gate driver, reference, comparator and bias are simulated from their schematics.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of `.ci/run` on
-a clean clone (2026-12-23), in which `signoff run signoff/elmas.toml` judged the rows at the five
-corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C)
-and ff_hot (ff, 1.32 V, 125 C). The worst value over the corners is given. Sampled rows use 30
-fixed-seed mismatch samples at every corner and give the 3-sigma bound.
+The figures below come from one run of `.ci/run` on a clean clone (2026-12-24, commit e32451f),
+in which `signoff run signoff/elmas.toml` judged the rows at the five corners tt, ss_cold (ss,
+1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot (ff, 1.32 V,
+125 C). The sense amplifier and the switch were simulated extracted (signoff's extraction of the
+sense amplifier, the switch's own row-merged extraction) and the other blocks from their
+schematics, so signoff prints each row as "met on the schematic". The worst value over the corners
+is given. Sampled rows use 30 fixed-seed mismatch samples at every corner and give the 3-sigma
+bound.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
-| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 38.76 to 41.10 mA | ff_cold |
-| Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -6.0% to 7.8% | ff_hot |
-| Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.29 mV | ff_hot |
-| Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.249 mV | ff_hot |
-| Sense-loop phase margin at 1 mA | at least 45 deg | 88.5 deg | ss_cold |
-| Sense-loop phase margin at 35 mA | at least 45 deg | 76.0 deg | ss_cold |
-| Nulling-loop phase margin | at least 45 deg | 87.5 deg | ff_cold |
-| Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 47.9 deg | ff_hot |
-| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.20 us | ss_hot |
+| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 39.20 to 41.42 mA | ff_hot |
+| Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -5.3% to 9.3% | ff_hot |
+| Sense-loop phase margin at 1 mA | at least 45 deg | 89.0 deg | ss_cold |
+| Sense-loop phase margin at 35 mA | at least 45 deg | 84.5 deg | ss_cold |
+| Nulling-loop phase margin | at least 45 deg | 76.7 deg | ss_cold |
+| Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 55.9 deg | ff_cold |
+| First-stage gain, from node voltages (own row) | at least 60 dB | missed, 48.8 dB | ff_hot |
+| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.26 us | ss_hot |
+| Turn-off of 200 mA, 90% to 10% (own row) | 20 ns to 40 ns | 27.0 ns to 33.8 ns | ff_hot, ss_cold |
+| VIN peak at the trip, over the source (own row) | at most 10% | 1.09% | ff_cold |
 | Comparator delay at 10% overdrive (own row) | at most 300 ns | 189 ns | ss_hot |
 | False trips, 0 to 20 mA steps and restart, at 1.08 V and 1.32 V | 0 | 0 | every corner |
-| Core error 20 us after retry from a latched SCR | at most 2% | 0.54% | ss_hot |
-| Latched SCR current over 48 mA (own row) | at least 0% | 94% | ss_hot |
+| Core error 20 us after retry from a latched SCR | at most 2% | 0.55% | ss_hot |
+| Latched SCR current over 48.5 mA (own row) | at least 0% | 72% | ss_hot |
 | Switch drop at 20 mA | at most 50 mV | 11.8 mV | ss_hot |
-| Quiescent current, analog blocks | at most 80 uA (stretch 40 uA) | 31.7 uA | tt only |
+| Quiescent current, analog blocks | at most 80 uA (stretch 40 uA) | 37.1 uA | tt only |
 | Function: trip, 10 us hold-off, retry and restart | met | met | every corner |
 | Retry into a persisting overcurrent or a dead short ends in OFF (own rows) | met | met | every corner |
 | VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.4 us | ss_cold |
-| Bias within 5% after a fast or slow supply ramp | at most 20 us | 0.25 us | ss_hot |
+| Bias within its nominal current +-5% after ramps and dips | at most 20 us | 0.30 us | ss_hot |
+| Noise, estimate from .noise, rms share of the switch drop (stretch) | at most 0.33% | missed, 1.6% | ff_hot |
 
-### Figures since that run
+In that run four offset samples stalled in ngspice, so the offset rows were not measured. The
+offset bench was then fed from the bench supply (commit after e32451f), and `signoff sim` of the
+offset bench with 30 samples at each corner gave the rows below (extracted cells as above). The
+whole CI was not run again on that commit.
 
-The rows below changed after that CI run, with the current-limited pull-up in the gate driver,
-the bench supply with 1 nH and 0.1 ohm of package in every whole-guard deck, the meter loading and
-current correction in the trim bench, and the startup bench's absolute window. Each figure comes
-from one run of `signoff sim signoff/elmas.toml BENCH --corner CORNER` on the schematic
-(2026-12-24). The whole sign-off has not been run again.
-
-| Row | Limit | Figure | Where |
+| Row | Limit | Worst over corners | Where |
 |---|---|---|---|
-| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.06 us to 1.26 us | five corners, worst ss_hot |
-| Turn-off of 200 mA, 90% to 10% of the supply current (own row) | 20 ns to 40 ns | 26.9 ns to 33.7 ns | five corners, longest ss_cold |
-| VIN peak at the trip, over the source (own row) | at most 10% | 0.75% to 1.09% | five corners, highest ff_cold |
-| False trips, 0 to 20 mA steps and restart | 0 | 0 | tt, 1.08 V and 1.32 V |
-| Core error 20 us after retry from a latched SCR | at most 2% | 0.34% | tt |
-| Latched SCR current over 48 mA (own row) | at least 0% | 414% | tt |
-| Quiescent current, analog blocks | at most 80 uA | 31.7 uA | tt |
-| Function: trip, 10 us hold-off, retry and restart | met | met | tt |
-| Switch drop at 20 mA | at most 50 mV | 5.41 mV to 11.84 mV | five corners, worst ss_hot |
-| Trip threshold after trim, 2 samples | 36 to 44 mA | 40.53 to 40.55 mA, 40.35 to 40.40 mA | tt, ff_cold |
-| Threshold trimmed with 3 mA of background core current, 2 samples | printed | 40.55 mA (code 8), 39.38 mA (code 7) | tt |
-| Comparator delay at 10% overdrive (own row) | at most 300 ns | 148.1 ns | ss_cold |
-| Bias within 1 uA +-5% after ramps and dips | at most 20 us | 0 us to 0.16 us; not met at ss_cold (0.941 uA) and ff_hot (1.147 uA) | every corner |
+| Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.40 mV | ss_hot |
+| Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.172 mV | ss_hot |
+| Sense kick at PHI_AMP rise, 3 sigma (own row) | -50 to 50 mV | 2.5 mV | ss_cold |
+| Follower-gate step at PHI_AMP rise, 3 sigma (own row) | -8 to 8 mV | 3.4 mV | ss_hot |
 
-The bias row now judges every branch against 1 uA +-5% instead of its own end value, and the bias
-misses that window at ss_cold and ff_hot by its temperature and process drift, so the row stands
-in `signoff/pending`. The crossings of the specification's ranges (fast MOS at 125 C and 1.08 V,
-and each process with the other passives) are recorded in `doc/crossings.rst`.
+The drawn cells' own configurations end in SIGNOFF OPEN, with zero DRC errors and an LVS match
+on both cells. Their rows are met on the extracted cell, with the neighbouring bias and gate
+driver simulated from their schematics, which signoff holds open (the reasons stand in
+`signoff/pending`).
 
-The threshold is judged on the schematic here, while the specification holds it on the extracted
-core, so this row is signed off only once the layouts are drawn and extracted. The model,
-sequencer and flow rows have no bench yet and stand in `signoff/pending`.
+| Row (own configuration) | Limit | Figure | Where |
+|---|---|---|---|
+| Nulling-loop phase margin of the drawn sense amplifier | at least 45 deg | 76.7 deg | ss_cold |
+| Drop of the drawn switch at 20 mA, wire resistance extracted | at most 50 mV | 13.6 mV | ss_hot |
+| Kelvin error at 40 mA (own row) | at most 0.1 mV | 0.0046 mV | ff_cold |
 
-The quiescent current holds the analog blocks only. The sequencer's share comes from the
-OpenROAD flow's power report, which is not built yet.
+The first-stage gain is short of its own 60 dB row at every corner (48.8 dB to 56.6 dB), because
+the thin-oxide input pair must run in strong inversion to keep its headroom at VIN. Three attempts
+are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row still holds, with
+-0.172 mV at ss_hot against the aim of 0.125 mV.
+
+The threshold budget of the design books the noise at 1% of the threshold at 3 sigma. The .noise
+estimate gives 0.76% to 1.6% rms of the switch drop at 40 mA, of which about 30 uV is flicker
+noise that the auto-zero removes in large part, so the booked share is exceeded on this estimate.
+The quiescent current holds the analog blocks only. The sequencer's share comes from the OpenROAD
+flow's power report, which is not built yet, so the stretch row is not yet judged with it.
+
+The model, sequencer and flow rows have no bench yet and stand in `signoff/pending`. The
+crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
+the stability bench found no amplifying point there, which is not mended.
 
 ## Using it
 
 You need `signoff` (the project's sign-off command; only a last line of SIGNOFF PASS is signed
-off), xschem, ngspice 45 with its shared library, Icarus Verilog 13, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib only for the demo's plot).
+off), xschem, ngspice 45 with its shared library, Icarus Verilog 13, Magic, Netgen, KLayout, the
+IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3. `make setup` installs the Python packages that
+the scripts, the demo and the tests import (numpy, scipy, pytest, matplotlib and klayout), and
+`make demo` and `make test` run it first.
 
-Run the guard through an overcurrent trip, hold-off and restart at typical, and print what happened:
+Run the guard through an overcurrent trip, hold-off and restart at typical, and print what happened
+(about 6 minutes):
 
 ```
 make demo
 ```
 
 The figure below is the plot that `make demo` writes, copied to `doc/guard_tt.png` (guard bench,
-tt, schematic). A 60 mA pulse trips the guard, which holds off for 10 us and restarts at a limited
-slew. From 46 us a persisting 60 mA overcurrent trips it again, and the retry ends in OFF as soon as
-SW_FULL rises.
+tt, sense amplifier and switch extracted). A 60 mA pulse trips the guard, which holds off for
+10 us and restarts at a limited slew. From 46 us a persisting 60 mA overcurrent trips it again,
+and the retry ends in OFF as soon as SW_FULL rises.
 
 ![Guard bench at tt](doc/guard_tt.png)
-
-Run each block's shortest bench once at the crossings of the specification's ranges, outside CI,
-and read the summary in `build/crossings/summary.txt`:
-
-```
-make crossings
-```
 
 Run the tests:
 
@@ -131,10 +139,14 @@ Run the tests:
 make test
 ```
 
-`make` netlists every schematic into `build/xschem/` and compiles the sequencer for d_cosim.
-`signoff sim signoff/elmas.toml BENCH --corner tt` runs one bench at one corner, and
-`signoff run signoff/elmas.toml` runs the whole sign-off, as `.ci/run` does. The items that are
-not met or not built yet stand in `signoff/pending` with their reasons.
+`make` netlists every schematic into `build/xschem/`, draws the two layouts into `build/layout/`
+with the row-merged switch extraction, and compiles the sequencer for d_cosim. `make rules`
+measures LU.a, LU.b and the wide-metal spacing rules on the layouts, `make pictures` redraws the
+layout pictures in `doc/`, and `make crossings` runs each block's shortest bench once at the
+crossings of the specification's ranges, outside CI. `signoff sim signoff/elmas.toml BENCH
+--corner tt` runs one bench at one corner, and `signoff run signoff/NAME.toml` runs a whole
+sign-off, as `.ci/run` does for each configuration. The items that are not met or not built yet
+stand in `signoff/pending` with their reasons.
 
 ## Ports
 
@@ -191,47 +203,34 @@ trip point, 1.6% above it.
 | 14 | 46.67 | 47.41 |
 | 15 | 47.78 | 48.54 |
 
+## Layout
+
+Both drawn cells are described in `doc/layout.rst`, with their pictures and the hand estimate of
+the Kelvin error. The sense amplifier measures 236.1 um by 95.9 um and the switch 91.4 um by
+147 um.
+
+![Switch layout](doc/elmas_switch_layout.png)
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: switch, gate driver, sense amplifier, reference, comparator, bias |
-| `layout/` | Magic scripts of the drawn cells, and the switch's hierarchical extraction |
+| `layout/` | Magic scripts of the drawn cells, the switch's hierarchical extraction and the picture script |
 | `spice/elmas_core.spice`, `spice/elmas.spice` | Analog core, and the guard with the sequencer through d_cosim |
 | `rtl/elmas_sequencer.sv` | Sequencer: zeroing frame, states, synchroniser, hold-off and retry |
-| `benches/` | ngspice benches; `benches/lib/` holds the bench load, SCR and drivers |
-| `elmas/` | Trim procedure, waveform figures, stability and trim command benches |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `benches/` | ngspice benches, command benches and post scripts; `benches/lib/` holds the bench supply, load, SCR and drivers |
+| `elmas/` | Trim arithmetic, waveform and threshold measurements, row merge, Kelvin reading, rule script |
+| `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `crossings/` | Configuration of the crossings of the specification's ranges, run by `make crossings` |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
-| `doc/` | Design review table and notes on design failures |
-| `doc/layout.rst` | Switch layout, its Kelvin taps and the hand estimate of the Kelvin error |
+| `doc/` | Design review table, headroom record, layouts, crossings and notes on design failures |
 
 ## Simulation cost
 
-One simulated microsecond of the whole guard, with the sequencer in Icarus, costs 1.9 s of CPU
-at tt (the guard bench, 80 us in 153 s, run alone with `signoff sim` on the schematic). The table
-gives the mean time of one run of each bench at each corner in seconds, taken from the file times
-of the run folders of one whole CI run on 8 cores (schematic). Offset and trim run 30 mismatch
-samples at each corner, and load_steps runs two supplies.
-
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| drop | 5 | 1 | 2 | 7 | 2 | 2 |
-| startup | 5 | 1 | 1 | 1 | 1 | 1 |
-| comparator | 5 | 8 | 12 | 8 | 6 | 8 |
-| stability | 5 | 15 | 19 | 13 | 23 | 12 |
-| offset | 150 | 11 | 10 | 10 | 11 | 10 |
-| trim | 150 | 38 | 31 | 28 | 30 | 29 |
-| quiescent | 1 | 53 | | | | |
-| load_steps | 10 | 42 | 47 | 48 | 46 | 44 |
-| trip | 5 | 70 | 71 | 70 | 79 | 71 |
-| scr | 5 | 114 | 122 | 116 | 120 | 120 |
-| guard | 5 | 184 | 190 | 160 | 165 | 153 |
-
-The trim bench now costs 28 s to 31 s of CPU a sample at ff_cold and 30 s to 39 s at tt, where it
-reads a second frame with background current and, on one sample of two, searched a second code
-(one sample each in `signoff sim`, 2026-12-24). The whole-guard benches were not timed again.
-
-The runs add up to about 8700 s, and the whole CI run (`.ci/run`, with installs, build, sign-off,
-the planted fault and the tests) took 19 minutes on 8 cores.
+With both cells extracted, one trim sample takes 31 s to 39 s of CPU at tt, and one guard run
+(80 us) 324 s, about 4 s a simulated microsecond, against 1.9 s on the schematic in part 1. The
+whole CI run of commit e32451f (`.ci/run`, with installs, build, rules, the three sign-offs with
+their planted faults and the tests) took 32 minutes on 8 cores and 13,251 CPU-seconds, which is
+over the aim of 30 minutes and 12,000 CPU-seconds. The guard, scr and load_steps benches are the
+candidates for shorter spans, which has not been done yet.
