@@ -74,7 +74,7 @@ bound.
 | Noise, estimate from .noise, rms share of the switch drop (stretch) | at most 0.33% | missed, 1.6% | ff_hot |
 
 In that run four offset samples stalled in ngspice, so the offset rows were not measured. The
-offset bench was then fed from the bench supply (commit after e32451f), and `signoff sim` of the
+offset bench was then fed from the bench supply (commit a7a5491), and `signoff sim` of the
 offset bench with 30 samples at each corner gave the rows below (extracted cells as above). The
 whole CI was not run again on that commit.
 
