@@ -1,7 +1,6 @@
 """Sense amplifier noise bench"""
 
 import math
-import os
 import re
 import sys
 import time
@@ -81,14 +80,7 @@ def threshold_share_pct(noise_v, drop_v):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError("%s is not set; run the bench through signoff" % missing) from None
-    log("noise bench at corner %s" % os.environ.get("SIGNOFF_CORNER", "unknown"))
+    folder, header, netlist, vdd = stability.environment("noise")
     started = time.process_time()
 
     cells = stability.read_cells(netlist)

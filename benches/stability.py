@@ -353,7 +353,8 @@ def closed_loop_guess(core, held, follower):
             "xcore.xsense.out2": follower}
 
 
-def main():
+def environment(bench):
+    """Run folder, header, netlist and supply that signoff gives a command bench."""
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -361,7 +362,12 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError("%s is not set; run the bench through signoff" % missing) from None
-    log("stability bench at corner %s" % os.environ.get("SIGNOFF_CORNER", "unknown"))
+    log("%s bench at corner %s" % (bench, os.environ.get("SIGNOFF_CORNER", "unknown")))
+    return folder, header, netlist, vdd
+
+
+def main():
+    folder, header, netlist, vdd = environment("stability")
     started = time.process_time()
 
     # Break the nulling loop at NA and the sense loop at the follower gate
