@@ -4,16 +4,12 @@ import os
 import sys
 import time
 
-
-
-from benches.stability import BenchError, Bench, margin
+from benches.stability import (NULLING_CLOCKS, NULLING_INPUT, SENSE_AMP, BenchError, Bench,
+                               break_loop, margin)
 from elmas.ngspice import SimulationError
-from elmas.probe import ProbeError, hold_nodes, insert_probe, spelled, switches_on
+from elmas.probe import ProbeError, hold_nodes, spelled
 
-SENSE_AMP = "elmas_sense_amp"
 BIAS = "elmas_bias"
-NULLING_INPUT = "NA"
-NULLING_GATES = ("az", "azb")
 HOLDS = {"X2": 0.6, "FG": 0.6}
 
 # Sense resistor of the reference cell at the threshold, as the follower's drain load
@@ -65,11 +61,8 @@ def main():
 
     with open(netlist_path) as handle:
         netlist = handle.read()
-    drivers = switches_on(netlist, SENSE_AMP, NULLING_INPUT, NULLING_GATES)
-    log("nulling switches on %s: %s" % (NULLING_INPUT, ", ".join(drivers)))
-    node = spelled(netlist, SENSE_AMP, NULLING_INPUT)
     holds = {spelled(netlist, SENSE_AMP, name): value for name, value in HOLDS.items()}
-    cells = hold_nodes(insert_probe(netlist, SENSE_AMP, node, drivers), SENSE_AMP, holds)
+    cells = hold_nodes(break_loop(netlist, NULLING_INPUT, NULLING_CLOCKS), SENSE_AMP, holds)
 
     bench = Bench(folder, header)
     bench.start()
