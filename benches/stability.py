@@ -353,45 +353,13 @@ def closed_loop_guess(core, held, follower):
             "xcore.xsense.out2": follower}
 
 
-def environment(bench):
-    """Run folder, header, netlist and supply that signoff gives a command bench."""
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError("%s is not set; run the bench through signoff" % missing) from None
-    log("%s bench at corner %s" % (bench, os.environ.get("SIGNOFF_CORNER", "unknown")))
-    return folder, header, netlist, vdd
+def sense_loops(bench, follower, held, core, vdd):
+    """Loop gain of the sense loop at each load, with the nulling correction of that load held.
 
-
-def main():
-    folder, header, netlist, vdd = environment("stability")
-    started = time.process_time()
-
-    # Break the nulling loop at NA and the sense loop at the follower gate
-    cells = read_cells(netlist)
-    nulling = hold_nodes(break_loop(cells, NULLING_INPUT, NULLING_CLOCKS), SENSE_AMP,
-                         as_spelled(cells, ZEROING_HOLDS))
-    follower = hold_nodes(break_loop(cells, FOLLOWER_GATE, FOLLOWER_CLOCKS), SENSE_AMP,
-                          as_spelled(cells, NULLING_VECTORS))
-
-    bench = Bench(folder, header)
-    bench.start()
-    figures = []
-
-    # Measure the nulling loop while zeroing
-    held = {}
-    core = {}
-    for label, current in LOADS:
-        held[label], core[label] = zeroing(bench, "zeroing_%s" % label, nulling, load=current)
-        if label == NULLING_LOAD:
-            degrees, crossing = margin("nulling loop", *bench.loop(NULLING_INPUT))
-            figures += [("pm_null_deg", degrees), ("fc_null_mhz", crossing / 1e6)]
-
-    # Measure the sense loop with the nulling correction held
+    A load whose point Newton can't find from a guess is reached in steps from the load before.
+    """
     previous = None
+    loops = []
     for label, current in LOADS:
         name = "amplifying_%s" % label
         guess = closed_loop_guess(core[label], held[label], vdd - FOLLOWER_BELOW_VDD[label])
@@ -405,10 +373,69 @@ def main():
             point, (frequency, gain), first_stage = continued(
                 bench, name, follower, held[label], previous[0], previous[1], current)
         previous = (point, current)
+        loops.append((label, (frequency, gain, first_stage)))
+    return loops
+
+
+def loop_cells(netlist):
+    """Sign-off cells with the nulling loop broken at NA, and with the sense loop broken at FG."""
+    cells = read_cells(netlist)
+    nulling = hold_nodes(break_loop(cells, NULLING_INPUT, NULLING_CLOCKS), SENSE_AMP,
+                         as_spelled(cells, ZEROING_HOLDS))
+    follower = hold_nodes(break_loop(cells, FOLLOWER_GATE, FOLLOWER_CLOCKS), SENSE_AMP,
+                          as_spelled(cells, NULLING_VECTORS))
+    return nulling, follower
+
+
+def environment(bench):
+    """Run folder, header, netlist and supply that signoff gives a command bench."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError("%s is not set; run the bench through signoff" % missing) from None
+    log("%s bench at corner %s" % (bench, os.environ.get("SIGNOFF_CORNER", "unknown")))
+    return folder, header, netlist, vdd
+
+
+def main(argv):
+    # The model bench needs only the sense loop's crossover
+    sense_only = argv[1:] == ["--sense-only"]
+    if argv[1:] and not sense_only:
+        raise BenchError("unknown arguments %s; the only option is --sense-only" % argv[1:])
+    folder, header, netlist, vdd = environment("stability")
+    started = time.process_time()
+
+    # Break the nulling loop at NA and the sense loop at the follower gate
+    nulling, follower = loop_cells(netlist)
+
+    bench = Bench(folder, header)
+    bench.start()
+    figures = []
+
+    # Measure the nulling loop while zeroing
+    held = {}
+    core = {}
+    for label, current in LOADS:
+        held[label], core[label] = zeroing(bench, "zeroing_%s" % label, nulling, load=current)
+        if label == NULLING_LOAD and not sense_only:
+            degrees, crossing = margin("nulling loop", *bench.loop(NULLING_INPUT))
+            figures += [("pm_null_deg", degrees), ("fc_null_mhz", crossing / 1e6)]
+
+    # Measure the sense loop with the nulling correction held
+    for label, (frequency, gain, first_stage) in sense_loops(bench, follower, held, core, vdd):
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
         figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
         if first_stage is not None:
             figures.append(("gain1_db", first_stage))
+
+    if sense_only:
+        log("cpu time %.1f s" % (time.process_time() - started))
+        for name, value in figures:
+            print("%s = %.4g" % (name, value))
+        return
 
     # Measure the saturated replica while the core charges
     zeroing(bench, "zeroing_ramp", nulling, gate=vdd - 0.55)
@@ -433,7 +460,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (BenchError, SimulationError, ProbeError, OSError, ValueError) as error:
         print("stability bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -373,17 +373,22 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def main(argv):
     cpu = time.process_time()
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
-    background = env["SIGNOFF_CORNER"] == BACKGROUND_CORNER
+
+    # The model bench needs only the trimmed code's threshold
+    trimmed_only = argv[1:] == ["--trimmed-only"]
+    if argv[1:] and not trimmed_only:
+        raise BenchError("unknown arguments %s; the only option is --trimmed-only" % argv[1:])
+    background = env["SIGNOFF_CORNER"] == BACKGROUND_CORNER and not trimmed_only
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     cells = cells_text(env["SIGNOFF_NETLIST"])
 
     # Size the run from the longest search before anything is simulated
-    run_end = search_length(estimated_codes=2 if background else 1)
+    run_end = search_length(estimated_codes=0 if trimmed_only else 2 if background else 1)
     print("threshold search planned within %.1f us" % (run_end * 1e6))
 
     # Load the kit's compact models, then the deck
@@ -411,9 +416,12 @@ def main():
 
     # Threshold at the corner, trimmed, at the default code and at the background trim's code
     print("threshold search at %g C and %g V" % (temp, vdd))
-    others = [UNTRIMMED_CODE] + ([background_code] if background else [])
+    others = [] if trimmed_only else [UNTRIMMED_CODE] + ([background_code] if background else [])
     found = bench.thresholds(temp, code, others)
     print("threshold_ma = %.4f" % (found[code] * 1e3))
+    if trimmed_only:
+        print("bench used %.1f s of CPU" % (time.process_time() - cpu))
+        return
     print("untrimmed_ma = %.4f" % (found[UNTRIMMED_CODE] * 1e3))
     print("untrimmed_error_pct = %.4f"
           % threshold.untrimmed_error_pct(found[UNTRIMMED_CODE] * 1e3))
@@ -424,7 +432,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (BenchError, SimulationError, trim.TrimError, threshold.ThresholdError) as error:
         print("trim bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
