@@ -1,6 +1,10 @@
 """One-point trim of the ELMAS trip threshold."""
 
+import argparse
+import csv
 import math
+import re
+import sys
 
 # Ladder of 43 equal rppd units from IREF to VSS; code k taps (28 + k) units
 LADDER_UNITS = 43
@@ -130,3 +134,288 @@ def trim_code(v_sense, v_iref, tripped, hysteresis=RISING_HYSTERESIS, switch_amp
                            float(v_sense) * TRIM_CURRENT / float(switch_amps) / float(v_iref),
                            exact, low, high))
     return code
+
+
+# Test-floor tool
+
+DIE_COLUMN = "die"
+VSENSE_COLUMN = "vsense_v"
+IREF_COLUMN = "viref_v"
+SWITCH_COLUMN = "isw_ma"
+VIN_COLUMN = "ivin_ma"
+TRIP_COLUMN = "tripped"
+RESULT_COLUMNS = ("die", "code", "threshold_ma", "error")
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+FLAGS = {"0": False, "no": False, "false": False, "1": True, "yes": True, "true": True}
+
+EXIT_TRIMMED = 0
+EXIT_DIE_FAILED = 1
+EXIT_UNUSABLE = 2
+
+TOOL_HELP = """\
+Trim code of each die from its reading at TRIM = 15, in ON, with the load forced so that the
+switch carries 40 mA in all, the core's own current included.
+
+Give the switch current in mA (--isw-ma, column isw_ma), or the VIN current in mA (--ivin-ma,
+column ivin_ma), from which the tool takes off the guard's quiescent current (%.0f uA) and the
+replica's share (one part in %d). Either way the ratio is corrected by 40 mA over the switch
+current.
+
+A CSV file has a header line with the columns die, vsense_v, viref_v, tripped, and exactly one
+of isw_ma or ivin_ma, in any order. Other columns are ignored. tripped is 1, yes or true if TRIP
+rose during the reading, and 0, no or false if not.
+
+Exit status: 0 if every die got a code, 1 if any die failed, 2 if the input can't be used
+(missing or empty file, missing column, wrong options) or the output can't be written.
+""" % (GUARD_QUIESCENT * 1e6, REPLICA_RATIO + 1)
+
+
+class InputError(Exception):
+    """The tool's input or output can't be used at all."""
+
+
+def _reading(name, value):
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        number = float(value)
+    else:
+        text = "" if value is None else str(value).strip()
+        if not text:
+            raise TrimError("no %s reading" % name)
+        if not NUMBER.fullmatch(text):
+            raise TrimError("%s reading %r is not a number" % (name, text))
+        number = float(text)
+    if not math.isfinite(number):
+        raise TrimError("%s reading is %r" % (name, number))
+    return number
+
+
+def _flag(value):
+    if isinstance(value, bool):
+        return value
+    text = "" if value is None else str(value).strip().lower()
+    if not text:
+        raise TrimError("no TRIP reading")
+    if text not in FLAGS:
+        raise TrimError("TRIP reading %r is not 1, 0, yes, no, true or false" % (str(value).strip(),))
+    return FLAGS[text]
+
+
+def die_code(v_sense, v_iref, tripped, switch_ma=None, vin_ma=None):
+    """Code and unrounded code of one die from its readings, as numbers or text.
+
+    Give exactly one of switch_ma (switch current, mA) and vin_ma (VIN current, mA). Every bad
+    reading is named in one TrimError.
+    """
+    if (switch_ma is None) == (vin_ma is None):
+        raise TrimError("give either the switch current or the VIN current")
+
+    # Parse every reading before giving up on the die
+    problems = []
+
+    def parse(read, *arguments):
+        try:
+            return read(*arguments)
+        except TrimError as error:
+            problems.append(str(error))
+            return None
+
+    v_sense = parse(_reading, "V(VSENSE)", v_sense)
+    v_iref = parse(_reading, "V(IREF)", v_iref)
+    if vin_ma is None:
+        current = parse(_reading, "switch current", switch_ma)
+    else:
+        current = parse(_reading, "VIN current", vin_ma)
+    tripped = parse(_flag, tripped)
+    if problems:
+        raise TrimError("; ".join(problems))
+
+    # Convert the current to the switch current in amperes
+    if vin_ma is None:
+        switch_amps = current * 1e-3
+    else:
+        switch_amps = switch_current(current * 1e-3)
+
+    code = trim_code(v_sense, v_iref, tripped, switch_amps=switch_amps)
+    exact = ideal_code(v_sense, v_iref, switch_amps=switch_amps)
+    return code, exact
+
+
+def read_dies(path):
+    """Dies of a tester's CSV file as dicts of die, line, readings and any row error."""
+    try:
+        with open(path, newline="", encoding="utf-8-sig") as handle:
+            lines = list(_numbered_rows(handle))
+    except OSError as error:
+        raise InputError("can't read %s: %s" % (path, error.strerror or error)) from None
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise InputError("can't read %s as CSV: %s" % (path, error)) from None
+    if not lines:
+        raise InputError("%s is empty" % path)
+
+    # Check the header
+    header_line, header = lines[0]
+    names = [name.strip().lower() for name in header]
+    repeated = sorted({name for name in names if name and names.count(name) > 1})
+    if repeated:
+        raise InputError("%s has the column %s more than once" % (path, ", ".join(repeated)))
+    missing = [name for name in (DIE_COLUMN, VSENSE_COLUMN, IREF_COLUMN, TRIP_COLUMN)
+               if name not in names]
+    currents = [name for name in (SWITCH_COLUMN, VIN_COLUMN) if name in names]
+    if not currents:
+        missing.append("%s or %s" % (SWITCH_COLUMN, VIN_COLUMN))
+    if missing:
+        raise InputError("%s has no column %s (header on line %d: %s)"
+                         % (path, ", ".join(missing), header_line, ", ".join(header)))
+    if len(currents) > 1:
+        raise InputError("%s has both %s and %s; give one of them" % (path, SWITCH_COLUMN, VIN_COLUMN))
+    if len(lines) == 1:
+        raise InputError("%s has a header but no dies" % path)
+
+    # Collect the dies
+    dies = []
+    for line, row in lines[1:]:
+        cells = dict(zip(names, (cell.strip() for cell in row)))
+        die = {"die": cells.get(DIE_COLUMN, ""), "line": line, "error": None,
+               "v_sense": cells.get(VSENSE_COLUMN), "v_iref": cells.get(IREF_COLUMN),
+               "tripped": cells.get(TRIP_COLUMN), "switch_ma": None, "vin_ma": None}
+        if currents[0] == SWITCH_COLUMN:
+            die["switch_ma"] = cells.get(SWITCH_COLUMN, "")
+        else:
+            die["vin_ma"] = cells.get(VIN_COLUMN, "")
+        if not die["die"]:
+            die["die"] = "line %d" % line
+            die["error"] = "no die id"
+        elif len(row) > len(names):
+            # A decimal comma or a stray separator shifts every later field of the row
+            die["error"] = "line %d has %d fields but the header has %d" % (line, len(row), len(names))
+        dies.append(die)
+
+    # Refuse a die id that appears twice, because the tester can't tell which code is meant
+    seen = {}
+    for die in dies:
+        seen.setdefault(die["die"], []).append(die["line"])
+    for die in dies:
+        lines_of_die = seen[die["die"]]
+        if len(lines_of_die) > 1 and die["error"] is None:
+            die["error"] = "die id %s appears on lines %s" % (
+                die["die"], ", ".join(str(line) for line in lines_of_die))
+    return dies
+
+
+def _numbered_rows(handle):
+    reader = csv.reader(handle)
+    for row in reader:
+        if any(cell.strip() for cell in row):
+            yield reader.line_num, row
+
+
+def trim_dies(dies):
+    """Add each die's code, unrounded code and nominal threshold, or its error, and print it."""
+    for die in dies:
+        die.setdefault("error", None)
+        die["code"] = None
+        if die["error"] is None:
+            try:
+                die["code"], die["exact"] = die_code(die["v_sense"], die["v_iref"], die["tripped"],
+                                                     die.get("switch_ma"), die.get("vin_ma"))
+            except TrimError as error:
+                die["error"] = str(error)
+        if die["code"] is None:
+            print("%s: error: %s" % (die["die"], die["error"]))
+        else:
+            print("%s: code %d (%.2f), nominal threshold %.2f mA"
+                  % (die["die"], die["code"], die["exact"], threshold_ma(die["code"])))
+    return dies
+
+
+def write_results(path, dies):
+    try:
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(RESULT_COLUMNS)
+            for die in dies:
+                if die["code"] is None:
+                    writer.writerow((die["die"], "", "", die["error"]))
+                else:
+                    writer.writerow((die["die"], die["code"], "%.2f" % threshold_ma(die["code"]),
+                                     ""))
+    except OSError as error:
+        raise InputError("can't write %s: %s" % (path, error.strerror or error)) from None
+
+
+def _count(dies):
+    return "1 die" if dies == 1 else "%d dies" % dies
+
+
+def parser():
+    arguments = argparse.ArgumentParser(
+        prog="python3 -m elmas.trim", description=TOOL_HELP,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    arguments.add_argument("readings", nargs="?", metavar="FILE",
+                           help="CSV file with one die a line")
+    arguments.add_argument("--out", metavar="FILE",
+                           help="write die, code, threshold_ma and error of every die to a CSV file")
+    die = arguments.add_argument_group("one die on the command line")
+    die.add_argument("--die", default="die", help="die id (default: die)")
+    die.add_argument("--vsense", metavar="VOLTS", help="V(VSENSE) averaged over one frame, in V")
+    die.add_argument("--viref", metavar="VOLTS", help="V(IREF) averaged over one frame, in V")
+    current = die.add_mutually_exclusive_group()
+    current.add_argument("--isw-ma", metavar="MA",
+                         help="switch current during the reading, in mA, core current included")
+    current.add_argument("--ivin-ma", metavar="MA",
+                         help="VIN current during the reading, in mA; the guard's quiescent "
+                              "current and the replica's share are taken off")
+    die.add_argument("--tripped", metavar="FLAG",
+                     help="whether TRIP rose during the reading (1, yes, true or 0, no, false)")
+    return arguments
+
+
+def main(argv=None):
+    arguments = parser()
+    options = arguments.parse_args(argv)
+    single = [options.vsense, options.viref, options.isw_ma, options.ivin_ma, options.tripped]
+
+    # Gather the dies from the file or the command line
+    if options.readings is not None:
+        if any(value is not None for value in single):
+            arguments.error("give a file or one die's readings, not both")
+        try:
+            dies = read_dies(options.readings)
+        except InputError as error:
+            print("trim failed: %s" % error, file=sys.stderr)
+            return EXIT_UNUSABLE
+        print("trimming %s from %s" % (_count(len(dies)), options.readings))
+    else:
+        absent = [flag for flag, value in (("--vsense", options.vsense),
+                                           ("--viref", options.viref),
+                                           ("--tripped", options.tripped)) if value is None]
+        if options.isw_ma is None and options.ivin_ma is None:
+            absent.append("one of --isw-ma and --ivin-ma")
+        if len(absent) == 4:
+            arguments.error("give a CSV file, or one die's readings (see --help)")
+        if absent:
+            arguments.error("one die also needs %s" % ", ".join(absent))
+        dies = [{"die": options.die, "v_sense": options.vsense, "v_iref": options.viref,
+                 "tripped": options.tripped, "switch_ma": options.isw_ma,
+                 "vin_ma": options.ivin_ma, "error": None}]
+        print("trimming one die from the command line")
+
+    trim_dies(dies)
+
+    # Write the results before the summary
+    if options.out:
+        try:
+            write_results(options.out, dies)
+        except InputError as error:
+            print("trim failed: %s" % error, file=sys.stderr)
+            return EXIT_UNUSABLE
+        print("results written to %s" % options.out)
+
+    failed = sum(die["code"] is None for die in dies)
+    print("%s: %d trimmed, %d failed" % (_count(len(dies)), len(dies) - failed, failed))
+    return EXIT_DIE_FAILED if failed else EXIT_TRIMMED
+
+
+if __name__ == "__main__":
+    sys.exit(main())
