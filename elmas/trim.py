@@ -197,7 +197,8 @@ def _flag(value):
     if not text:
         raise TrimError("no TRIP reading")
     if text not in FLAGS:
-        raise TrimError("TRIP reading %r is not 1, 0, yes, no, true or false" % (str(value).strip(),))
+        raise TrimError("TRIP reading %r is not 1, 0, yes, no, true or false"
+                        % (str(value).strip(),))
     return FLAGS[text]
 
 
@@ -268,7 +269,8 @@ def read_dies(path):
         raise InputError("%s has no column %s (header on line %d: %s)"
                          % (path, ", ".join(missing), header_line, ", ".join(header)))
     if len(currents) > 1:
-        raise InputError("%s has both %s and %s; give one of them" % (path, SWITCH_COLUMN, VIN_COLUMN))
+        raise InputError("%s has both %s and %s; give one of them"
+                         % (path, SWITCH_COLUMN, VIN_COLUMN))
     if len(lines) == 1:
         raise InputError("%s has a header but no dies" % path)
 
@@ -288,7 +290,8 @@ def read_dies(path):
             die["error"] = "no die id"
         elif len(row) > len(names):
             # A decimal comma or a stray separator shifts every later field of the row
-            die["error"] = "line %d has %d fields but the header has %d" % (line, len(row), len(names))
+            die["error"] = ("line %d has %d fields but the header has %d (check for a decimal "
+                            "comma)" % (line, len(row), len(names)))
         dies.append(die)
 
     # Refuse a die id that appears twice, because the tester can't tell which code is meant
@@ -324,7 +327,7 @@ def trim_dies(dies):
         if die["code"] is None:
             print("%s: error: %s" % (die["die"], die["error"]))
         else:
-            print("%s: code %d (%.2f), nominal threshold %.2f mA"
+            print("%s: code %d (%.2f unrounded), nominal threshold %.2f mA"
                   % (die["die"], die["code"], die["exact"], threshold_ma(die["code"])))
     return dies
 
@@ -355,7 +358,8 @@ def parser():
     arguments.add_argument("readings", nargs="?", metavar="FILE",
                            help="CSV file with one die a line")
     arguments.add_argument("--out", metavar="FILE",
-                           help="write die, code, threshold_ma and error of every die to a CSV file")
+                           help="write die, code, threshold_ma and error of every die to a "
+                                "CSV file")
     die = arguments.add_argument_group("one die on the command line")
     die.add_argument("--die", default="die", help="die id (default: die)")
     die.add_argument("--vsense", metavar="VOLTS", help="V(VSENSE) averaged over one frame, in V")

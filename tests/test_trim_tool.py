@@ -1,0 +1,291 @@
+"""Test-floor trim tool"""
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from elmas import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+UNIT_OHM = 714.3
+
+NOMINAL = {"v_sense": "0.2613", "v_iref": "0.3071", "tripped": "0", "switch_ma": "40.00"}
+
+WAFER_CODES = {"W01": 8, "W02": 0, "W03": 3, "W04": 12, "W05": 15, "W06": 8, "W07": 8,
+               "W08": 8, "W09": 8}
+
+BAD_ERRORS = {
+    "B01": "no V(VSENSE) reading",
+    "B02": "V(VSENSE) reading 'abc' is not a number",
+    "B03": "V(IREF) reading '1.2.3' is not a number",
+    "B04": "V(IREF) reading 'nan' is not a number",
+    "B05": "no switch current reading",
+    "B06": "no TRIP reading",
+    "B07": "TRIP rose",
+    "B08": "codes 0 to 15",
+    "B09": "codes 0 to 15",
+    "B10": "codes 0 to 15",
+    "B11": "no switch current reading; no TRIP reading",
+    "B12": "6 fields but the header has 5",
+    "line 15": "no die id",
+    "B13": "outside 30 mA to 50 mA",
+    "B14": "V(VSENSE) reading '0.2613 V' is not a number",
+}
+
+
+def run_tool(*arguments):
+    result = subprocess.run([sys.executable, "-m", "elmas.trim", *map(str, arguments)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def expected_reading(code, sheet_scale=1.0, switch_ma=40.0):
+    """V(VSENSE) and V(IREF) of a die whose rising trip point at 40 mA needs `code`."""
+    v_iref = trim.REFERENCE_CURRENT * trim.LADDER_UNITS * UNIT_OHM * sheet_scale
+    tap = v_iref * (trim.TAP_BASE_UNITS + code) / trim.LADDER_UNITS
+    return tap * (1 + trim.RISING_HYSTERESIS) * switch_ma / 40.0, v_iref
+
+
+def rows(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+# Case files
+
+@pytest.mark.parametrize("die, code, sheet_ohm, switch_ma", [
+    ("W01", 8, 260, 40.0), ("W02", 0, 260, 40.0), ("W03", 3, 260, 40.0), ("W04", 12, 260, 40.0),
+    ("W05", 15, 260, 40.0), ("W06", 8, 234, 40.0), ("W07", 8, 286, 40.0), ("W08", 8, 260, 41.0),
+    ("W09", 8, 260, 43.0),
+])
+def test_wafer_case_matches_its_die(die, code, sheet_ohm, switch_ma):
+    print("checking the readings of %s against a die that needs code %d" % (die, code))
+    row = {row["die"]: row for row in rows(CASES / "trim_wafer.csv")}[die]
+    v_sense, v_iref = expected_reading(code, sheet_ohm / 260, switch_ma)
+    assert float(row["vsense_v"]) == pytest.approx(v_sense, abs=0.05e-3)
+    assert float(row["viref_v"]) == pytest.approx(v_iref, abs=0.05e-3)
+    assert float(row["isw_ma"]) == switch_ma
+    assert WAFER_CODES[die] == code
+
+
+# Functions
+
+def test_known_answer_and_factor_of_two():
+    print("checking the nominal die and V(VSENSE) doubled and halved")
+    code, exact = trim.die_code(**NOMINAL)
+    assert code == 8
+    assert exact == pytest.approx(8.01, abs=0.01)
+    for v_sense in ("0.5226", "0.1307"):
+        with pytest.raises(trim.TrimError, match="codes 0 to 15"):
+            trim.die_code(**dict(NOMINAL, v_sense=v_sense))
+
+
+def test_swapped_pins_fail():
+    print("checking V(VSENSE) and V(IREF) swapped")
+    with pytest.raises(trim.TrimError, match="asks for code 21"):
+        trim.die_code(**dict(NOMINAL, v_sense=NOMINAL["v_iref"], v_iref=NOMINAL["v_sense"]))
+
+
+@pytest.mark.parametrize("sheet_ohm", [234, 286])
+def test_sheet_resistance_corner_gives_the_nominal_code(sheet_ohm):
+    print("checking rppd at %d ohm/sq" % sheet_ohm)
+    for code in (0, 8, 15):
+        v_sense, v_iref = expected_reading(code, sheet_ohm / 260)
+        assert trim.die_code(v_sense, v_iref, "0", switch_ma=40.0)[0] == code
+
+
+@pytest.mark.parametrize("background_ma", [0.0, 1.0, 3.0])
+def test_background_current_is_corrected_back(background_ma):
+    print("checking %.0f mA of background core current" % background_ma)
+    switch_ma = 40.0 + background_ma
+    v_sense, v_iref = expected_reading(8, switch_ma=switch_ma)
+    assert trim.die_code(v_sense, v_iref, "no", switch_ma=switch_ma)[0] == 8
+
+    # Give the same die through its VIN current
+    vin_ma = switch_ma * (1 + 1 / trim.REPLICA_RATIO) + trim.GUARD_QUIESCENT * 1e3
+    assert trim.die_code(v_sense, v_iref, "no", vin_ma=vin_ma)[0] == 8
+
+
+def test_background_current_read_as_40_ma_trims_high():
+    v_sense, v_iref = expected_reading(8, switch_ma=43.0)
+    assert trim.die_code(v_sense, v_iref, "0", switch_ma=40.0)[0] == 11
+    v_sense, v_iref = expected_reading(8, switch_ma=41.0)
+    assert trim.die_code(v_sense, v_iref, "0", switch_ma=40.0)[0] == 9
+
+
+def test_vin_current_is_not_taken_as_the_switch_current_in_amperes():
+    # 40 mA entered as 0.04 must fail rather than scale the code by 1000
+    with pytest.raises(trim.TrimError, match="outside 30 mA to 50 mA"):
+        trim.die_code(**dict(NOMINAL, switch_ma="0.04"))
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("v_sense", "", "no V(VSENSE) reading"),
+    ("v_sense", None, "no V(VSENSE) reading"),
+    ("v_sense", "abc", "is not a number"),
+    ("v_iref", "1.2.3", "is not a number"),
+    ("v_iref", "nan", "is not a number"),
+    ("v_iref", float("nan"), "V(IREF) reading is nan"),
+    ("switch_ma", "inf", "is not a number"),
+    ("switch_ma", "40,0", "is not a number"),
+    ("tripped", "", "no TRIP reading"),
+    ("tripped", "maybe", "is not 1, 0"),
+])
+def test_missing_or_garbled_reading_fails(field, value, message):
+    with pytest.raises(trim.TrimError, match=re.escape(message)):
+        trim.die_code(**dict(NOMINAL, **{field: value}))
+
+
+def test_every_bad_reading_of_a_die_is_named():
+    with pytest.raises(trim.TrimError) as error:
+        trim.die_code("abc", "", "2", switch_ma="x")
+    assert str(error.value).count(";") == 3
+
+
+def test_exactly_one_current_is_needed():
+    with pytest.raises(trim.TrimError, match="either"):
+        trim.die_code("0.2613", "0.3071", "0")
+    with pytest.raises(trim.TrimError, match="either"):
+        trim.die_code("0.2613", "0.3071", "0", switch_ma="40", vin_ma="40.07")
+
+
+def test_read_dies_keeps_every_row():
+    dies = trim.read_dies(CASES / "trim_bad.csv")
+    assert [die["die"] for die in dies][:2] == ["G01", "B01"]
+    assert len(dies) == 17
+    assert dies[-1]["line"] == 18
+
+
+def test_header_is_case_blind_and_in_any_order():
+    dies = trim.trim_dies(trim.read_dies(CASES / "trim_vin.csv"))
+    assert [(die["die"], die["code"]) for die in dies] == [("V01", 8), ("V02", 8)]
+
+
+def test_repeated_die_id_fails_on_every_line(tmp_path):
+    readings = tmp_path / "repeated.csv"
+    readings.write_text("die,vsense_v,viref_v,isw_ma,tripped\n"
+                        "R01,0.2613,0.3071,40,0\nR02,0.2613,0.3071,40,0\n"
+                        "R01,0.2903,0.3071,40,0\n")
+    dies = trim.trim_dies(trim.read_dies(readings))
+    assert [die["code"] for die in dies] == [None, 8, None]
+    assert "appears on lines 2, 4" in dies[0]["error"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_empty.csv", "is empty"),
+    ("trim_header_only.csv", "no dies"),
+    ("trim_no_iref.csv", "no column viref_v"),
+    ("trim_both_currents.csv", "both isw_ma and ivin_ma"),
+    ("trim_missing.csv", "can't read"),
+])
+def test_unusable_file_fails(name, message):
+    with pytest.raises(trim.InputError, match=message):
+        trim.read_dies(CASES / name)
+
+
+# Command
+
+def test_command_trims_a_wafer(tmp_path):
+    print("running the tool on the wafer case")
+    results = tmp_path / "results.csv"
+    result = run_tool(CASES / "trim_wafer.csv", "--out", results)
+    assert result.returncode == 0
+    assert result.stdout.startswith("trimming 9 dies from ")
+    assert "9 dies: 9 trimmed, 0 failed" in result.stdout
+    written = rows(results)
+    assert list(written[0]) == ["die", "code", "threshold_ma", "error"]
+    assert {row["die"]: int(row["code"]) for row in written} == WAFER_CODES
+    assert {row["threshold_ma"] for row in written if row["code"] == "8"} == {"40.00"}
+    assert all(row["error"] == "" for row in written)
+
+
+def test_command_fails_bad_dies_and_trims_the_rest(tmp_path):
+    print("running the tool on the case with bad readings")
+    results = tmp_path / "results.csv"
+    result = run_tool(CASES / "trim_bad.csv", "--out", results)
+    assert result.returncode == 1
+    assert "G01: code 8 " in result.stdout
+    assert "G02: code 12 " in result.stdout
+    for die, message in BAD_ERRORS.items():
+        assert "%s: error: " % die in result.stdout
+        line = [line for line in result.stdout.splitlines() if line.startswith(die + ": ")][0]
+        assert message in line, line
+    assert "17 dies: 2 trimmed, 15 failed" in result.stdout
+
+    # Write every die, with a code or an error but never both
+    written = {row["die"]: row for row in rows(results)}
+    assert len(written) == 17
+    assert written["G02"]["code"] == "12" and written["G02"]["threshold_ma"] == "44.44"
+    for die, message in BAD_ERRORS.items():
+        assert written[die]["code"] == "" and written[die]["threshold_ma"] == ""
+        assert message in written[die]["error"]
+
+
+def test_command_trims_one_die():
+    result = run_tool("--vsense", "0.2809", "--viref", "0.3071", "--isw-ma", "43", "--tripped",
+                      "no", "--die", "W09")
+    assert result.returncode == 0
+    assert "W09: code 8 " in result.stdout
+
+    # Enter the VIN current of the same die
+    result = run_tool("--vsense", "0.2809", "--viref", "0.3071", "--ivin-ma", "43.075",
+                      "--tripped", "no")
+    assert result.returncode == 0
+    assert "die: code 8 " in result.stdout
+
+
+def test_command_fails_one_garbled_die():
+    result = run_tool("--vsense", "abc", "--viref", "0.3071", "--isw-ma", "40", "--tripped", "0")
+    assert result.returncode == 1
+    assert "die: error: V(VSENSE) reading 'abc' is not a number" in result.stdout
+
+
+def test_command_swapped_pins_fail():
+    result = run_tool("--vsense", "0.3071", "--viref", "0.2613", "--isw-ma", "40", "--tripped",
+                      "0")
+    assert result.returncode == 1
+    assert "codes 0 to 15" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["trim_missing.csv", "trim_empty.csv", "trim_header_only.csv",
+                                  "trim_no_iref.csv", "trim_both_currents.csv"])
+def test_command_rejects_unusable_file(name, tmp_path):
+    print("running the tool on %s" % name)
+    results = tmp_path / "results.csv"
+    result = run_tool(CASES / name, "--out", results)
+    assert result.returncode == 2
+    assert result.stderr.startswith("trim failed: ")
+    assert "trimmed" not in result.stdout
+    assert not results.exists()
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["--vsense", "0.2613", "--viref", "0.3071", "--tripped", "0"],
+    ["--vsense", "0.2613", "--viref", "0.3071", "--isw-ma", "40", "--ivin-ma", "40.07",
+     "--tripped", "0"],
+    [CASES / "trim_wafer.csv", "--vsense", "0.2613"],
+])
+def test_command_rejects_incomplete_options(arguments):
+    assert run_tool(*arguments).returncode == 2
+
+
+def test_command_reports_an_unwritable_result(tmp_path):
+    result = run_tool(CASES / "trim_wafer.csv", "--out", tmp_path / "absent" / "results.csv")
+    assert result.returncode == 2
+    assert "can't write" in result.stderr
+
+
+def test_help_says_which_current_to_enter():
+    text = run_tool("--help").stdout
+    assert text.startswith("usage: ")
+    for phrase in ("40 mA in all, the core's own current included", "isw_ma", "ivin_ma",
+                   "quiescent current (32 uA)", "vsense_v", "viref_v", "tripped",
+                   "corrected by 40 mA over the switch"):
+        assert phrase in " ".join(text.split()), phrase
