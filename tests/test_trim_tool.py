@@ -167,14 +167,12 @@ def test_header_is_case_blind_and_in_any_order():
     assert [(die["die"], die["code"]) for die in dies] == [("V01", 8), ("V02", 8)]
 
 
-def test_repeated_die_id_fails_on_every_line(tmp_path):
-    readings = tmp_path / "repeated.csv"
-    readings.write_text("die,vsense_v,viref_v,isw_ma,tripped\n"
-                        "R01,0.2613,0.3071,40,0\nR02,0.2613,0.3071,40,0\n"
-                        "R01,0.2903,0.3071,40,0\n")
-    dies = trim.trim_dies(trim.read_dies(readings))
+def test_repeated_die_id_fails_on_every_line():
+    print("checking a die id that appears twice, with blank lines between")
+    dies = trim.trim_dies(trim.read_dies(CASES / "trim_repeated.csv"))
+    assert [die["die"] for die in dies] == ["R01", "R02", "R01"]
     assert [die["code"] for die in dies] == [None, 8, None]
-    assert "appears on lines 2, 4" in dies[0]["error"]
+    assert "appears on lines 2, 6" in dies[0]["error"]
 
 
 @pytest.mark.parametrize("name, message", [
