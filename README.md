@@ -148,6 +148,15 @@ crossings of the specification's ranges, outside CI. `signoff sim signoff/elmas.
 sign-off, as `.ci/run` does for each configuration. The items that are not met or not built yet
 stand in `signoff/pending` with their reasons.
 
+Trim the dies of a tester's CSV file, one die a line, with the test-floor trim tool. It prints
+each die's code or the reason the die failed, writes both to the results file, and ends with exit
+status 1 if any die failed and 2 if the file can't be used. `doc/trim.rst` gives the procedure,
+the file format and the error messages.
+
+```
+python3 -m elmas.trim readings.csv --out codes.csv
+```
+
 ## Ports
 
 | Port | Direction | Description |
