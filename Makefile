@@ -11,7 +11,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 
-.PHONY: all netlists rtl layout rules pictures setup test demo crossings clean
+.PHONY: all netlists rtl layout rules pictures setup test demo crossings records clean
 all: netlists rtl layout
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -99,6 +99,18 @@ crossings: netlists rtl
 	  done; \
 	done
 	@! grep -q -e "missed" -e "not measured" $(BUILD)/crossings/summary.txt
+
+# Record the model's threshold against code and temperature, outside CI
+# Two corners run at once, and every run goes on after a failure, so the record is complete.
+RECORD_CONFIG := records/elmas_model.toml
+RECORD_CORNERS := ss_m40 ss_0 ss_27 ss_85 ss_125 ff_m40 ff_0 ff_27 ff_85 ff_125
+records: setup netlists layout
+	@mkdir -p $(BUILD)/records
+	@echo "recording the model at $(words $(RECORD_CORNERS)) corners, two at a time (about 10 minutes)"
+	@printf '%s\n' $(RECORD_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'signoff sim $(RECORD_CONFIG) model_record --corner CORNER --out $(BUILD)/records/CORNER \
+	    > $(BUILD)/records/CORNER.log 2>&1; echo "CORNER: $$(tail -n 3 $(BUILD)/records/CORNER.log | head -n 1)"'
+	python3 -m benches.records $(BUILD)/records $(RECORD_CORNERS)
 
 clean:
 	rm -rf $(BUILD)

@@ -60,8 +60,10 @@ def model_threshold(folder, values, code):
         text += result.stdout + result.stderr
         if result.returncode != 0:
             (folder / "model.log").write_text(text)
+            reported = [line for line in text.splitlines() if line.startswith("error:")]
             raise BlockError("%s failed with status %d: %s"
-                             % (step[0], result.returncode, text.strip().splitlines()[-1:]))
+                             % (step[0], result.returncode,
+                                "; ".join(reported or text.strip().splitlines()[-1:])))
     (folder / "model.log").write_text(text)
     return figures(text, ["threshold_ma"])["threshold_ma"] * 1e-3
 

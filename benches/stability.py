@@ -242,6 +242,15 @@ def margin(name, frequency, gain):
     return degrees, crossing
 
 
+def save_loop(path, frequency, gain):
+    """Keep a loop gain beside the run for the datasheet's plots."""
+    with open(path, "w") as handle:
+        handle.write("frequency_hz,gain_db,phase_deg\n")
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        for point, magnitude, degrees in zip(frequency, 20 * np.log10(np.abs(gain)), phase):
+            handle.write("%.6g,%.4f,%.3f\n" % (point, magnitude, degrees))
+
+
 def zeroing(bench, name, cells, **options):
     bench.load(name, deck(bench.header, cells, name.replace("_", " "), zeroing=True,
                           holds=ZEROING_HOLDS, **options))
@@ -427,6 +436,7 @@ def main(argv):
     # Measure the sense loop with the nulling correction held
     for label, (frequency, gain, first_stage) in sense_loops(bench, follower, held, core, vdd):
         degrees, crossing = margin("sense loop at %s" % label, frequency, gain)
+        save_loop(os.path.join(folder, "loop_%s.csv" % label), frequency, gain)
         figures += [("pm_%s_deg" % label, degrees), ("fc_%s_mhz" % label, crossing / 1e6)]
         if first_stage is not None:
             figures.append(("gain1_db", first_stage))

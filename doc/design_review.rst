@@ -99,9 +99,8 @@ Review of the transistor-level build
 
 A second review read the part-1 build's netlists, benches and waveforms, and a review of the
 third revision of the plan (layout, model, logic, test-floor trim and CI time) read it with the
-kit's extraction and DRC files. The rows below answer their findings that concern this build. R21,
-R25 and R26 concern the model and the sequencer's benches, which are not built yet. Figures are
-from single-bench runs of ``signoff sim`` unless a row says otherwise.
+kit's extraction and DRC files. The rows below answer their findings that concern this build.
+Figures are from single-bench runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +226,18 @@ from single-bench runs of ``signoff sim`` unless a row says otherwise.
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
+   * - R26
+     - With the ratio error and the offset fitted on the sense path at 40 mA, the model returns
+       the transistors' threshold by construction.
+     - The agreement row cannot fail
+     - The model bench takes R_on and the ratio error from the switch alone (replica drain held
+       at the sense tap), the residual from the offset bench's circuit, the ladder and R_sense
+       from the reference, the trip points and delay from the comparator bench and the time
+       constant from the sense loop's crossover. Only then does it search the transistors'
+       threshold at the trimmed code, and the model's own in Icarus.
+     - ``model.error_pct``: -0.07% at tt, -0.01% at ss_cold and -0.23% at ff_hot (schematic
+       blocks with both drawn cells extracted). The model's ramp and the transistors' fine ramp
+       run at the same rate. ``tests/test_model.py`` checks the model on known parameters.
    * - R27
      - The hold capacitors had the hold node on the bottom plate.
      - Substrate coupling onto FG and X2
