@@ -10,9 +10,10 @@ BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
+FLOW_DONE := $(BUILD)/flow/done
 
-.PHONY: all netlists rtl layout rules pictures setup test demo crossings clean
-all: netlists rtl layout
+.PHONY: all netlists rtl layout flow rules pictures setup test demo crossings clean
+all: netlists rtl layout flow
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MERGED := $(BUILD)/layout/elmas_switch.merged.spice
@@ -20,6 +21,7 @@ layout: $(LAYOUTS) $(MERGED)
 
 netlists: $(NETLISTS)
 rtl: $(SEQUENCER)
+flow: $(FLOW_DONE)
 
 # Netlist a leaf cell as a subcircuit
 # xschem wants a writable ~/.xschem, so it gets a home of its own inside build/.
@@ -53,6 +55,12 @@ $(MERGED): $(BUILD)/layout/elmas_switch.gds layout/extract_switch.tcl elmas/merg
 $(SEQUENCER): rtl/elmas_sequencer.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# Take the sequencer through the stock OpenROAD flow, routed, with its timing and power reports
+# The script empties build/flow first, so the mark is written only after a whole run.
+$(FLOW_DONE): rtl/elmas_sequencer.sv $(wildcard flow/*)
+	flow/run.sh
+	@touch $@
 
 # Install the Python packages that the scripts, the demo and the tests import
 PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
