@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from benches.flow import POWER_REPORT, logic_current_ua
+from elmas.flow_reports import FlowReportError
 from elmas.threshold import ThresholdError, window_average
 from elmas.trim import CODES, RISING_HYSTERESIS, threshold_ma
 from elmas.waveform import (MeasurementError, count_crossings, entered_band, fall_time,
@@ -131,14 +133,19 @@ def scr(wave):
     }
 
 
-def quiescent(wave):
-    """Mean supply current over one zeroing frame in ON, at zero load."""
+def quiescent(wave, power_report=None):
+    """Mean supply current over one zeroing frame in ON at zero load, with the logic's share."""
     time, level = wave["time"], _logic_level(wave)
     full = first_crossing(time, wave["sw_full"], level, "rise", what="SW_FULL")
     start, end = full + 1e-6, full + 1e-6 + 6.4e-6
     if end > time[-1]:
         raise MeasurementError("the record ends before one frame in ON")
-    return {"iq_ua": window_average(time, wave["isupply"], start, end) * 1e6}
+    analog = window_average(time, wave["isupply"], start, end) * 1e6
+
+    # Add the sequencer's current from the flow's power report
+    # In Icarus the sequencer draws nothing from VIN, so the transient holds the analog blocks only.
+    logic = logic_current_ua(power_report or POWER_REPORT)
+    return {"analog_ua": analog, "logic_ua": logic, "iq_ua": analog + logic}
 
 
 BENCHES = {
@@ -160,7 +167,7 @@ def main(argv):
     path = os.path.join(folder, name + ".dat")
     try:
         figures = measure(read_wrdata(path, columns))
-    except (MeasurementError, ThresholdError) as error:
+    except (MeasurementError, ThresholdError, FlowReportError) as error:
         print("%s: %s" % (name, error), file=sys.stderr)
         return 1
     for key, value in figures.items():

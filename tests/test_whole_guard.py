@@ -1,8 +1,13 @@
+import os
+
 import numpy as np
 import pytest
 
 from benches import whole_guard
+from elmas.flow_reports import FlowReportError
 from elmas.waveform import MeasurementError
+
+POWER_CASE = os.path.join(os.path.dirname(__file__), "cases", "flow", "power.rpt")
 
 VIN = 1.2
 US = 1e-6
@@ -164,7 +169,35 @@ def test_quiescent_is_the_mean_over_one_frame():
     isupply[(time > 16 * US) & (time < 16.64 * US)] += 10e-6
     wave = {"time": time, "vin": np.full_like(time, VIN), "isupply": isupply,
             "sw_full": pulses(time, [(13.65, 21.5)])}
-    assert whole_guard.quiescent(wave)["iq_ua"] == pytest.approx(46.0, abs=0.02)
+    figures = whole_guard.quiescent(wave, POWER_CASE)
+    assert figures["analog_ua"] == pytest.approx(46.0, abs=0.02)
+    assert figures["logic_ua"] == pytest.approx(15.5, abs=0.001)
+    assert figures["iq_ua"] == pytest.approx(61.5, abs=0.02)
+
+
+def test_quiescent_fails_without_the_power_report(tmp_path, monkeypatch, capsys):
+    time = record(21.5)
+    wave = {"time": time, "vin": np.full_like(time, VIN), "isupply": np.full_like(time, 45e-6),
+            "sw_full": pulses(time, [(13.65, 21.5)])}
+    with pytest.raises(FlowReportError):
+        whole_guard.quiescent(wave, str(tmp_path / "power.rpt"))
+    garbled = tmp_path / "power.rpt"
+    garbled.write_text(open(POWER_CASE).read().replace("Total ", "Totl "))
+    with pytest.raises(FlowReportError):
+        whole_guard.quiescent(wave, str(garbled))
+
+    # Run the post script on a good record with the report missing
+    columns = np.column_stack([time, wave["vin"], wave["isupply"], wave["sw_full"]])
+    np.savetxt(tmp_path / "quiescent.dat", columns, header="time vin isupply sw_full",
+               comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(whole_guard, "POWER_REPORT", str(tmp_path / "missing.rpt"))
+    assert whole_guard.main(["whole_guard", "quiescent"]) == 1
+    assert capsys.readouterr().out == ""
+    monkeypatch.setattr(whole_guard, "POWER_REPORT", POWER_CASE)
+    assert whole_guard.main(["whole_guard", "quiescent"]) == 0
+    out = capsys.readouterr().out
+    assert "analog_ua = 45\n" in out and "logic_ua = 15.5\n" in out and "iq_ua = 60.5\n" in out
 
 
 def test_main_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
