@@ -100,7 +100,8 @@ Review of the transistor-level build
 A second review read the part-1 build's netlists, benches and waveforms, and a review of the
 third revision of the plan (layout, model, logic, test-floor trim and CI time) read it with the
 kit's extraction and DRC files. The rows below answer their findings that concern this build. R21,
-R25 and R26 concern the model and the sequencer's benches, which are not built yet. Figures are
+R26 and the sequencer bench's half of R25 concern the model and the sequencer's benches, which are
+not built yet. Figures are
 from single-bench runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
@@ -227,6 +228,16 @@ from single-bench runs of ``signoff sim`` unless a row says otherwise.
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
+   * - R25
+     - Benches share no results, so the quiescent bench could not add the logic's current, and
+       the 40 uA stretch row was printed on the analog blocks alone.
+     - A stretch row judged without the logic
+     - ``make`` takes the sequencer through the stock OpenROAD flow into ``build/flow/``, and the
+       quiescent bench adds the flow's power at 1.2 V, with the activity of ON, to the current of
+       its transient. A missing or garbled power report fails the bench.
+     - ``quiescent.analog_ua`` (37.1 uA), ``quiescent.logic_ua`` (15.5 uA) and
+       ``quiescent.iq_ua`` (52.6 uA) at tt. ``tests/test_flow_reports.py`` and the quiescent
+       tests in ``tests/test_whole_guard.py``.
    * - R27
      - The hold capacitors had the hold node on the bottom plate.
      - Substrate coupling onto FG and X2

@@ -104,10 +104,23 @@ are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row stil
 The threshold budget of the design books the noise at 1% of the threshold at 3 sigma. The .noise
 estimate gives 0.76% to 1.6% rms of the switch drop at 40 mA, of which about 30 uV is flicker
 noise that the auto-zero removes in large part, so the booked share is exceeded on this estimate.
-The quiescent current holds the analog blocks only. The sequencer's share comes from the OpenROAD
-flow's power report, which is not built yet, so the stretch row is not yet judged with it.
+The sequencer's flow rows and the quiescent row with the logic's share were run later, each with
+`signoff sim` at tt on commit ebfdfbc and its successor, after `make` had taken the sequencer
+through the stock OpenROAD flow (`doc/flow.rst`). The quiescent bench ran with the sense amplifier
+and the switch extracted, and signoff holds the row on the schematic as above.
 
-The model, sequencer and flow rows have no bench yet and stand in `signoff/pending`. The
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Routing, antenna and DRC violations of the sequencer's flow | 0 | 0 | flow |
+| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.292 ns (hold) | flow, slow |
+| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.123 ns (hold) | flow, fast |
+| Quiescent current, analog blocks and logic | at most 80 uA (stretch 40 uA) | 52.6 uA (37.1 uA and 15.5 uA), stretch missed | tt only |
+
+The logic's 15.5 uA is the flow's power report at 1.2 V with the activity of ON. It is on the high
+side, because OpenROAD counts the registers' clock-pin energy about twice, and without that it
+would be about 9.2 uA. The stretch row is missed either way.
+
+The model and sequencer rows have no bench yet and stand in `signoff/pending`. The
 crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
 the stability bench found no amplifying point there, which is not mended.
 
@@ -115,7 +128,8 @@ the stability bench found no amplifying point there, which is not mended.
 
 You need `signoff` (the project's sign-off command; only a last line of SIGNOFF PASS is signed
 off), xschem, ngspice 45 with its shared library, Icarus Verilog 13, Magic, Netgen, KLayout, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3. `make setup` installs the Python packages that
+IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow scripts with their OpenROAD and Yosys under
+`/opt/orfs` (set `FLOW_HOME` to their `flow` folder if they are elsewhere), and Python 3. `make setup` installs the Python packages that
 the scripts, the demo and the tests import (numpy, scipy, pytest, matplotlib and klayout), and
 `make demo` and `make test` run it first.
 
@@ -140,7 +154,8 @@ make test
 ```
 
 `make` netlists every schematic into `build/xschem/`, draws the two layouts into `build/layout/`
-with the row-merged switch extraction, and compiles the sequencer for d_cosim. `make rules`
+with the row-merged switch extraction, compiles the sequencer for d_cosim, and takes the sequencer
+through the stock OpenROAD flow into `build/flow/` (about 90 s on one core). `make rules`
 measures LU.a, LU.b and the wide-metal spacing rules on the layouts, `make pictures` redraws the
 layout pictures in `doc/`, and `make crossings` runs each block's shortest bench once at the
 crossings of the specification's ranges, outside CI. `signoff sim signoff/elmas.toml BENCH
@@ -219,12 +234,13 @@ the Kelvin error. The sense amplifier measures 236.1 um by 95.9 um and the switc
 | `layout/` | Magic scripts of the drawn cells, the switch's hierarchical extraction and the picture script |
 | `spice/elmas_core.spice`, `spice/elmas.spice` | Analog core, and the guard with the sequencer through d_cosim |
 | `rtl/elmas_sequencer.sv` | Sequencer: zeroing frame, states, synchroniser, hold-off and retry |
+| `flow/` | OpenROAD flow script of the sequencer, its settings, constraints, activity bench and reports |
 | `benches/` | ngspice benches, command benches and post scripts; `benches/lib/` holds the bench supply, load, SCR and drivers |
 | `elmas/` | Trim arithmetic, waveform and threshold measurements, row merge, Kelvin reading, rule script |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `crossings/` | Configuration of the crossings of the specification's ranges, run by `make crossings` |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
-| `doc/` | Design review table, headroom record, layouts, crossings and notes on design failures |
+| `doc/` | Design review table, headroom record, layouts, sequencer flow, crossings and notes on design failures |
 
 ## Simulation cost
 
@@ -234,3 +250,6 @@ whole CI run of commit e32451f (`.ci/run`, with installs, build, rules, the thre
 their planted faults and the tests) took 32 minutes on 8 cores and 13,251 CPU-seconds, which is
 over the aim of 30 minutes and 12,000 CPU-seconds. The guard, scr and load_steps benches are the
 candidates for shorter spans, which has not been done yet.
+
+The sequencer's flow in `make` took 92 s of wall time and 97 CPU-seconds on one core (`flow/run.sh`
+at commit ebfdfbc), which that CI run did not yet hold.
