@@ -43,7 +43,7 @@ Everything not listed is the platform's default.
      - Layer adjustment of 0.3 with the new tracks.
    * - FILL_CELLS
      - sg13g2_fill_1, sg13g2_fill_2
-     - The platform's decap cells are left out of the fill.
+     - The fill is placed after detailed routing, so the platform's decap cells are left out.
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30%, 0.6
      - A small block with room for the repair buffers.

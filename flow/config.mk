@@ -29,5 +29,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells are left out of the fill, because they broke detailed routing.
+# The fill is placed after detailed routing, so it gets no decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
