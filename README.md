@@ -104,9 +104,9 @@ are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row stil
 The threshold budget of the design books the noise at 1% of the threshold at 3 sigma. The .noise
 estimate gives 0.76% to 1.6% rms of the switch drop at 40 mA, of which about 30 uV is flicker
 noise that the auto-zero removes in large part, so the booked share is exceeded on this estimate.
-The sequencer's flow rows and the quiescent row with the logic's share were run later, each with
-`signoff sim` at tt on commit ebfdfbc and its successor, after `make` had taken the sequencer
-through the stock OpenROAD flow (`doc/flow.rst`). The quiescent bench ran with the sense amplifier
+The sequencer's flow rows and the quiescent row with the logic's share were run later on commit
+195843c, each with `signoff sim` at tt, after `make` had taken the sequencer through the stock
+OpenROAD flow (`doc/flow.rst`). The quiescent bench ran with the sense amplifier
 and the switch extracted, and signoff holds the row on the schematic as above.
 
 | Row | Limit | Figure | Where |
