@@ -226,6 +226,16 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
+   * - R25
+     - Benches share no results, so the quiescent bench could not add the logic's current, and
+       the 40 uA stretch row was printed on the analog blocks alone.
+     - A stretch row judged without the logic
+     - ``make`` takes the sequencer through the stock OpenROAD flow into ``build/flow/``, and the
+       quiescent bench adds the flow's power at 1.2 V, with the activity of ON, to the current of
+       its transient. A missing or garbled power report fails the bench.
+     - ``quiescent.analog_ua`` (37.1 uA), ``quiescent.logic_ua`` (15.5 uA) and
+       ``quiescent.iq_ua`` (52.6 uA) at tt. ``tests/test_flow_reports.py`` and the quiescent
+       tests in ``tests/test_whole_guard.py``.
    * - R26
      - With the ratio error and the offset fitted on the sense path at 40 mA, the model returns
        the transistors' threshold by construction.

@@ -1,0 +1,201 @@
+######################
+ELMAS latch-up guard
+######################
+
+ELMAS guards the supply of a 1.2 V core domain in IHP SG13G2 against latch-up. You place it
+between the chip's 1.2 V supply (VIN) and your core's supply rail (VCORE). A wide PMOS switch
+feeds the core, and a replica finger of the same switch carries one thousandth of the core
+current, because an auto-zeroed sense amplifier forces the replica's drain to the switch's
+drain. When the core current passes the trimmed threshold of 40 mA, the guard turns the switch
+off for 10 us so that a latched parasitic SCR in your core releases, then turns it on again at a
+limited slew. A retry into an overcurrent that persists ends in OFF again, so the guard keeps
+retrying every 10 us until the fault has gone.
+
+The threshold is set once on the tester by a one-point trim. Its accuracy after trim, over
+process, supply, temperature and mismatch, is the guard's main figure.
+
+Block diagram
+=============
+
+::
+
+    VIN ──┬─────────────────────────────────┬──────────────── elmas_bias (1 uA branches)
+          │                                 │
+     elmas_switch ◄── GATE ── elmas_gate_driver ◄── SW_ON, SW_FULL
+     1000 fingers + replica                 │
+          │        │                        │
+        VCORE    VREP ◄─┐                   │
+          │   VCORE_SENSE ──► elmas_sense_amp ◄── PHI_AZ, PHI_AMP
+          │                    │ (auto-zeroed OTA, held follower)
+          │                  SENSE ──────────────────────── VSENSE
+          │                    │
+          │             elmas_reference ◄── IREF, CODE[3:0], RAMP_HI
+          │                    │ REF
+          │             elmas_comparator ── TRIP_RAW
+          │                    │
+          │             elmas_sequencer ◄── CLK, RST_N, TRIM[3:0] ── TRIP
+          ▼
+        your core
+
+The replica current flows in the sense resistor R_sense (9 rppd units). The comparator compares
+V(SENSE) with a tap of an rppd ladder of 43 units that carries the reference current, and code k
+takes 28 + k units. The nominal threshold is therefore 1000 × 10 uA × (28 + k) / 9, so code 8
+gives 40 mA, and only ratios of rppd values enter.
+
+Pins
+====
+
+========= ========= ===========================================================================
+Pin       Direction Description
+========= ========= ===========================================================================
+VIN       supply    Input supply, 1.08 V to 1.32 V
+VSS       ground    Ground
+VCORE     output    Switched core supply
+IREF      input     Reference current, 10 uA into the pin; its voltage is the ladder top
+CLK       input     10 MHz clock
+RST_N     input     Active-low reset
+TRIM[3:0] input     Threshold code from the trim (see the code table)
+VSENSE    output    Sense node, read during trim only
+TRIP      output    High while the switch is held off after a trip
+========= ========= ===========================================================================
+
+Operating conditions
+====================
+
+=============================== ================ ==============================================
+Condition                       Range            Note
+=============================== ================ ==============================================
+VIN                             1.08 V to 1.32 V
+Junction temperature            -40 C to 125 C
+CLK                             10 MHz           sets the 10 us hold-off and the zeroing frame
+IREF                            10 uA            from a current source; its accuracy cancels
+Normal core load                0 mA to 20 mA    steps with 10 ns edges cause no trip
+Core decoupling on VCORE        2 nF             the restart slew is sized for it
+VIN decoupling at the pin       at least 100 pF  see below
+=============================== ================ ==============================================
+
+Electrical characteristics
+==========================
+
+The table gives the least, typical (tt) and greatest figure over the five sign-off corners: tt,
+ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot
+(ff, 1.32 V, 125 C), with the rppd and MIM passives at their slow extreme on the slow corners and
+at their fast extreme on the fast ones. Rows with mismatch give the 3-sigma bounds of 30
+fixed-seed samples at each corner, so the typical column holds two figures there. The Source
+column says where each figure comes from:
+
+- extracted: the sense amplifier and the switch are simulated from their extracted layouts and
+  the gate driver, reference, comparator and bias from their schematics. Parasitic capacitance
+  is extracted, wire resistance is not.
+- schematic: the block is simulated from its schematic alone.
+- model: the real-number model against the transistors.
+- estimate: an estimate from ngspice's .noise, because ngspice has no periodic noise analysis.
+
+.. include:: characteristics.rst
+
+The first-stage gain misses its own 60 dB aim, which keeps the finite-gain part of the residual
+offset small. The residual change row, which that aim serves, is met. The noise share is a
+stretch aim and is missed on the estimate. Both are discussed under Limitations.
+
+Sense loop stability
+====================
+
+The sense loop is broken at the follower gate and its loop gain is taken from one voltage and one
+current injection. The phase margins at 1 mA and 35 mA of load are in the table above, and the
+plot shows the loop at tt.
+
+.. image:: loop_gain.png
+
+The loop crosses over at about 30 kHz at 1 mA and 0.24 MHz at 35 mA, where the replica's
+transconductance is highest. The nulling loop, which closes only while the amplifier zeroes, and
+the loop with the replica saturated during RAMP have their own rows.
+
+Trip response and restart
+=========================
+
+The trip response is measured from a 10 mA to 200 mA step with 10 ns edges, placed at the start
+of a zeroing phase, when the sense loop is held and cannot respond at first, to the switch being
+off. It includes the hold, the comparator, the two-flop synchroniser, the trip register and the
+gate pull-up. The switch turns off in 20 ns to 40 ns, so that 200 mA falling through 1 nH of
+package inductance lifts VIN by only a few percent.
+
+The plot is the guard bench at tt. A 60 mA pulse trips the guard, which holds off for 10 us and
+restarts at a limited slew, with half of R_sense shorted (RAMP_HI) so that the decoupling's
+charging current doesn't trip it. From 46 us a persisting 60 mA overcurrent trips it again, and
+the retry ends in OFF as soon as SW_FULL rises.
+
+.. image:: guard_tt.png
+
+VIN decoupling
+--------------
+
+The guard's benches feed VIN through 20 mohm of source, 1 nH and 0.1 ohm of package, with 100 pF
+at the pin. With that network the VIN peak at a 200 mA trip is given in the table. With less
+decoupling or more inductance the peak rises in proportion to the current over the turn-off time
+times the inductance, and you should keep at least 100 pF of on-chip decoupling within the
+guard's VIN connection.
+
+Threshold against code
+======================
+
+Code k puts the nominal tap at 10 mA × (28 + k) / 9, from 31.1 mA at code 0 to 47.8 mA at
+code 15 in steps of 1.11 mA. The comparator's rising trip point sits about 1.6% above the tap.
+The trim places the rising trip point of each die at 40 mA, so the code absorbs the replica's
+ratio error, the residual offset and the rppd mismatch at 27 C and 1.2 V. What remains at the
+corners is in the table above.
+
+The plots come from the real-number model with its parameters taken from block simulations at
+each corner (``make records``). They are model figures, not transistor ones. ``doc/model_records.rst``
+holds the tables and the runs.
+
+.. image:: model_threshold_code.png
+
+.. image:: model_threshold_temperature.png
+
+Noise
+=====
+
+ngspice has no periodic noise analysis, so the noise of the clocked sense amplifier is an
+estimate from .noise in its amplifying phase, integrated from 1 Hz to 3 MHz and referred to its
+inputs. The table gives it as an rms share of the switch drop at 40 mA. About 30 uV of it is
+flicker noise, which the auto-zero removes in large part, so the estimate is pessimistic.
+
+Quiescent current
+=================
+
+The quiescent current excludes the replica current (the core current over 1000) and the
+reference current. It is the analog blocks' current, measured in a transient of the whole guard
+at zero load at tt, plus the sequencer's current at 10 MHz from the power report of its routed
+layout.
+
+.. include:: trim.rst
+
+Layout
+======
+
+Two cells are drawn in Magic from the kit's device generators. Both are clean in DRC and match
+their schematics in LVS.
+
+=============== =================== ===============
+Cell            Size                Area
+=============== =================== ===============
+elmas_sense_amp 236.1 um by 95.9 um 22,644 um\ :sup:`2`
+elmas_switch    91.4 um by 147 um   13,436 um\ :sup:`2`
+=============== =================== ===============
+
+.. image:: elmas_sense_amp_layout.png
+
+.. image:: elmas_switch_layout.png
+
+The gate driver, reference, comparator and bias are not drawn yet, and the sequencer is placed
+and routed on its own by the kit's OpenROAD flow. ``doc/layout.rst`` describes the drawn cells.
+
+Limitations
+===========
+
+- The first-stage gain of the sense amplifier is 48.8 dB to 56.6 dB against an aim of 60 dB.
+  The thin-oxide input pair must run in strong inversion to keep its headroom at VIN.
+- The noise estimate exceeds the share that the threshold budget books for noise.
+- At the crossing of slow MOS with fast passives at -40 C and 1.08 V, the stability bench finds
+  no operating point for the amplifying phase (``doc/crossings.rst``).
+- A retry limit with a latched fault flag is not built.
