@@ -1,6 +1,7 @@
 """Model threshold against code at one corner."""
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -31,10 +32,9 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["corner", "process", "vdd", "temp", "code", "threshold_ma", "settled_ma"])
         for row in rows:
-            writer.writerow([env["SIGNOFF_CORNER"], env.get("SIGNOFF_PROCESS", ""),
-                             env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]] + ["%.5f" % value if
-                                                                         isinstance(value, float)
-                                                                         else value for value in row])
+            writer.writerow([env["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_PROCESS", ""),
+                             env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], row[0],
+                             "%.5f" % row[1], "%.5f" % row[2]])
     for code, found, _ in rows:
         print("threshold_code%d_ma = %.5f" % (code, found))
     for name in ("r_on_ohm", "delta", "v_os_v", "tau_s", "r_sense_ohm", "r_ladder_ohm", "h_rise",

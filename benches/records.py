@@ -42,6 +42,8 @@ def read_record(folder, corner):
         condition = (first["process"], float(first["vdd"]), float(first["temp"]))
     except (KeyError, ValueError, IndexError) as error:
         raise RecordError("%s: garbled record %s (%s)" % (corner, path, error)) from None
+    if not condition[0]:
+        raise RecordError("%s: the record names no process" % corner)
     if sorted(thresholds) != list(CODES):
         raise RecordError("%s: the record holds codes %s, not 0 to 15" % (corner, sorted(thresholds)))
     return condition, thresholds
@@ -50,7 +52,8 @@ def read_record(folder, corner):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
-    line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths))
+    line = lambda cells: " ".join(str(cell).ljust(width)
+                                  for cell, width in zip(cells, widths)).rstrip()
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
@@ -58,14 +61,16 @@ def write_doc(found, failed, folder):
     corners = list(found)
     lines = ["Model records", "=============", "",
              ".. Written by benches/records.py from the runs of `make records`; do not edit.", "",
-             "These records come from the real-number model alone, with every parameter taken "
-             "from the block simulations at each corner (sense amplifier and switch extracted, "
-             "the other blocks from their schematics). They were made by `make records` in %s. "
-             "No transistor-level threshold search was run for them." % folder, ""]
+             "These records come from the real-number model alone, with every parameter taken",
+             "from the block simulations at each corner (sense amplifier and switch extracted,",
+             "the other blocks from their schematics). They were made by ``make records``, whose",
+             "runs are in %s. No transistor-level threshold search was run for them." % folder,
+             ""]
 
     lines += ["Threshold against code", "----------------------", "",
-              "The table gives the rising trip point of the settled model in mA at each code, "
-              "before trim, with the nominal tap value 10 mA × (28 + code) / 9.", ""]
+              "The table gives the model's rising trip point in mA at each code before trim, found",
+              "on a 0.1 mA/us ramp of the core current, beside the nominal tap value",
+              "10 mA × (28 + code) / 9.", ""]
     header = ["Code", "Tap"] + corners
     rows = [[code, "%.2f" % nominal_ma(code)] + ["%.2f" % found[corner][1][code]
                                                   for corner in corners] for code in CODES]

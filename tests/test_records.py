@@ -36,3 +36,9 @@ def test_record_missing_code_fails(tmp_path):
     write(tmp_path, "ss_0", ["ss_0,ss,1.08,0,%d,40,40" % code for code in range(15)])
     with pytest.raises(records.RecordError, match="not 0 to 15"):
         records.read_record(tmp_path, "ss_0")
+
+
+def test_record_without_process_fails(tmp_path):
+    write(tmp_path, "ss_0", ["ss_0,,1.08,0,%d,40,40" % code for code in range(16)])
+    with pytest.raises(records.RecordError, match="no process"):
+        records.read_record(tmp_path, "ss_0")
