@@ -28,18 +28,39 @@ def analytic_threshold(values, code):
     return REPLICA_RATIO * (1 + values["delta"]) * i_rep - values["v_os_v"] / values["r_on_ohm"]
 
 
-def parameter_text(values, code, start):
-    """The testbench's include file, one localparam a parameter."""
+def parameter_text(values, code, extra=(), writer="benches/model.py"):
+    """A testbench's include file, one localparam a parameter, with extra (name, value) reals."""
     real = [("RATIO", REPLICA_RATIO), ("DELTA", values["delta"]), ("V_OS", values["v_os_v"]),
             ("R_ON", values["r_on_ohm"]), ("TAU", values["tau_s"]),
             ("R_SENSE", values["r_sense_ohm"]), ("R_LADDER", values["r_ladder_ohm"]),
             ("H_RISE", values["h_rise"]), ("H_FALL", values["h_fall"]),
-            ("T_CMP", values["t_cmp_s"]), ("I_REF", REFERENCE_CURRENT), ("START", start),
-            ("RATE", RAMP_RATE), ("SETTLE", SETTLE), ("SPAN", RAMP_BELOW + RAMP_ABOVE)]
-    lines = ["// Written by benches/model.py from the block simulations of one run"]
+            ("T_CMP", values["t_cmp_s"]), ("I_REF", REFERENCE_CURRENT)] + list(extra)
+    lines = ["// Written by %s from the block simulations of one run" % writer]
     lines += ["localparam real %s = %.9g;" % (name, value) for name, value in real]
     lines.append("localparam int CODE = %d;" % code)
     return "\n".join(lines) + "\n"
+
+
+def icarus(folder, name, sources):
+    """Compile sources with folder on the include path, run them in vvp and return the log.
+
+    The log is kept as NAME.log in folder, and a failed step raises BlockError.
+    """
+    folder = Path(folder).resolve()
+    compiled = folder / ("%s.vvp" % name)
+    steps = [["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled)]
+             + [str(source) for source in sources],
+             ["vvp", "-n", str(compiled)]]
+    text = ""
+    for step in steps:
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        text += result.stdout + result.stderr
+        if result.returncode != 0:
+            (folder / ("%s.log" % name)).write_text(text)
+            raise BlockError("%s failed with status %d: %s"
+                             % (step[0], result.returncode, text.strip().splitlines()[-1:]))
+    (folder / ("%s.log" % name)).write_text(text)
+    return text
 
 
 def model_threshold(folder, values, code):
@@ -47,22 +68,12 @@ def model_threshold(folder, values, code):
     folder = Path(folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     start = analytic_threshold(values, code) - RAMP_BELOW
-    (folder / "model_parameters.svh").write_text(parameter_text(values, code, start))
+    ramp = [("START", start), ("RATE", RAMP_RATE), ("SETTLE", SETTLE),
+            ("SPAN", RAMP_BELOW + RAMP_ABOVE)]
+    (folder / "model_parameters.svh").write_text(parameter_text(values, code, ramp))
     log("simulating the model at code %d in Icarus, ramp from %.3f mA at %g mA/us"
         % (code, start * 1e3, RAMP_RATE * 1e-3))
-    compiled = folder / "model.vvp"
-    steps = [["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled), str(MODEL),
-              str(TESTBENCH)],
-             ["vvp", "-n", str(compiled)]]
-    text = ""
-    for step in steps:
-        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        text += result.stdout + result.stderr
-        if result.returncode != 0:
-            (folder / "model.log").write_text(text)
-            raise BlockError("%s failed with status %d: %s"
-                             % (step[0], result.returncode, text.strip().splitlines()[-1:]))
-    (folder / "model.log").write_text(text)
+    text = icarus(folder, "model", [MODEL, TESTBENCH])
     return figures(text, ["threshold_ma"])["threshold_ma"] * 1e-3
 
 
