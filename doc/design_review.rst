@@ -30,7 +30,9 @@ build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the fiv
      - The trip is level-sensitive in RAMP and ON and has priority over the clock count.
      - ``guard.retry_overcurrent_ok`` (retry into a persisting 60 mA overcurrent) and
        ``trip.retry_short_ok`` (retry into a 50 mohm short), own rows at every corner.
-       The sequencer's own self-checking bench is not built yet.
+       ``sequencer.failures`` (row sequencer_bench at tt) runs the retry into a persisting
+       overcurrent and into a short, a trip in the last RAMP clock and a missing IREF against
+       the sense model, and the planted fault ``ramp_count_before_trip`` must fail it.
    * - R3
      - The soft start needed 14 us to 22 us at ss_cold, longer than RAMP, so SW_FULL slewed the
        rest of the core at 200 mA and tripped at every retry.
@@ -99,8 +101,8 @@ Review of the transistor-level build
 
 A second review read the part-1 build's netlists, benches and waveforms, and a review of the
 third revision of the plan (layout, model, logic, test-floor trim and CI time) read it with the
-kit's extraction and DRC files. The rows below answer their findings that concern this build. R21,
-R25 and R26 concern the model and the sequencer's benches, which are not built yet. Figures are
+kit's extraction and DRC files. The rows below answer their findings that concern this build. R26
+concerns the model, and the flow's part of R25 is not built yet. Figures are
 from single-bench runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
@@ -207,6 +209,14 @@ from single-bench runs of ``signoff sim`` unless a row says otherwise.
      - ``trim.background_shift_pct`` (-0.14% and -0.11% on two samples at tt) and
        ``trim.threshold_background_ma``. Tests at 0 mA and 3 mA, an uncorrected reading, an
        inverted ratio and a current off by a factor of 2 in ``tests/test_trim.py``.
+   * - R21
+     - A reset test that keeps every input unknown reads CODE as four unknown outputs on a
+       correct sequencer, and two clocks after the release the state has not yet left RESET.
+     - A check that cannot pass
+     - The reset test drives TRIM and TRIP_RAW from the release and samples the outputs at both
+       edges of every clock until the state has passed ZERO into RAMP, at least 40 clocks.
+     - ``sequencer.unknown_outputs`` (row sequencer_reset at tt), 0. ``tests/test_benches_sequencer.py``
+       counts one unknown output on a copy whose TRIP flop has no reset.
    * - R22
      - One device merged from 1000 fingers gets the kit's fixed width and length error once.
      - Degrades the replica ratio sigma
@@ -227,6 +237,15 @@ from single-bench runs of ``signoff sim`` unless a row says otherwise.
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
+   * - R25
+     - Benches share no results, so the sequencer bench would have run the model on typed-in
+       values.
+     - A model figure that is not this circuit's
+     - The sequencer bench runs its own block simulations at tt for the model's parameters, and
+       its current steps are multiples of the threshold computed from them. The flow's part
+       (the logic's share of the quiescent current) waits for the flow.
+     - ``sequencer.failures`` and ``sequencer.unknown_outputs``. The bench fails if the
+       testbench's threshold differs from the model's.
    * - R27
      - The hold capacitors had the hold node on the bottom plate.
      - Substrate coupling onto FG and X2
