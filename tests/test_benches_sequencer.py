@@ -114,3 +114,18 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
     text = icarus(tmp_path, "unreset", [sequencer, bench.RESET_TESTBENCH])
     assert bench.reset_results(text) == {"unknown_outputs": 1}
     assert "unknown after release: trip" in text
+
+
+def test_main_prints_no_figure_it_could_not_measure(tmp_path, monkeypatch, capsys):
+    print("running the bench with a testbench that does not compile")
+    broken = tmp_path / "broken_tb.sv"
+    broken.write_text("module broken_tb; initial begin $display(\"failures = 0\") end\n")
+    monkeypatch.setattr(bench, "environment", lambda: {"SIGNOFF_DIR": str(tmp_path / "run"),
+                                                        "SIGNOFF_CORNER": "tt"})
+    monkeypatch.setattr(bench, "parameters", lambda env: dict(TT))
+    monkeypatch.setattr(bench, "TESTBENCH", broken)
+    assert bench.main() == 1
+    printed = capsys.readouterr()
+    assert "failures =" not in printed.out and "checks =" not in printed.out
+    assert "unknown_outputs = 0" in printed.out
+    assert "iverilog failed" in printed.err
