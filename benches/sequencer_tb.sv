@@ -47,9 +47,9 @@ module sequencer_tb;
     int        checks = 0;
     int        failures = 0;
     real       threshold;
-    real       normal;
-    real       over;
-    real       short;
+    real       normal_load;
+    real       over_load;
+    real       short_load;
     observed_t observed = RESET;
     observed_t previous_state = RESET;
     int        run_clocks = 0;
@@ -299,8 +299,8 @@ module sequencer_tb;
     endtask
 
     // Place the trip in the last RAMP clock
-    // The step is timed so that TRIP_RAW rises half a clock after the 98th RAMP edge, so the
-    // synchronised trip first reads high while the count is at its last value.
+    // Time the step so that TRIP_RAW rises 97.5 clocks after RAMP begins. The synchronised trip
+    // then first reads high while the count is at its last value.
     task automatic trip_in_last_ramp_clock();
         real ramp_edge;
         real target;
@@ -312,12 +312,12 @@ module sequencer_tb;
         full_seen = 1'b0;
         target = ramp_edge + (RAMP_CLOCKS - 3) * CLOCK + CLOCK / 2;
         repeat (RAMP_CLOCKS - 20) @(sampled);
-        delay = settle_ns(i_rep, replica(short), replica_trip(1'b1)) + T_CMP * 1e9;
+        delay = settle_ns(i_rep, replica(short_load), replica_trip(1'b1)) + T_CMP * 1e9;
         step = target - delay;
         check(step > $realtime && phi_amp === 1'b1, "last_ramp_clock_step_placed");
         if (step > $realtime)
             #(step - $realtime);
-        load = short;
+        load = short_load;
         start = $realtime;
         while (trip_raw !== 1'b1 && $realtime - start < 20 * CLOCK)
             #1;
@@ -337,13 +337,13 @@ module sequencer_tb;
         load = 0.0;
         #1;
         threshold = RATIO * (1.0 + DELTA) * replica_trip(1'b0) - V_OS / R_ON;
-        normal = NORMAL_SHARE * threshold;
-        over = OVER_SHARE * threshold;
-        short = SHORT_SHARE * threshold;
-        load = normal;
+        normal_load = NORMAL_SHARE * threshold;
+        over_load = OVER_SHARE * threshold;
+        short_load = SHORT_SHARE * threshold;
+        load = normal_load;
         $display("threshold_ma = %.6f", threshold * 1e3);
         $display("code %0d, settled threshold %.3f mA, loads %.2f, %.2f and %.2f mA",
-                 CODE, threshold * 1e3, normal * 1e3, over * 1e3, short * 1e3);
+                 CODE, threshold * 1e3, normal_load * 1e3, over_load * 1e3, short_load * 1e3);
         repeat (5) @(posedge clk);
 
         $display("normal sequence from reset");
@@ -351,8 +351,8 @@ module sequencer_tb;
         stay(ON, 150, "on_holds_at_normal_load");
 
         $display("trip in ON");
-        trip_in_on(over, "trip_in_on");
-        load = normal;
+        trip_in_on(over_load, "trip_in_on");
+        load = normal_load;
 
         $display("hold-off and restart");
         wait_state(RAMP, OFF_CLOCKS + 1, "hold_off_ends_in_ramp");
@@ -361,14 +361,14 @@ module sequencer_tb;
         stay(ON, 100, "restart_stays_on");
 
         $display("retry into a persisting overcurrent");
-        trip_in_on(over, "persisting_trip_in_on");
+        trip_in_on(over_load, "persisting_trip_in_on");
         repeat (2) begin
             wait_state(RAMP, OFF_CLOCKS + 1, "persisting_retry_reaches_ramp");
             wait_state(OFF, RAMP_CLOCKS + 20, "persisting_retry_ends_in_off");
         end
 
         $display("retry into a short");
-        load = short;
+        load = short_load;
         full_seen = 1'b0;
         repeat (2) begin
             wait_state(RAMP, OFF_CLOCKS + 1, "short_retry_reaches_ramp");
@@ -376,7 +376,7 @@ module sequencer_tb;
             check(previous_state == RAMP, "short_retry_leaves_ramp_for_off");
         end
         check(!full_seen, "short_retry_never_full");
-        load = normal;
+        load = normal_load;
         wait_state(RAMP, OFF_CLOCKS + 1, "recovery_reaches_ramp");
         wait_state(ON, RAMP_CLOCKS + 1, "recovery_reaches_on");
 
@@ -384,7 +384,7 @@ module sequencer_tb;
         assert_reset("before_last_ramp_clock");
         release_reset();
         trip_in_last_ramp_clock();
-        load = normal;
+        load = normal_load;
         wait_state(RAMP, OFF_CLOCKS + 1, "after_last_ramp_clock_reaches_ramp");
         wait_state(ON, RAMP_CLOCKS + 1, "after_last_ramp_clock_reaches_on");
 
@@ -427,8 +427,8 @@ module sequencer_tb;
         assert_reset("reset_in_on");
         start_cleanly("after_reset_in_on");
 
-        trip_in_on(over, "trip_before_reset_in_off");
-        load = normal;
+        trip_in_on(over_load, "trip_before_reset_in_off");
+        load = normal_load;
         repeat (50) @(sampled);
         check(observed == OFF, "in_off_for_reset");
         assert_reset("reset_in_off");

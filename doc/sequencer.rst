@@ -141,8 +141,9 @@ while SW_ON is high. The loads are 0.5, 1.5 and 4 times the model's settled thre
    * - Retry into a short
      - With 4 times the threshold, two retries each leave RAMP for OFF, and SW_FULL never rises.
    * - Trip in the last RAMP clock
-     - The step is timed so that TRIP_RAW rises half a clock after the 98th RAMP edge. RAMP
-       must then end in OFF after its 100 clocks, and SW_FULL must not rise.
+     - The step is timed so that TRIP_RAW rises 97.5 clocks after RAMP begins, and the
+       synchronised trip first reads high in the last RAMP clock. RAMP must then end in OFF
+       after its 100 clocks, and SW_FULL must not rise.
    * - Missing IREF
      - With IREF at zero, the first RAMP and three retries all end in OFF, and SW_FULL never
        rises.
