@@ -172,7 +172,7 @@ sample is counted. CODE follows TRIM, so it is known only from the release.
 Results
 -------
 
-The figures below come from one run of the command above on commit b512a2c. The model's
+The figures below come from one run of the command above on commit 4e7316a. The model's
 parameters came from block simulations at tt with the sense amplifier and the switch extracted
 and the other blocks from their schematics: R_on 0.409 ohm, ratio error +0.00035%, residual
 offset 0.075 mV, τ 668 ns, R_sense 6429 ohm, ladder 30717 ohm, rising and falling trip points

@@ -111,7 +111,7 @@ The model and flow rows have no bench yet and stand in `signoff/pending`.
 
 The sequencer's self-checking bench and its reset test run in Icarus against the real-number
 sense model, whose parameters come from the bench's own block simulations at tt (sense amplifier
-and switch extracted). `signoff sim signoff/elmas.toml sequencer --corner tt` on commit b512a2c
+and switch extracted). `signoff sim signoff/elmas.toml sequencer --corner tt` on commit 4e7316a
 gave 0 failed checks of 536 and 0 unknown outputs after reset, and the planted fault that tests
 the RAMP count before the trip failed 1 check. `doc/sequencer.rst` describes the states, the
 zeroing frame and the checks. The
