@@ -107,16 +107,16 @@ noise that the auto-zero removes in large part, so the booked share is exceeded 
 The quiescent current holds the analog blocks only. The sequencer's share comes from the OpenROAD
 flow's power report, which is not built yet, so the stretch row is not yet judged with it.
 
-The model and flow rows have no bench yet and stand in `signoff/pending`.
+The model and flow rows have no bench yet and stand in `signoff/pending`. The
+crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
+the stability bench found no amplifying point there, which is not mended.
 
 The sequencer's self-checking bench and its reset test run in Icarus against the real-number
 sense model, whose parameters come from the bench's own block simulations at tt (sense amplifier
 and switch extracted). `signoff sim signoff/elmas.toml sequencer --corner tt` on commit 4e7316a
 gave 0 failed checks of 536 and 0 unknown outputs after reset, and the planted fault that tests
 the RAMP count before the trip failed 1 check. `doc/sequencer.rst` describes the states, the
-zeroing frame and the checks. The
-crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
-the stability bench found no amplifying point there, which is not mended.
+zeroing frame and the checks.
 
 ## Using it
 
