@@ -30,7 +30,9 @@ build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the fiv
      - The trip is level-sensitive in RAMP and ON and has priority over the clock count.
      - ``guard.retry_overcurrent_ok`` (retry into a persisting 60 mA overcurrent) and
        ``trip.retry_short_ok`` (retry into a 50 mohm short), own rows at every corner.
-       The sequencer's own self-checking bench is not built yet.
+       ``sequencer.failures`` (row sequencer_bench at tt) runs the retry into a persisting
+       overcurrent and into a short, a trip in the last RAMP clock and a missing IREF against
+       the sense model, and the planted fault ``ramp_count_before_trip`` must fail it.
    * - R3
      - The soft start needed 14 us to 22 us at ss_cold, longer than RAMP, so SW_FULL slewed the
        rest of the core at 200 mA and tripped at every retry.
@@ -206,6 +208,14 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - ``trim.background_shift_pct`` (-0.14% and -0.11% on two samples at tt) and
        ``trim.threshold_background_ma``. Tests at 0 mA and 3 mA, an uncorrected reading, an
        inverted ratio and a current off by a factor of 2 in ``tests/test_trim.py``.
+   * - R21
+     - A reset test that keeps every input unknown reads CODE as four unknown outputs on a
+       correct sequencer, and two clocks after the release the state has not yet left RESET.
+     - A check that cannot pass
+     - The reset test drives TRIM and TRIP_RAW from the release and samples the outputs at both
+       edges of every clock until the state has passed ZERO into RAMP, at least 40 clocks.
+     - ``sequencer.unknown_outputs`` (row sequencer_reset at tt), 0. ``tests/test_benches_sequencer.py``
+       counts one unknown output on a copy whose TRIP flop has no reset.
    * - R22
      - One device merged from 1000 fingers gets the kit's fixed width and length error once.
      - Degrades the replica ratio sigma
@@ -227,15 +237,19 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
    * - R25
-     - Benches share no results, so the quiescent bench could not add the logic's current, and
-       the 40 uA stretch row was printed on the analog blocks alone.
-     - A stretch row judged without the logic
-     - ``make`` takes the sequencer through the stock OpenROAD flow into ``build/flow/``, and the
-       quiescent bench adds the flow's power at 1.2 V, with the activity of ON, to the current of
-       its transient. A missing or garbled power report fails the bench.
-     - ``quiescent.analog_ua`` (37.1 uA), ``quiescent.logic_ua`` (15.5 uA) and
-       ``quiescent.iq_ua`` (52.6 uA) at tt. ``tests/test_flow_reports.py`` and the quiescent
-       tests in ``tests/test_whole_guard.py``.
+     - Benches share no results, so the sequencer bench would have run the model on typed-in
+       values, and the quiescent bench could not add the logic's current, which left the 40 uA
+       stretch row printed on the analog blocks alone.
+     - A model figure that is not this circuit's, and a stretch row judged without the logic
+     - The sequencer bench runs its own block simulations at tt for the model's parameters, and
+       its current steps are multiples of the threshold computed from them. ``make`` takes the
+       sequencer through the stock OpenROAD flow into ``build/flow/``, and the quiescent bench
+       adds the flow's power at 1.2 V, with the activity of ON, to the current of its transient.
+       A missing or garbled power report fails the bench.
+     - ``sequencer.failures`` and ``sequencer.unknown_outputs``. The bench fails if the
+       testbench's threshold differs from the model's. ``quiescent.analog_ua`` (37.1 uA),
+       ``quiescent.logic_ua`` (15.5 uA) and ``quiescent.iq_ua`` (52.6 uA) at tt.
+       ``tests/test_flow_reports.py`` and the quiescent tests in ``tests/test_whole_guard.py``.
    * - R26
      - With the ratio error and the offset fitted on the sense path at 40 mA, the model returns
        the transistors' threshold by construction.

@@ -129,9 +129,9 @@ def test_error_pct_sign():
 
 
 def test_parameter_text_names_every_parameter():
-    text = model.parameter_text(values(), 8, 39.5e-3)
+    text = model.parameter_text(values(), 8, [("START", 39.5e-3)])
     for name in ("RATIO", "DELTA", "V_OS", "R_ON", "TAU", "R_SENSE", "R_LADDER", "H_RISE",
-                 "H_FALL", "T_CMP", "I_REF", "START", "RATE", "SETTLE", "SPAN"):
+                 "H_FALL", "T_CMP", "I_REF", "START"):
         assert "localparam real %s = " % name in text
     assert "localparam int CODE = 8;" in text
 

@@ -120,9 +120,16 @@ The logic's 15.5 uA is the flow's power report at 1.2 V with the activity of ON.
 side, because OpenROAD counts the registers' clock-pin energy about twice, and without that it
 would be about 9.2 uA. The stretch row is missed either way.
 
-The model and sequencer rows have no bench yet and stand in `signoff/pending`. The
+The
 crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
 the stability bench found no amplifying point there, which is not mended.
+
+The sequencer's self-checking bench and its reset test run in Icarus against the real-number
+sense model, whose parameters come from the bench's own block simulations at tt (sense amplifier
+and switch extracted). `signoff sim signoff/elmas.toml sequencer --corner tt` on commit 4e7316a
+gave 0 failed checks of 536 and 0 unknown outputs after reset, and the planted fault that tests
+the RAMP count before the trip failed 1 check. `doc/sequencer.rst` describes the states, the
+zeroing frame and the checks.
 
 ## Using it
 
