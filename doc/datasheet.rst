@@ -166,7 +166,11 @@ Quiescent current
 The quiescent current excludes the replica current (the core current over 1000) and the
 reference current. It is the analog blocks' current, measured in a transient of the whole guard
 at zero load at tt, plus the sequencer's current at 10 MHz from the power report of its routed
-layout.
+layout (``doc/flow.rst``). The table gives the sum. The quiescent bench prints the two parts
+apart, and the logic's part is on the high side, because the OpenROAD release here counts the
+registers' clock-pin energy about twice.
+
+.. include:: sequencer.rst
 
 .. include:: trim.rst
 
