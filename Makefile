@@ -114,6 +114,7 @@ RECORD_CONFIG := records/elmas_model.toml
 RECORD_CORNERS := ss_m40 ss_0 ss_27 ss_85 ss_125 ff_m40 ff_0 ff_27 ff_85 ff_125
 records: setup netlists layout
 	@mkdir -p $(BUILD)/records
+	git describe --always --dirty > $(BUILD)/records/commit.txt
 	@echo "recording the model at $(words $(RECORD_CORNERS)) corners, two at a time (about 10 minutes)"
 	@printf '%s\n' $(RECORD_CORNERS) | xargs -P 2 -I CORNER sh -c \
 	  'signoff sim $(RECORD_CONFIG) model_record --corner CORNER --out $(BUILD)/records/CORNER \

@@ -57,15 +57,24 @@ def table(header, rows):
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
+def read_commit(folder):
+    """The commit that the records' runs were made on, as make wrote it."""
+    path = Path(folder) / "commit.txt"
+    commit = path.read_text().strip() if path.is_file() else ""
+    if not commit:
+        raise RecordError("no commit in %s; run the records through make records" % path)
+    return commit
+
+
 def write_doc(found, failed, folder):
     corners = list(found)
+    commit = read_commit(folder)
     lines = ["Model records", "=============", "",
              ".. Written by benches/records.py from the runs of `make records`; do not edit.", "",
              "These records come from the real-number model alone, with every parameter taken",
              "from the block simulations at each corner (sense amplifier and switch extracted,",
-             "the other blocks from their schematics). They were made by ``make records``, whose",
-             "runs are in %s. No transistor-level threshold search was run for them." % folder,
-             ""]
+             "the other blocks from their schematics). They were made by ``make records`` on",
+             "commit %s. No transistor-level threshold search was run for them." % commit, ""]
 
     lines += ["Threshold against code", "----------------------", "",
               "The table gives the model's rising trip point in mA at each code before trim, found",
@@ -140,7 +149,11 @@ def main(argv):
     if not found:
         print("no corner has a record, so nothing is written", file=sys.stderr)
         return 1
-    write_doc(found, failed, folder)
+    try:
+        write_doc(found, failed, folder)
+    except RecordError as error:
+        print("record failed: %s" % error, file=sys.stderr)
+        return 1
     plot(found)
     print("wrote %s, %s and %s" % (RECORD.name, CODE_PLOT.name, TEMPERATURE_PLOT.name))
     return 1 if failed else 0

@@ -42,3 +42,11 @@ def test_record_without_process_fails(tmp_path):
     write(tmp_path, "ss_0", ["ss_0,,1.08,0,%d,40,40" % code for code in range(16)])
     with pytest.raises(records.RecordError, match="no process"):
         records.read_record(tmp_path, "ss_0")
+
+
+def test_commit_known_answer_and_missing(tmp_path):
+    (tmp_path / "commit.txt").write_text("bf4f3e8\n")
+    assert records.read_commit(tmp_path) == "bf4f3e8"
+    (tmp_path / "commit.txt").write_text("")
+    with pytest.raises(records.RecordError, match="no commit"):
+        records.read_commit(tmp_path)
