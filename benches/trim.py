@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from benches.model_blocks import BlockError, environment
 from elmas import threshold, trim
 from elmas.ngspice import Session, SimulationError
 
@@ -364,15 +365,6 @@ def trimmed_code(reading):
     return code, exact
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-             "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("run this bench through signoff (%s not set)" % ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
 def main(argv):
     cpu = time.process_time()
     env = environment()
@@ -433,6 +425,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (BenchError, SimulationError, trim.TrimError, threshold.ThresholdError) as error:
+    except (BenchError, BlockError, SimulationError, trim.TrimError,
+            threshold.ThresholdError) as error:
         print("trim bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
