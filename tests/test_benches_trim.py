@@ -60,7 +60,7 @@ def test_missing_cell_fails(tmp_path):
 
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(bench.BenchError, match="signoff"):
+    with pytest.raises(bench.BlockError, match="signoff"):
         bench.environment()
 
 
