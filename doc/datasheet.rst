@@ -101,13 +101,15 @@ Sense loop stability
 ====================
 
 The sense loop is broken at the follower gate and its loop gain is taken from one voltage and one
-current injection. The phase margins at 1 mA and 35 mA of load are in the table above, and the
-plot shows the loop at tt.
+current injection. The phase margins at 1 mA and 35 mA of load are in the table above. The plot
+shows the loop at tt, from ``signoff sim signoff/elmas.toml stability --corner tt`` on commit
+da55c58 (sense amplifier and switch extracted), drawn by ``python3 -m benches.plots`` from the
+loop data that the bench keeps in its run folder.
 
 .. image:: loop_gain.png
 
-The loop crosses over at about 30 kHz at 1 mA and 0.24 MHz at 35 mA, where the replica's
-transconductance is highest. The nulling loop, which closes only while the amplifier zeroes, and
+In that run the loop crosses over at 28.5 kHz with 90.2 deg of margin at 1 mA, and at 0.238 MHz
+with 86.1 deg at 35 mA, where the follower's transconductance is higher. The nulling loop, which closes only while the amplifier zeroes, and
 the loop with the replica saturated during RAMP have their own rows.
 
 Trip response and restart
