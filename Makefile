@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 FLOW_DONE := $(BUILD)/flow/done
 
-.PHONY: all netlists rtl layout flow rules pictures setup test demo crossings records clean
+.PHONY: all netlists rtl layout flow rules pictures setup test demo crossings records plots characteristics clean
 all: netlists rtl layout flow
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -120,6 +120,17 @@ records: setup netlists layout
 	  'signoff sim $(RECORD_CONFIG) model_record --corner CORNER --out $(BUILD)/records/CORNER \
 	    > $(BUILD)/records/CORNER.log 2>&1; echo "CORNER: $$(tail -n 3 $(BUILD)/records/CORNER.log | head -n 1)"'
 	python3 -m benches.records $(BUILD)/records $(RECORD_CORNERS)
+
+# Redraw the loop gain plot of the datasheet from a stability run at tt
+plots: setup all
+	signoff sim signoff/elmas.toml stability --corner tt --out $(BUILD)/plots
+	python3 -m benches.plots $(BUILD)/plots/spec/stability/tt
+
+# Write the datasheet's characteristics table from the last whole sign-off run
+# RUN names that run in the table, for example RUN="CI run of commit abc1234".
+characteristics:
+	@test -n "$(RUN)" || { echo "set RUN to the name of the sign-off run" >&2; exit 1; }
+	python3 -m benches.datasheet $(BUILD)/signoff/elmas/spec/values.csv "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)
