@@ -38,11 +38,13 @@ BACKGROUND_CURRENT = 3e-3
 BACKGROUND_CORNER = "tt"
 
 # Threshold search
-# The coarse crossing lands 0.2 mA to 0.9 mA high (comparator delay and the held phase at
+# The coarse crossing lands 0.7 mA to 1.3 mA high (comparator delay and the held phase at
 # 1 mA/us), and at 0.1 mA/us the fine crossing reads at most 0.09 mA high for the same reasons.
 # A fine ramp must start more than one frame's rise (0.64 mA) below the crossing, because a trip
 # in its first frame may have been armed before it.
-SETTLED = 12.0e-6
+# The coarse ramp starts in the first amplifying phase. It only places the fine ramps, which
+# begin after the second zeroing.
+SETTLED = 6.0e-6
 COARSE_RATE = 1e3
 FINE_RATE = 100.0
 COARSE_BELOW = 0.15
@@ -50,11 +52,12 @@ COARSE_ABOVE = 0.30
 FINE_BELOW = 1.8e-3
 FINE_ABOVE = 0.5e-3
 FINE_WIDEN = 1.0e-3
-ESTIMATE_BELOW = 1.0e-3
+# An estimate from the trimmed threshold and the tap ratio lands within 0.11 mA above the crossing
+ESTIMATE_BELOW = 0.85e-3
 FINE_ATTEMPTS = 3
 RELEASE_SHARE = 0.85
-RELEASE_TIME = 1.5e-6
-FINE_SETTLE = 2.0e-6
+RELEASE_TIME = 1.0e-6
+FINE_SETTLE = 1.0e-6
 EDGE_TAIL = 0.2e-6
 UNTRIMMED_CODE = 8
 

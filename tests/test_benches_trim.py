@@ -67,11 +67,13 @@ def test_bench_outside_signoff_fails(monkeypatch):
 def test_search_length_counts_every_ramp():
     print("checking the search's time budget")
     # Code 15 ramps from 40.6 mA to 62.1 mA at 1 mA/us; fine attempts from 1.8, 2.8 and 3.8 mA
-    # below and, for each more code, from 1, 2 and 3 mA below, all at 100 mA/s up to 0.5 mA above
+    # below and, for each more code, from 0.85, 1.85 and 2.85 mA below, all at 100 mA/s up to
+    # 0.5 mA above, each after 2 us of release and settling
     coarse = 47.778e-3 * 0.45 / 1e3
-    fine = sum(3.5e-6 + (below + 0.5e-3) / 100 + 0.2e-6 for below in (1.8e-3, 2.8e-3, 3.8e-3))
-    estimate = sum(3.5e-6 + (below + 0.5e-3) / 100 + 0.2e-6 for below in (1e-3, 2e-3, 3e-3))
-    expected = 12e-6 + coarse + 0.2e-6 + fine + estimate
+    fine = sum(2e-6 + (below + 0.5e-3) / 100 + 0.2e-6 for below in (1.8e-3, 2.8e-3, 3.8e-3))
+    estimate = sum(2e-6 + (below + 0.5e-3) / 100 + 0.2e-6
+                   for below in (0.85e-3, 1.85e-3, 2.85e-3))
+    expected = 6e-6 + coarse + 0.2e-6 + fine + estimate
     assert bench.search_length() == pytest.approx(expected, rel=1e-3)
     assert bench.search_length(estimated_codes=2) == pytest.approx(expected + estimate, rel=1e-3)
 
@@ -80,7 +82,7 @@ def test_search_that_cannot_fit_fails_before_running():
     with pytest.raises(bench.BenchError, match="threshold search needs"):
         bench.search_length(limit=200e-6)
     with pytest.raises(bench.BenchError, match="threshold search needs"):
-        bench.search_length(estimated_codes=6)
+        bench.search_length(estimated_codes=7)
 
 
 def test_ramp_past_the_run_end_fails():
