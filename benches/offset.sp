@@ -12,6 +12,9 @@ iref 0 IREF 10u
 vload ILOAD 0 40m
 xload VCORE 0 ILOAD core_load
 
+* corner temperature, read by the control section
+btemper TEMPER 0 v = temper
+
 * switch on, code 15, phases from the bench
 vone ONE 0 1
 vzero ZERO 0 0
@@ -32,7 +35,7 @@ xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 
 .option method=gear reltol=1e-4
 .control
-save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN)
+save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN) v(TEMPER) v(xsupply.LEVEL)
 
 * residual at the corner, one frame after zeroing
 * Each run starts from zero, because the operating point fails for some mismatch samples at ff_cold.
@@ -55,13 +58,21 @@ end
 let sense_kick = 1e3 * (sense_high - sense_before)
 
 * the same die at the trim condition
-* reset sets the corner's temperature again, so temp and the supply level follow it
-reset
-option temp=27
-alter v.xsupply.vlevel dc=1.2
-tran 10n 15.5u 0 10n uic
-let error = v(xcore.VREP) - v(VCORE)
-meas tran trim_residual avg error from=11.7u to=15.4u
+* A corner at 27 C and 1.2 V is the trim condition itself, so its run is not repeated.
+let corner_temp = v(TEMPER)[0]
+let corner_level = v(xsupply.LEVEL)[0]
+if abs(corner_temp - 27) lt 1e-6 and abs(corner_level - 1.2) lt 1e-6
+  let trim_residual = corner_residual
+  echo "trim_residual = $&trim_residual"
+else
+  * reset sets the corner's temperature again, so temp and the supply level follow it
+  reset
+  option temp=27
+  alter v.xsupply.vlevel dc=1.2
+  tran 10n 15.5u 0 10n uic
+  let error = v(xcore.VREP) - v(VCORE)
+  meas tran trim_residual avg error from=11.7u to=15.4u
+end
 
 let residual = 1e3 * tran1.corner_residual
 let change = 1e3 * (tran1.corner_residual - trim_residual)
