@@ -17,6 +17,9 @@ vload ILOAD 0 pwl(0 10m 18u 10m 18.01u 60m 20u 60m 20.01u 10m 46u 10m 46.01u 60m
 xload VCORE 0 ILOAD core_load
 
 .control
+* ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
+* while the default 7 stalled the guard bench at ss_cold after the first hold-off.
+set xtrtol=3
 save v(VIN) v(VCORE) v(TRIP) v(ILOAD) v(xbench.xguard.SW_FULL)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 80u 0 20n uic

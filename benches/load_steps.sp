@@ -19,6 +19,9 @@ vload ILOAD 0 pwl(0 20m 15u 20m 15.01u 0 16.53u 0 16.54u 20m 18u 20m 18.01u 0
 xload VCORE 0 ILOAD core_load
 
 .control
+* ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
+* while the default 7 stalled the guard bench at ss_cold after the first hold-off.
+set xtrtol=3
 save v(VIN) v(VCORE) v(TRIP) v(xbench.xguard.SW_FULL)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 25u 0 20n uic

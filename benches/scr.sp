@@ -18,6 +18,9 @@ vtrigger TRIGGER 0 pwl(0 0 16u 0 16.01u 1 16.05u 1 16.06u 0)
 xscr VCORE 0 TRIGGER core_scr
 
 .control
+* ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
+* while the default 7 stalled the guard bench at ss_cold after the first hold-off.
+set xtrtol=3
 save v(VIN) v(VCORE) v(TRIP) v(TRIGGER) i(v.xsupply.vmeter) v(xscr.STATE)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 50u 0 20n uic

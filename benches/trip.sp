@@ -20,6 +20,9 @@ vshort SHORT 0 pwl(0 0 27u 0 27.01u 1)
 bshort VCORE 0 i = v(SHORT) * v(VCORE) / 0.05
 
 .control
+* ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
+* while the default 7 stalled the guard bench at ss_cold after the first hold-off.
+set xtrtol=3
 save v(VIN) v(xsupply.LEVEL) v(TRIP) v(ILOAD) v(SHORT) i(v.xsupply.vmeter) v(xbench.xguard.PHI_AMP) v(xbench.xguard.PHI_AZ)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 38u 0 20n uic
