@@ -22,7 +22,7 @@ xload VCORE 0 ILOAD core_load
 set xtrtol=3
 save v(VIN) v(VCORE) v(TRIP) v(ILOAD) v(xbench.xguard.SW_FULL)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
-tran 10n 80u 0 20n uic
+tran 10n 70u 0 20n uic
 
 * waveforms for the figures
 let vin = v(VIN)
