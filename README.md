@@ -241,5 +241,9 @@ With both cells extracted, one trim sample takes 31 s to 39 s of CPU at tt, and 
 (80 us) 324 s, about 4 s a simulated microsecond, against 1.9 s on the schematic in part 1. The
 whole CI run of commit e32451f (`.ci/run`, with installs, build, rules, the three sign-offs with
 their planted faults and the tests) took 32 minutes on 8 cores and 13,251 CPU-seconds, which is
-over the aim of 30 minutes and 12,000 CPU-seconds. The guard, scr and load_steps benches are the
-candidates for shorter spans, which has not been done yet.
+over the aim of 30 minutes and 12,000 CPU-seconds.
+
+Shorter trim spans, a looser time-step tolerance in the whole-guard benches, a guard run of
+70 us and a single offset transient at tt take about 2,300 CPU-seconds out of that run, measured
+bench by bench with `signoff sim` as the note "CI run time" records. The whole CI has not been
+run again with them.
