@@ -120,7 +120,7 @@ the scripts, the demo and the tests import (numpy, scipy, pytest, matplotlib and
 `make demo` and `make test` run it first.
 
 Run the guard through an overcurrent trip, hold-off and restart at typical, and print what happened
-(about 6 minutes):
+(about 4 minutes):
 
 ```
 make demo
