@@ -226,6 +226,9 @@ from single-bench runs of ``signoff sim`` unless a row says otherwise.
        starts 15% under the code's tap value instead of 25%, and its fine ramps run at 0.1 mA/us
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
+       The coarse ramp then started after 6 us instead of 12 us, the whole-guard benches took
+       ngspice's steps with trtol 3 instead of 1, the guard bench ended at 70 us and the offset
+       bench ran one transient at tt, which took about 2,300 CPU-seconds out of the last CI run.
      - The README's simulation cost table and the CPU time that ``.ci/run`` prints.
    * - R27
      - The hold capacitors had the hold node on the bottom plate.
