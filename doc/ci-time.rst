@@ -80,7 +80,7 @@ in the last CI run (trim 150 runs, offset 30 runs at tt, load_steps 10 runs, the
 The changes save about 2,300 CPU-seconds of the last CI run.
 
 The figures below give the worst over the corners. Before is the last CI run, after is
-``signoff sim`` at every corner (trim: ff_hot with 30 samples, tt and ss_cold with 5).
+``signoff sim`` at every corner (trim with 30 samples at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -89,18 +89,14 @@ The figures below give the worst over the corners. Before is the last CI run, af
      - Limit
      - Before
      - After
-   * - Trip threshold after trim, 3 sigma, ff_hot
+   * - Trip threshold after trim, 3 sigma
      - 36 mA to 44 mA
-     - 39.40 mA to 41.42 mA
-     - 39.35 mA to 41.48 mA
-   * - Untrimmed threshold error, 3 sigma, ff_hot
+     - 39.20 mA (ss_cold) to 41.42 mA (ff_hot)
+     - 39.20 mA (ss_cold) to 41.48 mA (ff_hot)
+   * - Untrimmed threshold error, 3 sigma
      - -15% to 15%
-     - -5.32% to 9.27%
-     - -5.37% to 9.31%
-   * - Threshold of one sample, tt and ss_cold, samples 1 to 5
-     -
-     -
-     - within -0.074 mA to 0.003 mA of before
+     - -5.32% to 9.27% (ff_hot)
+     - -5.37% to 9.31% (ff_hot)
    * - Offset figures, tt samples 1 to 3, ss_hot nominal and samples 1 and 2
      -
      -
@@ -146,9 +142,10 @@ The figures below give the worst over the corners. Before is the last CI run, af
      - 0
      - 0
 
-The trim threshold of a single sample moves by up to 0.14 mA. In the sample that moved most
-(ff_hot, sample 9), the first fine ramp now tripped in its first frame and the second ramp read
-the crossing. The mean over the 30 samples at ff_hot moved by 0.005 mA.
+Every one of the 150 trim samples finished. The trim threshold of a single sample moves by up to
+0.14 mA. In the sample that moved most (ff_hot, sample 9), the first fine ramp now tripped in its
+first frame and the second ramp read the crossing. The mean over the 30 samples of a corner
+moved by -0.007 mA to 0.020 mA. Fine ramps that had to start again fell from 17 to 13.
 
 If you change a whole-guard bench, run it once at every corner before CI, because a time step
 stall with ``xtrtol`` above 1 showed up at one corner only.
