@@ -16,7 +16,8 @@ SECTIONS = (("cornerMOSlv.lib", "mos", "process"), ("cornerRES.lib", "res", "res
             ("cornerDIO.lib", "dio", "process"))
 
 # Signal-path devices with their model instance, in signal order
-DEVICES = (("M1A1", "lv_nmos"), ("M1A2", "lv_nmos"), ("M1B1", "lv_nmos"), ("M1B2", "lv_nmos"),
+DEVICES = (("MFA", "lv_nmos"), ("MFB", "lv_nmos"), ("MFAS", "lv_nmos"), ("MFBS", "lv_nmos"),
+           ("M1A1", "lv_nmos"), ("M1A2", "lv_nmos"), ("M1B1", "lv_nmos"), ("M1B2", "lv_nmos"),
            ("M2A1", "lv_nmos"), ("M2A2", "lv_nmos"), ("M2B1", "lv_nmos"), ("M2B2", "lv_nmos"),
            ("MNT", "lv_nmos"), ("MNTN", "lv_nmos"),
            ("M3A", "lv_pmos"), ("M3B", "lv_pmos"), ("M4A", "lv_pmos"), ("M4B", "lv_pmos"),
@@ -26,7 +27,7 @@ DEVICES = (("M1A1", "lv_nmos"), ("M1A2", "lv_nmos"), ("M1B1", "lv_nmos"), ("M1B2
 FIRST_STAGE = {device for device, _ in DEVICES if device not in ("M5", "MN6", "MPF")}
 
 # Nodes that show where the zeroed first stage lands against the second stage's need
-LEVELS = ("O1", "X2", "VREF", "OUT2", "FA", "SA", "TAIL", "TAILN")
+LEVELS = ("O1", "X2", "VREF", "OUT2", "FA", "SA", "GAS", "TAIL", "TAILN")
 
 PHASES = (("zero", 40e-3), ("amp_1ma", 1e-3), ("amp_40ma", 40e-3))
 GUESSES = {"amp_1ma": "1ma", "amp_40ma": "35ma"}

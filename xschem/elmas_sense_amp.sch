@@ -104,18 +104,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -640 0 0 {name=MCN l=4u w=4u ng=2 m=1 model
 C {lab_pin.sym} -980 -640 0 1 {name=l33 sig_type=std_logic lab=VSS}
 T {at the output cascode's length, so SB sits near NR} -960 -604 0 0 0.2 0.2 {}
 N -980 -610 -980 -590 {}
-C {sg13g2_pr/rppd.sym} -980 -560 0 0 {name=RN w=0.5u l=450u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -980 -560 0 0 {name=RN w=0.5u l=360u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -980 -530 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {2.0 times the bias cell's resistor, so SB clears the strong-inversion mirror's vdss} -950 -570 0 0 0.2 0.2 {}
+T {1.6 times the bias cell's resistor, so SB clears the mirror's vdss and M8B keeps its room at ss_hot} -950 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} -980 -590 0 1 {name=l35 sig_type=std_logic lab=NR}
 C {sg13g2_pr/rppd.sym} -850 -760 0 0 {name=RP w=0.5u l=400u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -850 -790 0 0 {name=l36 sig_type=std_logic lab=VIN}
 T {1.8 times the bias cell's resistor, so the pair and the folding source split the room at ff_hot} -820 -770 0 0 0.2 0.2 {}
 C {lab_pin.sym} -850 -730 0 1 {name=l37 sig_type=std_logic lab=PR}
 N -850 -730 -850 -700 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -870 -670 0 0 {name=MPC l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -870 -670 0 0 {name=MPC l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -850 -670 0 1 {name=l38 sig_type=std_logic lab=VIN}
-T {at the cascodes' length, so FA and FB sit near PR} -830 -634 0 0 0.2 0.2 {}
+T {at the cascodes' size, so FA and FB sit near PR} -830 -634 0 0 0.2 0.2 {}
 N -890 -670 -910 -670 {}
 N -910 -670 -910 -610 {}
 N -910 -610 -850 -610 {}
@@ -168,22 +168,29 @@ N -520 230 -520 260 {}
 N -520 260 -400 260 {}
 N -400 260 -300 260 {}
 N -300 260 960 260 {}
-N 960 260 960 -620 {}
+N 960 260 1000 260 {}
+N 1000 260 1000 -700 {}
+N 960 -670 960 -620 {}
+N 960 -620 940 -620 {}
+N 940 -620 940 -590 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 200 0 0 {name=SZB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -400 170 0 1 {name=l54 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -440 200 0 0 {name=l55 sig_type=std_logic lab=azb}
 C {lab_pin.sym} -400 200 0 1 {name=l56 sig_type=std_logic lab=VIN}
 N -400 230 -400 260 {}
-N -200 -340 -200 -620 {}
-N -200 -620 -80 -620 {}
+N -200 -340 -200 -700 {}
+N -160 -670 -160 -620 {}
+N -160 -620 -120 -620 {}
+N -120 -620 -80 -620 {}
+N -120 -620 -120 -590 {}
 N -80 -620 0 -620 {}
 N -80 -620 -80 -560 {}
 N 0 -620 0 -560 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -560 0 0 {name=M1A1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -560 0 0 {name=M1A1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -560 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -560 0 0 {name=M1A2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -560 0 0 {name=M1A2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -560 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {main pair in halves ABBA, narrow and long: strong inversion lifts Vgs at VIN to 0.75 V at ff_hot, room for the pair and the folding source} -200 -760 0 0 0.2 0.2 {}
+T {main pair in halves ABBA behind the followers, moderate inversion: more gm would cost the saturated-replica margin} -200 -760 0 0 0.2 0.2 {}
 N -40 -590 -40 -660 {}
 N -40 -660 40 -660 {}
 N 40 -660 120 -660 {}
@@ -197,12 +204,12 @@ N 40 -530 40 -470 {}
 N 0 -470 0 -200 {}
 N 0 -200 420 -200 {}
 N 420 -200 820 -200 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 1 {name=M1B1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 1 {name=M1B1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -560 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -560 0 1 {name=M1B2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -560 0 1 {name=M1B2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -560 0 0 {name=l61 sig_type=std_logic lab=VSS}
 N 820 -620 900 -620 {}
-N 900 -620 960 -620 {}
+N 900 -620 940 -620 {}
 N 820 -620 820 -560 {}
 N 900 -620 900 -560 {}
 N 780 -590 780 -700 {}
@@ -252,12 +259,12 @@ C {lab_pin.sym} 380 -390 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 -420 0 0 {name=l74 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 -420 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {nulling tail, one unit} 400 -384 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -80 0 0 {name=M1D1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -80 0 0 {name=M1D1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -110 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -50 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 -80 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -80 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M1D2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M1D2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -80 0 0 {name=l82 sig_type=std_logic lab=VSS}
@@ -273,14 +280,15 @@ C {lab_pin.sym} 220 -50 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -80 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -80 0 1 {name=l91 sig_type=std_logic lab=VSS}
 T {row-end dummies of the main and nulling pairs} -100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -760 0 0 {name=M3A l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -760 0 0 {name=M3A l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -790 0 1 {name=l92 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 80 -760 0 0 {name=l93 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 -760 0 1 {name=l94 sig_type=std_logic lab=VIN}
-T {folding source, 6 uA, 1 um long for low vdss} 140 -724 0 0 0.2 0.2 {}
+T {folding source, 5 uA, 1 um long for low vdss; 1 uA left for the output branch raises its resistance} 140 -724 0 0 0.2 0.2 {}
 N 120 -730 120 -660 {}
 N 120 -660 120 -590 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M4A l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M4A l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, wide for a low vdss, because O1 leaves it only 0.27 V at ff_hot} 140 -600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -560 0 0 {name=l95 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 120 -560 0 1 {name=l96 sig_type=std_logic lab=VIN}
 N 120 -530 120 -500 {}
@@ -305,13 +313,13 @@ N 60 -340 60 -280 {}
 N 60 -280 760 -280 {}
 N 760 -280 760 -340 {}
 N 760 -340 740 -340 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -760 0 1 {name=M3B l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -760 0 1 {name=M3B l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -790 0 0 {name=l101 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 740 -760 0 1 {name=l102 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 700 -760 0 0 {name=l103 sig_type=std_logic lab=VIN}
 N 700 -730 700 -700 {}
 N 700 -700 700 -590 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -560 0 1 {name=M4B l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -560 0 1 {name=M4B l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -560 0 1 {name=l104 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 700 -560 0 0 {name=l105 sig_type=std_logic lab=VIN}
 N 700 -530 700 -500 {}
@@ -406,12 +414,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5 l=1u w=3u ng=5 m=1 model=s
 C {lab_pin.sym} 2020 -530 0 1 {name=l133 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2020 -500 0 1 {name=l134 sig_type=std_logic lab=VIN}
 T {second stage, 5 uA; X2 sits 0.5 V below VIN at ff_hot} 2040 -464 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1940 -410 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {40 kohm, left-half-plane zero near the saturated-replica crossover} 1970 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1940 -410 0 0 {name=RZ w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 kohm, left-half-plane zero near the saturated-replica crossover} 1970 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 -380 0 0 {name=l135 sig_type=std_logic lab=XZ}
 N 1940 -380 1940 -350 {}
-C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-T {Miller cap, 0.94 pF; the thin-oxide pair has little gm, and more slows the trip past 2 us at ff_hot} 1970 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+T {Miller cap, 1.7 pF, sized against the moderate pair's gm for the saturated-replica margin} 1970 -330 0 0 0.2 0.2 {}
 N 1940 -290 1940 -260 {}
 N 1940 -260 2020 -260 {}
 N 2020 -470 2020 -260 {}
@@ -464,3 +472,21 @@ C {lab_pin.sym} 380 -480 0 1 {name=l155 sig_type=std_logic lab=TAILN}
 C {lab_pin.sym} 1860 -580 0 1 {name=l156 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2020 -260 0 1 {name=l157 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 2340 -270 0 0 {name=l158 sig_type=std_logic lab=FG}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -700 0 0 {name=MFA l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 -730 0 1 {name=l160 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -160 -700 0 1 {name=l161 sig_type=std_logic lab=VSS}
+T {level shift, four pair-sized fingers: the large gate holds GA against switch injection in the gap before PHI_AMP} -420 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -560 0 0 {name=MFAS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 -560 0 0 {name=l162 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -120 -530 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 -560 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 -620 0 0 {name=l165 sig_type=std_logic lab=GAS}
+T {follower sink, one unit} -300 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -700 0 1 {name=MFB l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 -730 0 0 {name=l166 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 960 -700 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -560 0 1 {name=MFBS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -560 0 1 {name=l168 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 940 -530 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 -560 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 -620 0 1 {name=l171 sig_type=std_logic lab=GBS}
