@@ -229,9 +229,9 @@ proc rails {channel y0 nets {pitch 0.6}} {
 }
 rails C0 0.4 {VSS NR PR VIN}
 rails C1 6.9 {IB TAIL TAILN VREF VBP VBPC VCN OUT2 VSS}
-rails C2 16.5 {NA NB FA FB SA SB O1 VSS}
-rails C3 27.9 {TAIL GB VSS}
-rails C4 37.4 {GA VSS FA FB VBP VCN}
+rails C2 16.5 {NA NB FA FB SA SB O1 VSS GAS GBS}
+rails C3 27.9 {TAIL GB VSS GBS VIN}
+rails C4 37.4 {GA VSS FA FB VBP VCN GAS}
 rails C5 51.0 {VIN FA FB PR VBPC}
 rails C6 60.2 {O1 SA VIN VREP VREF}
 rails C7 67.2 {X2 VREF SENSE OUT2 FG}
@@ -288,6 +288,13 @@ foreach name {M8A1 M8A2} { pin $name D C2 SA; pin $name S C2 SA }
 foreach name {M8B1 M8B2} { pin $name D C2 O1; pin $name S C2 SB }
 gates {M8A1 M8B1 M8A2 M8B2} GT VCN C1 [expr {$XL + 6 * 3.4 + 1.3}]
 
+# Follower sinks, one unit each, placed so that their pins clear the mirror's and the sinks' lines
+row {{MFAS sg13_lv_nmos 2 2} {MFBS sg13_lv_nmos 2 2}} [expr {$XL + 46.6}] 14.37 3.4
+pin MFAS D C2 GAS
+pin MFBS D C2 GBS
+foreach name {MFAS MFBS} { pin $name S C2 VSS }
+gates {MFAS MFBS} GT IB C1 [expr {[lindex $::pin(MFAS,GT) 0] + 0.5}]
+
 # Row 3: mirror ABABABAB
 set devices {}
 foreach i {1 2 3 4} {
@@ -307,7 +314,7 @@ gates $mirror GT SA C2 [expr {$XL + 0.6}]
 # Row 4: input pair, halves ABBA between dummies
 set devices {}
 foreach name {M1D1 M1A1 M1B1 M1B2 M1A2 M1D2} {
-    lappend devices [list $name sg13_lv_nmos 0.3 4 [expr {[string match M1B* $name] ? "B" : "T"}]]
+    lappend devices [list $name sg13_lv_nmos 2 4 [expr {[string match M1B* $name] ? "B" : "T"}]]
 }
 row $devices $XL 32.87 5.4
 foreach name {M1D1 M1D2} {
@@ -319,13 +326,28 @@ foreach name {M1D1 M1D2} {
 foreach name {M1A1 M1A2} { pin $name D C4 FA; pin $name S C3 TAIL }
 foreach name {M1B1 M1B2} { pin $name D C4 FB; pin $name S C3 TAIL }
 # Take each pair gate to its rail alone, because a track over the row would cross the other side's pins
-foreach name {M1A1 M1A2} { gates [list $name] GT GA C4 [lindex $::pin($name,GT) 0] }
-foreach name {M1B1 M1B2} { gates [list $name] GB GB C3 [lindex $::pin($name,GB) 0] }
+foreach name {M1A1 M1A2} { gates [list $name] GT GAS C4 [lindex $::pin($name,GT) 0] }
+foreach name {M1B1 M1B2} { gates [list $name] GB GBS C3 [lindex $::pin($name,GB) 0] }
+
+# Level-shift followers ABAB beside the pair, with the pair's finger
+set devices {}
+foreach i {1 2 3 4} {
+    lappend devices [list MFA$i sg13_lv_nmos 2 4 T] [list MFB$i sg13_lv_nmos 2 4 B]
+}
+row $devices [expr {$XL + 6 * 5.4}] 32.87 5.4
+foreach i {1 2 3 4} {
+    pin MFA$i D C3 VIN
+    pin MFB$i D C3 VIN
+    pin MFA$i S C4 GAS
+    pin MFB$i S C3 GBS
+    gates [list MFA$i] GT GA C4 [lindex $::pin(MFA$i,GT) 0]
+    gates [list MFB$i] GB GB C3 [lindex $::pin(MFB$i,GB) 0]
+}
 
 # Row 5: folding sources ABAB with their diode and the NMOS reference's source
 set devices {{MPB1 sg13_lv_pmos 8 1 B} {MPB2 sg13_lv_pmos 8 1 B} {MPN sg13_lv_pmos 8 1 B}}
 set folding {}
-foreach i {1 2 3 4 5 6} {
+foreach i {1 2 3 4 5} {
     lappend devices [list M3A$i sg13_lv_pmos 8 1 B] [list M3B$i sg13_lv_pmos 8 1 B]
     lappend folding M3A$i M3B$i
 }
@@ -333,7 +355,7 @@ row $devices [expr {$XL + 1.5}] 45.87 3.3
 foreach name {MPB1 MPB2} { pin $name D C4 VBP; pin $name S C5 VIN }
 pin MPN D C4 VCN
 pin MPN S C5 VIN
-foreach i {1 2 3 4 5 6} {
+foreach i {1 2 3 4 5} {
     pin M3A$i D C4 FA
     pin M3B$i D C4 FB
     pin M3A$i S C5 VIN
@@ -342,14 +364,27 @@ foreach i {1 2 3 4 5 6} {
 gates [concat {MPB1 MPB2 MPN} $folding] GB VBP C4 [lindex $::pin(MPB1,GB) 0]
 
 # Row 6: cascodes ABAB and their reference
-set devices {{MPC1 sg13_lv_pmos 4 2 B} {MPC2 sg13_lv_pmos 4 2 B} {gap}
-    {M4A1 sg13_lv_pmos 4 2 B} {M4B1 sg13_lv_pmos 4 2 B} {M4A2 sg13_lv_pmos 4 2 B}
-    {M4B2 sg13_lv_pmos 4 2 B}}
+set devices {}
+set cascodes {}
+foreach i {1 2 3 4 5 6} {
+    lappend devices [list MPC$i sg13_lv_pmos 4 2 B]
+    lappend cascodes MPC$i
+}
+lappend devices gap
+foreach i {1 2 3 4 5 6} {
+    lappend devices [list M4A$i sg13_lv_pmos 4 2 B] [list M4B$i sg13_lv_pmos 4 2 B]
+    lappend cascodes M4A$i M4B$i
+}
 row $devices $XL 56.87 3.6
-foreach name {MPC1 MPC2} { pin $name D C5 VBPC; pin $name S C5 PR }
-foreach name {M4A1 M4A2} { pin $name S C5 FA; pin $name D C6 SA }
-foreach name {M4B1 M4B2} { pin $name S C5 FB; pin $name D C6 O1 }
-gates {MPC1 MPC2 M4A1 M4B1 M4A2 M4B2} GB VBPC C5 [expr {$XL + 2 * 3.6 + 1.7}]
+foreach i {1 2 3 4 5 6} {
+    pin MPC$i D C5 VBPC
+    pin MPC$i S C5 PR
+    pin M4A$i S C5 FA
+    pin M4A$i D C6 SA
+    pin M4B$i S C5 FB
+    pin M4B$i D C6 O1
+}
+gates $cascodes GB VBPC C5 [expr {$XL + 6 * 3.6 + 1.7}]
 
 # Row 7: second stage with its dummy, and the follower
 set devices {{M5D sg13_lv_pmos 0.6 1 B}}
@@ -366,7 +401,7 @@ foreach name {MPF1 MPF2} { pin $name D C7 SENSE; pin $name S C6 VREP }
 gates {MPF1 MPF2} GT FG C7 [expr {[lindex $::pin(MPF2,S) 0] + 0.6}]
 
 # Wells and ties of the core
-rect nwell [expr {$XL - 0.8}] 41.3 [expr {$XL + 1.5 + 15 * 3.3 + 0.5}] 66.6
+rect nwell [expr {$XL - 0.8}] 41.3 [expr {$XL + 19 * 3.6 + 0.9}] 66.6
 foreach channel {C0 C1 C2 C3 C4} {
     set x1 [expr {$XL - 0.6}]
     set x2 [expr {$XL + 22 * 3.4}]
@@ -376,7 +411,7 @@ foreach channel {C0 C1 C2 C3 C4} {
 }
 foreach channel {C5 C6} {
     set x1 [expr {$XL - 0.3}]
-    set x2 [expr {$XL + 15 * 3.3 - 0.5}]
+    set x2 [expr {$XL + 19 * 3.6 - 0.3}]
     tie n $x1 $x2 $::rail($channel,VIN)
     touch $channel VIN $x1
     touch $channel VIN $x2
@@ -428,7 +463,7 @@ proc rterm {x y channel net} {
 }
 
 set XR 92.0
-lassign [resistor RN 12 37.5 $XR 3.2 1.5] x1 y1 x2 y2
+lassign [resistor RN 12 30 $XR 3.2 1.5] x1 y1 x2 y2
 rterm $x1 $y1 C0 NR
 rterm $x2 $y2 C0 VSS
 lassign [resistor RP 10 40 [expr {$XR + 19.5}] 3.2 1.5] x1 y1 x2 y2
@@ -517,19 +552,24 @@ mim CAZA 26 26 $XR $YC NA VSS -4.0
 mim CAZB 26 26 [expr {$XR + 29.2}] $YC NB VSS 4.0
 mim CH2 18 18 [expr {$XR + 58.4}] $YC X2 VIN 4.0
 mim CHOLD 26 26 [expr {$XR + 79.6}] $YC FG VIN 4.0
-mim CC 25 25 [expr {$XR + 108.8}] $YC XZ OUT2 4.0
+# The Miller capacitor is two plates, because the kit's MIM stops at 30 um a side
+mim CCA 24 24 [expr {$XR + 108.8}] $YC XZ OUT2 4.0
+mim CCB 24 24 [expr {$XR + 137.6}] $YC XZ OUT2 4.0
 
 # Nulling resistor beside the Miller capacitor, both ends up to the channel
-lassign [resistor RZ 2 40 [expr {$XR + 142.0}] 33.0 1.5 1] x1 y1 x2 y2
+lassign [resistor RZ 4 25 [expr {$XR + 168.0}] 33.0 1.5 1] x1 y1 x2 y2
 rterm $x1 $y1 C8 X2
 rterm $x2 $y2 C8 XZ
 
 # Trunks
 foreach {net channels} {
-    VSS {C0 C1 C2 C3 C4 C8} VIN {C0 C5 C6 C8} TAIL {C1 C3} OUT2 {C1 C7 C8} VREF {C1 C6 C7 C8}
+    VSS {C0 C1 C2 C3 C4 C8} VIN {C0 C3 C5 C6 C8} TAIL {C1 C3} OUT2 {C1 C7 C8} VREF {C1 C6 C7 C8}
     VBP {C1 C4} VBPC {C1 C5} VCN {C1 C4} FA {C2 C4 C5} FB {C2 C4 C5} SA {C2 C6}
     O1 {C2 C6 C8} GA {C4 C8} GB {C3 C8} NA {C2 C8} NB {C2 C8} X2 {C7 C8} FG {C7 C8} PR {C0 C5}
 } { trunk $net $tx($net) $channels }
+# The shifted gates stay on the right, clear of the left margin
+trunk GAS 88.2 {C2 C4}
+trunk GBS 88.8 {C2 C3}
 
 # Ports at the left end of their rails; IB, VREP and SENSE rails reach the edge
 foreach {channel net} {C1 IB C6 VREP C7 SENSE C8 VREP_SENSE C8 VCORE C9 PHI_AZ C9 PHI_AMP} {
@@ -549,7 +589,7 @@ foreach {channel net} {C0 VSS C0 VIN C1 IB C6 VREP C7 SENSE C8 VREP_SENSE C8 VCO
     name_rail $channel $net [expr {$net eq "VSS" || $net eq "VIN" ? 11.6 : 0.5}] 1
 }
 foreach {channel net} {C1 TAIL C1 TAILN C1 VBP C1 VBPC C1 VCN C0 NR C0 PR C2 FA C2 FB
-                       C2 O1 C2 SA C2 SB C2 NA C2 NB C4 GA C3 GB C7 OUT2 C7 VREF C7 X2 C7 FG
+                       C2 O1 C2 SA C2 SB C2 NA C2 NB C4 GA C3 GB C4 GAS C3 GBS C7 OUT2 C7 VREF C7 X2 C7 FG
                        C8 XZ C9 az C9 azb C9 amp C9 ampb} {
     name_rail $channel $net 11.6
 }

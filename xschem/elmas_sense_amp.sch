@@ -418,8 +418,11 @@ C {sg13g2_pr/rppd.sym} 1940 -410 0 0 {name=RZ w=0.5u l=100u model=rppd body=VSS 
 T {50 kohm, left-half-plane zero near the saturated-replica crossover} 1970 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 -380 0 0 {name=l135 sig_type=std_logic lab=XZ}
 N 1940 -380 1940 -350 {}
-C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CC model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
-T {Miller cap, 1.7 pF, sized against the moderate pair's gm for the saturated-replica margin} 1970 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 -320 0 0 {name=CCA model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 -320 0 0 {name=CCB model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+N 1880 -350 1940 -350 {}
+N 1880 -290 1940 -290 {}
+T {Miller cap, 1.7 pF in two plates (the MIM stops at 30 um), sized against the moderate pair's gm for the saturated-replica margin} 1970 -330 0 0 0.2 0.2 {}
 N 1940 -290 1940 -260 {}
 N 1940 -260 2020 -260 {}
 N 2020 -470 2020 -260 {}
