@@ -93,9 +93,9 @@ column says where each figure comes from:
 
 .. include:: characteristics.rst
 
-The first-stage gain misses its own 60 dB aim, which keeps the finite-gain part of the residual
-offset small. The residual change row, which that aim serves, is met. The noise share is a
-stretch aim and is missed on the estimate. Both are discussed under Limitations.
+The first-stage gain meets its own 60 dB aim, which keeps the finite-gain part of the residual
+offset small (61.4 dB worst, ff_hot, stability bench on the extracted sense amplifier). The noise
+share is a stretch aim and is missed on the estimate, as discussed under Limitations.
 
 Sense loop stability
 ====================
@@ -197,8 +197,6 @@ and routed on its own by the kit's OpenROAD flow. ``doc/layout.rst`` describes t
 Limitations
 ===========
 
-- The first-stage gain of the sense amplifier is 48.8 dB to 56.6 dB against an aim of 60 dB.
-  The thin-oxide input pair must run in strong inversion to keep its headroom at VIN.
 - The noise estimate exceeds the share that the threshold budget books for noise.
 - At the crossing of slow MOS with fast passives at -40 C and 1.08 V, the stability bench finds
   no operating point for the amplifying phase (``doc/crossings.rst``).

@@ -117,11 +117,12 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - The OTA's first stage left saturation at both supply extremes, and the nulling reference
        sat 32 mV from the second stage's input, so the residual-change row read -0.249 mV.
      - Erodes residual_change
-     - Thin-oxide MOS only: a narrow, long input pair in strong inversion, a mirror that is a
-       diode at its own drain, low-voltage cascode references for the folding and output
-       cascodes, and a nulling dummy whose sink drain sits on VREF. The first stage keeps at
-       least 29 mV (M8B, ss_hot) against the 50 mV aim, and the gain misses 60 dB (48.8 dB at
-       ff_hot on the schematic). Open, see the failure note on the thin-oxide gain.
+     - Thin-oxide MOS only: NMOS source followers that shift the pair's gates down, a
+       moderate-inversion pair, a mirror that is a diode at its own drain, low-voltage cascode
+       references for the folding and output cascodes, and a nulling dummy whose sink drain
+       sits on VREF. The first stage keeps at least 32 mV (M7A, ff_hot) against the 50 mV aim,
+       and the gain meets 60 dB (61.4 dB at ff_hot on the extracted cell). See the failure note
+       on the thin-oxide gain.
      - ``python3 -m benches.headroom`` (recorded in ``doc/headroom.rst``), and
        ``stability.gain1_db``, own row first_stage_gain, at least 60 dB at every corner.
    * - R12

@@ -96,10 +96,12 @@ driver simulated from their schematics, which signoff holds open (the reasons st
 | Drop of the drawn switch at 20 mA, wire resistance extracted | at most 50 mV | 13.6 mV | ss_hot |
 | Kelvin error at 40 mA (own row) | at most 0.1 mV | 0.0046 mV | ff_cold |
 
-The first-stage gain is short of its own 60 dB row at every corner (48.8 dB to 56.6 dB), because
-the thin-oxide input pair must run in strong inversion to keep its headroom at VIN. Three attempts
-are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row still holds, with
--0.172 mV at ss_hot against the aim of 0.125 mV.
+The first-stage gain row reads 48.8 dB in that run. The sense amplifier has since been given source
+followers ahead of a moderate-inversion pair and a higher-resistance output branch, and
+`signoff sim` of the stability bench on the extracted cell gives 61.4 dB at ff_hot, 61.9 dB at
+ss_hot and 66.1 dB to 67.5 dB at the other corners. The whole CI was not run again on that
+change. Four attempts are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row
+holds in that run, with -0.172 mV at ss_hot.
 
 The threshold budget of the design books the noise at 1% of the threshold at 3 sigma. The .noise
 estimate gives 0.76% to 1.6% rms of the switch drop at 40 mA, of which about 30 uV is flicker
