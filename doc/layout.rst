@@ -13,8 +13,8 @@ with ``elmas.rules``, and ``make pictures`` draws the two pictures below (``layo
      - Size
      - Area (signoff figure)
    * - elmas_sense_amp
-     - 236.1 um by 95.9 um
-     - 22,644 um\ :sup:`2`
+     - 265.1 um by 95.9 um
+     - 25,426 um\ :sup:`2`
    * - elmas_switch
      - 91.4 um by 147 um
      - 13,436 um\ :sup:`2`
@@ -26,10 +26,11 @@ Sense amplifier
 
 The transistors stand in rows on the left, one finger a device, with their pins taken on Metal4
 to Metal3 rails in the channels between the rows. The input pair and the nulling pair are split
-into halves and drawn ABBA with a dummy at each row end, and the folding sources, cascodes and
-mirror are interdigitated. Every NMOS channel has a substrate tie strip. The two C_az halves sit
+into halves and drawn ABBA with a dummy at each row end, and the level-shift followers stand
+beside the input pair with the pair's finger. The folding sources, cascodes and mirror are
+interdigitated. Every NMOS channel has a substrate tie strip. The two C_az halves sit
 side by side, mirror-symmetric, followed by the stage-2 hold capacitor, C_hold and the Miller
-capacitor, each with its hold node on the top plate. The clock rails run on Metal3 along the top
+capacitor (two plates in parallel), each with its hold node on the top plate. The clock rails run on Metal3 along the top
 edge and cross none of NA, NB, X2 or FG.
 
 Switch
