@@ -185,7 +185,7 @@ their schematics in LVS.
 =============== =================== ===============
 Cell            Size                Area
 =============== =================== ===============
-elmas_sense_amp 236.1 um by 95.9 um 22,644 um\ :sup:`2`
+elmas_sense_amp 265.1 um by 95.9 um 25,426 um\ :sup:`2`
 elmas_switch    91.4 um by 147 um   13,436 um\ :sup:`2`
 =============== =================== ===============
 
