@@ -102,14 +102,14 @@ Sense loop stability
 
 The sense loop is broken at the follower gate and its loop gain is taken from one voltage and one
 current injection. The phase margins at 1 mA and 35 mA of load are in the table above. The plot
-shows the loop at tt, from ``signoff sim signoff/elmas.toml stability --corner tt`` on commit
-da55c58 (sense amplifier and switch extracted), drawn by ``python3 -m benches.plots`` from the
+shows the loop at tt, from ``make plots`` on commit 44511a9, which runs ``signoff sim
+signoff/elmas.toml stability --corner tt`` (sense amplifier and switch extracted) and draws the
 loop data that the bench keeps in its run folder.
 
 .. image:: loop_gain.png
 
-In that run the loop crosses over at 28.5 kHz with 90.2 deg of margin at 1 mA, and at 0.238 MHz
-with 86.1 deg at 35 mA, where the follower's transconductance is higher. The nulling loop, which closes only while the amplifier zeroes, and
+In that run the loop crosses over at 31.4 kHz with 90.0 deg of margin at 1 mA, and at 0.271 MHz
+with 88.0 deg at 35 mA, where the follower's transconductance is higher. The nulling loop, which closes only while the amplifier zeroes, and
 the loop with the replica saturated during RAMP have their own rows.
 
 Trip response and restart
@@ -200,6 +200,9 @@ Limitations
 ===========
 
 - The noise estimate exceeds the share that the threshold budget books for noise.
-- At the crossing of slow MOS with fast passives at -40 C and 1.08 V, the stability bench finds
-  no operating point for the amplifying phase (``doc/crossings.rst``).
+- The quiescent current with the logic's share misses the 40 uA stretch aim.
+- ``make crossings`` was last run before the sense amplifier got its level-shift followers, so
+  ``doc/crossings.rst`` holds the earlier first stage's figures.
+- At the crossing of slow MOS with fast passives at -40 C and 1.08 V, the stability bench found
+  no operating point for the amplifying phase with the earlier first stage (``doc/crossings.rst``).
 - A retry limit with a latched fault flag is not built.
