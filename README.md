@@ -181,65 +181,19 @@ the file format and the error messages.
 python3 -m elmas.trim readings.csv --out codes.csv
 ```
 
-## Ports
+## Datasheet
 
-| Port | Direction | Description |
-|---|---|---|
-| VIN | supply | Input supply, 1.08 V to 1.32 V |
-| VSS | ground | Ground |
-| VCORE | output | Switched core supply |
-| IREF | input | Reference current, 10 uA into the pin; its voltage is the ladder top |
-| CLK | input | 10 MHz clock |
-| RST_N | input | Active-low reset |
-| TRIM[3:0] | input | Threshold code. The nominal rising trip point runs from 31.6 mA (0) to 48.5 mA (15) in steps of 1.13 mA, 40.6 mA at code 8 |
-| VSENSE | output | Sense node, read once during trim |
-| TRIP | output | High while the switch is held off after a trip |
-
-## Trim
-
-Each die is trimmed once on the tester, at 27 C and 1.2 V. The reading is a ratio of two pin
-voltages, so the rppd sheet resistance cancels, and the switch current is measured so that the
-core's own current does not move the code.
-
-1. Power the die at 1.2 V with the 10 MHz clock and 10 uA into IREF, and set TRIM to 15.
-2. Release RST_N and wait at least 140 clocks (14 us), so that the guard has passed ZERO and
-   RAMP and is in ON. The guard needs 135 clocks to reach ON.
-3. Force the load so that the switch carries 40 mA in all, the core's own current included. Take
-   the switch current I_sw as the VIN current less the guard's quiescent current.
-4. Average V(VSENSE) and V(IREF) over one 64-clock frame (6.4 us) with a meter of at least
-   10 Mohm, and note whether TRIP rose.
-5. Compute the code as round(43 × V(VSENSE) × (40 mA / I_sw) / (1.016 × V(IREF)) − 28) and write
-   it to TRIM.
-
-The factor 1.016 removes the comparator's nominal rising hysteresis. The die fails the trim if
-TRIP rose during the reading (its untrimmed threshold is more than 16% low), if a pin reads as open
-or shorted, or if the code falls outside 0 to 15. `elmas/trim.py` holds the arithmetic and these
-checks. The table gives each code's tap value, 10 mA × (28 + code) / 9, and its nominal rising
-trip point, 1.6% above it.
-
-| Code | Tap value (mA) | Nominal rising trip point (mA) |
-|---|---|---|
-| 0 | 31.11 | 31.61 |
-| 1 | 32.22 | 32.74 |
-| 2 | 33.33 | 33.87 |
-| 3 | 34.44 | 35.00 |
-| 4 | 35.56 | 36.12 |
-| 5 | 36.67 | 37.25 |
-| 6 | 37.78 | 38.38 |
-| 7 | 38.89 | 39.51 |
-| 8 | 40.00 | 40.64 |
-| 9 | 41.11 | 41.77 |
-| 10 | 42.22 | 42.90 |
-| 11 | 43.33 | 44.03 |
-| 12 | 44.44 | 45.16 |
-| 13 | 45.56 | 46.28 |
-| 14 | 46.67 | 47.41 |
-| 15 | 47.78 | 48.54 |
+`doc/datasheet.rst` is the integrator's guide: pins, operating conditions, the electrical
+characteristics over the corners (`doc/characteristics.rst`, written by `make characteristics`
+from a whole sign-off run), the loop gain, the trip and restart, the threshold against code, the
+sequencer, the trim procedure (`doc/trim.rst`) and the layout. `make plots` redraws the loop gain
+plot, and `make records` runs the real-number model at ten corners of slow and fast process over
+temperature into `doc/model_records.rst` and its two plots, outside CI.
 
 ## Layout
 
 Both drawn cells are described in `doc/layout.rst`, with their pictures and the hand estimate of
-the Kelvin error. The sense amplifier measures 236.1 um by 95.9 um and the switch 91.4 um by
+the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switch 91.4 um by
 147 um.
 
 ![Switch layout](doc/elmas_switch_layout.png)
@@ -252,11 +206,13 @@ the Kelvin error. The sense amplifier measures 236.1 um by 95.9 um and the switc
 | `layout/` | Magic scripts of the drawn cells, the switch's hierarchical extraction and the picture script |
 | `spice/elmas_core.spice`, `spice/elmas.spice` | Analog core, and the guard with the sequencer through d_cosim |
 | `rtl/elmas_sequencer.sv` | Sequencer: zeroing frame, states, synchroniser, hold-off and retry |
+| `rtl/elmas_sense_model.sv` | Real-number model of the sense path and trip |
 | `flow/` | OpenROAD flow script of the sequencer, its settings, constraints, activity bench and reports |
 | `benches/` | ngspice benches, command benches and post scripts; `benches/lib/` holds the bench supply, load, SCR and drivers |
 | `elmas/` | Trim arithmetic, waveform and threshold measurements, row merge, Kelvin reading, rule script |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `crossings/` | Configuration of the crossings of the specification's ranges, run by `make crossings` |
+| `records/` | Configuration of the model records, run by `make records` |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
 | `doc/` | Design review table, headroom record, layouts, sequencer flow, crossings and notes on design failures |
 
