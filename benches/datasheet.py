@@ -86,11 +86,16 @@ def characteristics(found, rows):
     """Least, typical and greatest figure of each row, with its limit and unit."""
     table = []
     for name, label, source in ROWS:
+        row = rows[name]
         if name not in found:
+            # signoff leaves out a stretch row that was not measured at every corner
+            if row.get("stretch"):
+                table.append([label, "", "", "", row.get("unit", ""), limit_text(row),
+                              "%s, not measured in this run" % source])
+                continue
             raise DatasheetError("the run has no figure for %s" % name)
         values = [value for _, value in found[name]]
         typical = [value for corner, value in found[name] if corner == TYPICAL]
-        row = rows[name]
         table.append([label, "%.4g" % min(values),
                       " / ".join("%.4g" % value for value in typical) if typical else "",
                       "%.4g" % max(values), row.get("unit", ""), limit_text(row),

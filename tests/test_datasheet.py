@@ -49,3 +49,10 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no values file"):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_unmeasured_stretch_row_is_written_as_such(tmp_path):
+    lines = ["%s,tt,2,u,schematic" % name for name, _, _ in datasheet.ROWS if name != "noise_share"]
+    table = datasheet.characteristics(datasheet.read_values(values_file(tmp_path, lines)),
+                                      datasheet.limits())
+    assert table[-1][-1] == "estimate, not measured in this run"

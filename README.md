@@ -40,6 +40,15 @@ netlists. The gate driver, reference, comparator and bias are simulated from the
 
 ## Results
 
+The whole CI run of commit 44511a9 (`.ci/run` on a clean clone, 29 minutes, 11,933
+CPU-seconds) ended with SIGNOFF PASS on `signoff/elmas.toml`, every row met at every corner, and
+SIGNOFF OPEN on the two drawn cells' own configurations, held open only by their 'tool:' rows.
+The datasheet's characteristics table (`doc/characteristics.rst`) gives the least, typical and
+greatest figure of every row from that run. In it the noise stretch row was not measured, because
+the noise bench's operating point at ss_cold needed ngspice's transient fallback. The tables
+below are from the earlier run of commit e32451f, before the sense amplifier got its level-shift
+followers, and are kept for comparison.
+
 The figures below come from one run of `.ci/run` on a clean clone (2026-12-24, commit e32451f),
 in which `signoff run signoff/elmas.toml` judged the rows at the five corners tt, ss_cold (ss,
 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot (ff, 1.32 V,
