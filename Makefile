@@ -84,7 +84,7 @@ test: setup all
 # Run the guard through a trip, hold-off and restart at tt, and tell what happened
 DEMO_RUN := $(BUILD)/signoff/elmas.sim.guard/spec/guard/tt
 demo: setup all
-	@echo "simulating 70 us of the whole guard at tt with the sequencer in Icarus (about 4 minutes)"
+	@echo "simulating 70 us of the whole guard at tt with the sequencer in Icarus (about 3 minutes)"
 	signoff sim signoff/elmas.toml guard --corner tt
 	@echo "reading the waveforms and drawing $(DEMO_RUN)/guard.png"
 	python3 -m elmas.demo $(DEMO_RUN)/guard.dat $(DEMO_RUN)/guard.png

@@ -36,6 +36,11 @@ ROWS = [
     ("noise_share", "Noise, rms share of the switch drop at 40 mA", "estimate"),
 ]
 
+# IREF row, derived from the trimmed threshold, which follows IREF one to one
+IREF_ROW = "threshold_trimmed"
+IREF_LABEL = "IREF in use against IREF at trim, within the threshold limit"
+
+
 class DatasheetError(RuntimeError):
     """The run's figures can't be read."""
 
@@ -103,6 +108,27 @@ def characteristics(found, rows):
     return table
 
 
+def iref_allowance(found, rows):
+    """How far IREF may move from its value at trim before the trimmed threshold leaves its limit.
+
+    The threshold scales with IREF, so the lowest threshold sets the allowance downwards and the
+    highest sets it upwards.
+    """
+    values = [value for _, value in found.get(IREF_ROW, [])]
+    if not values:
+        raise DatasheetError("the run has no figure for %s" % IREF_ROW)
+    row = rows[IREF_ROW]
+    if row.get("min") is None or row.get("max") is None:
+        raise DatasheetError("row %s needs both limits for the IREF allowance" % IREF_ROW)
+    if min(values) <= 0:
+        raise DatasheetError("%s reads %g, not a threshold" % (IREF_ROW, min(values)))
+    low = 100 * (row["min"] / min(values) - 1)
+    high = 100 * (row["max"] / max(values) - 1)
+    if low >= 0 or high <= 0:
+        raise DatasheetError("the trimmed threshold is outside its limit, so IREF has no allowance")
+    return [IREF_LABEL, "%.3g" % low, "", "%.3g" % high, "%", "", "from the row above"]
+
+
 def write(table, run):
     header = ["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *table)]
@@ -118,7 +144,10 @@ def main(argv):
         print("usage: python3 -m benches.datasheet VALUES_CSV RUN_NAME", file=sys.stderr)
         return 2
     try:
-        table = characteristics(read_values(argv[1]), limits())
+        found = read_values(argv[1])
+        rows = limits()
+        table = characteristics(found, rows)
+        table.insert(1, iref_allowance(found, rows))
     except DatasheetError as error:
         print("datasheet table failed: %s" % error, file=sys.stderr)
         return 1

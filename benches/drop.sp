@@ -29,6 +29,8 @@ xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 
 .option method=gear reltol=1e-4
 .control
+* one thread, because a second one costs more CPU time than it saves
+set num_threads=1
 save v(VIN) v(VCORE) i(v.xsupply.vmeter)
 tran 10n 3u 0 50n
 let drop = v(VIN) - v(VCORE)

@@ -26,20 +26,27 @@ xcode2 CODE2 VIN 0 ONE bench_logic
 xcode1 CODE1 VIN 0 ONE bench_logic
 xcode0 CODE0 VIN 0 ONE bench_logic
 vaz AZ 0 pwl(0 1 3.2u 1 3.201u 0 9.2u 0 9.201u 1 9.6u 1 9.601u 0)
-vamp AMP 0 pwl(0 0 3.3u 0 3.301u 1 9.1u 1 9.101u 0 9.7u 0 9.701u 1)
+* The points after the last PHI_AMP rise add nothing to the waveform. They are breakpoints,
+* so the step starts small again across the follower-gate kick, which fg_step reads.
+vamp AMP 0 pwl(0 0 3.3u 0 3.301u 1 9.1u 1 9.101u 0 9.7u 0 9.701u 1
++ 9.71u 1 9.72u 1 9.73u 1 9.74u 1 9.75u 1 9.77u 1 9.8u 1)
 xphiaz PHI_AZ VIN 0 AZ bench_logic
 xphiamp PHI_AMP VIN 0 AMP bench_logic
 
 xcore VIN 0 VCORE IREF VSENSE SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP
 + CODE3 CODE2 CODE1 CODE0 TRIP_RAW elmas_core
 
-.option method=gear reltol=1e-4
+* This line comes after the global options, so its reltol of 5e-4 is the one in use. With 1e-3,
+* one run in 150 stalled at the comparator edge during start-up (ff_cold, sample 22).
+.option method=gear reltol=5e-4
 .control
+* one thread, because a second one costs more CPU time than it saves
+set num_threads=1
 save v(VCORE) v(xcore.VREP) v(xcore.xsense.FG) v(VSENSE) v(VIN) v(TEMPER) v(xsupply.LEVEL)
 
 * residual at the corner, one frame after zeroing
 * Each run starts from zero, because the operating point fails for some mismatch samples at ff_cold.
-tran 10n 15.5u 0 10n uic
+tran 10n 15.5u 0 30n uic
 let error = v(xcore.VREP) - v(VCORE)
 meas tran corner_residual avg error from=11.7u to=15.4u
 meas tran fg_before find v(xcore.xsense.FG) at=9.69u
@@ -65,11 +72,11 @@ if abs(corner_temp - 27) lt 1e-6 and abs(corner_level - 1.2) lt 1e-6
   let trim_residual = corner_residual
   echo "trim_residual = $&trim_residual"
 else
-  * reset sets the corner's temperature again, so temp and the supply level follow it
-  reset
+  * No reset here. The new temperature takes effect at the next tran, the mismatch stays, and a
+  * reset would parse the whole netlist again for about 1.3 s.
   option temp=27
   alter v.xsupply.vlevel dc=1.2
-  tran 10n 15.5u 0 10n uic
+  tran 10n 15.5u 0 30n uic
   let error = v(xcore.VREP) - v(VCORE)
   meas tran trim_residual avg error from=11.7u to=15.4u
 end

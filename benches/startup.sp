@@ -81,13 +81,14 @@ foreach ramp_s 1u 100u
   let ib_core_resistor_ua = 1e6 * @n.xbias.xmn2.nsg13_lv_nmos[ids]
 
   * after the ramp, and after each dip comes back
+  let window_us = 40
   let starts = vector(3)
   let starts[0] = ramp_end
   let starts[1] = ramp_end + 52u
   let starts[2] = ramp_end + 104u
   foreach event 0 1 2
     let start = starts[$event]
-    let window = (time gt start) and (time le start + 40u)
+    let window = (time gt start) and (time le start + 1e-6 * window_us)
     let last_sample = window and (time ge vecmax(window * time))
     let outside_last = 0
     let unsettled = 0
@@ -99,12 +100,16 @@ foreach ramp_s 1u 100u
       let end_value = mean($branch * last_sample) * length(time)
       echo "$branch = $&end_value"
     end
+
+    * An event that never settles prints the whole window, so that the row fails on it. A missing
+    * figure would leave the row to the events that did settle.
     if unsettled
-      echo "a branch is still outside its nominal +-5% 40 us after event $event of the $ramp_s ramp"
+      echo "a branch is still outside its nominal +-5% $&window_us us after event $event of the $ramp_s ramp"
+      let settle_us = window_us
     else
       let settle_us = 1e-3 * floor(1e9 * max(0, outside_last - start) + 0.5)
-      echo "settle_us = $&settle_us"
     end
+    echo "settle_us = $&settle_us"
   end
 
   * how far each dip pulls the gate driver's bias down

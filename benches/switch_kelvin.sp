@@ -29,6 +29,8 @@ xdcmp IB_CMP IB_CMP 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 * KLU, because the operating point of the switch's resistance network fails at ss_cold with Sparse
 .option method=gear reltol=1e-4 klu
 .control
+* one thread, because a second one costs more CPU time than it saves
+set num_threads=1
 tran 10n 3u 2.8u 50n
 let drop = v(VIN) - v(VCORE)
 meas tran drop_v avg drop from=2.8u to=3u

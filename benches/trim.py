@@ -20,8 +20,15 @@ CLOCK = 100e-9
 FRAME = 64 * CLOCK
 EDGE = 1e-9
 FIRST_FRAME = 2.7e-6
-# A 20 ns step stalled one ss_hot sample at the comparator edge in the fine ramp
-MAX_STEP = 10e-9
+# Step cap and tolerance of this bench
+# reltol of 1e-3 and a 20 ns cap take about half the CPU time of 1e-4 and 10 ns, and move a
+# threshold by at most 0.003 mA. With the 20 ns cap about one sample in thirty stalls on the
+# package node when the comparator switches, so a stalled sample is run again from the start
+# with the 10 ns cap, which ran those samples through.
+MAX_STEP = 20e-9
+FALLBACK_STEP = 10e-9
+RELTOL = 1e-3
+STALL = "timestep too small"
 
 # Trim run at 27 C and 1.2 V, read at the end of the second amplifying phase
 TRIM_TEMP = 27.0
@@ -29,6 +36,10 @@ TRIM_VDD = 1.2
 TRIM_STOP = 15.45e-6
 READ_FROM = 9.1e-6
 READ_WINDOW = (13.4e-6, 15.4e-6)
+
+# Analog blocks' share of the quiescent current (quiescent bench, tt)
+# The bench drives the phases itself, so its VIN current holds no logic current.
+ANALOG_QUIESCENT = 37.3e-6
 
 # Tester's meter on VSENSE and IREF during the reading, open afterwards
 METER_OHMS = 10e6
@@ -203,10 +214,12 @@ def deck(header, cells, run_end):
 
 
 class Bench:
-    def __init__(self, session, vdd, run_end):
+    def __init__(self, session, vdd, run_end, max_step):
         self.session = session
         self.vdd = vdd
         self.run_end = run_end
+        self.max_step = max_step
+        self.session.command("option reltol=%g" % RELTOL)
         self.session.command("stop when v(watch) > %g" % (vdd / 2))
 
     def set_code(self, code):
@@ -242,7 +255,7 @@ class Bench:
 
         # Start from zero, because the operating point fails for some mismatch samples at ff_cold
         stop = TRIM_STOP + (len(windows) - 1) * FRAME
-        self.session.run("tran 10n %g 0 %g uic" % (stop, MAX_STEP))
+        self.session.run("tran %g %g 0 %g uic" % (self.max_step, stop, self.max_step))
         wave = self.waveforms()
         self.set_meters(OPEN_OHMS)
         self.session.command("alter vbackground dc=0")
@@ -265,7 +278,7 @@ class Bench:
         self.session.command("alter varm dc=%.9g" % arm)
         self.session.command("alter vhalt dc=%.9g" % limit)
         if first:
-            self.session.run("tran 10n %g 0 %g uic" % (self.run_end, MAX_STEP))
+            self.session.run("tran %g %g 0 %g uic" % (self.max_step, self.run_end, self.max_step))
         else:
             self.session.run("resume")
         wave = self.waveforms()
@@ -358,7 +371,7 @@ class Bench:
 
 def trimmed_code(reading):
     """Code from one reading, with the switch current taken from the VIN current."""
-    switch_amps = trim.switch_current(reading["vin_current"])
+    switch_amps = trim.switch_current(reading["vin_current"], quiescent=ANALOG_QUIESCENT)
     print("V(VSENSE) %.5f V, V(IREF) %.5f V, switch current %.4f mA, TRIP_RAW %s"
           % (reading["v_sense"], reading["v_iref"], switch_amps * 1e3,
              "rose" if reading["tripped"] else "stayed low"))
@@ -368,11 +381,67 @@ def trimmed_code(reading):
     return code, exact
 
 
+def measure(session, text, env, run_end, background, trimmed_only, max_step):
+    """Trim reading and threshold search of one sample; returns its figures as (name, text)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    session.load(text)
+    session.command("save %s %s" % (" ".join(SAVED), SUPPLY_CURRENT))
+    bench = Bench(session, vdd, run_end, max_step)
+    figures = []
+
+    # Trim at 27 C and 1.2 V through 10 Mohm meters
+    print("trim reading at %g C and %g V, code %d, %.0f mA forced, %.0f Mohm meters, %g ns step cap"
+          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3, METER_OHMS / 1e6,
+             max_step * 1e9))
+    readings = bench.trim_readings(background)
+    code, exact = trimmed_code(readings[0])
+    figures.append(("trim_code", "%d" % code))
+
+    # Same trim with the core's own current on top of the forced load
+    if background:
+        print("trim reading with %.0f mA of background core current"
+              % (BACKGROUND_CURRENT * 1e3))
+        background_code, background_exact = trimmed_code(readings[1])
+        figures.append(("background_code", "%d" % background_code))
+        figures.append(("background_shift_pct", "%.4f"
+                        % (100 * (background_exact - exact) / (trim.TAP_BASE_UNITS + exact))))
+
+    # Threshold at the corner, trimmed, at the default code and at the background trim's code
+    print("threshold search at %g C and %g V" % (temp, vdd))
+    others = [] if trimmed_only else [UNTRIMMED_CODE] + ([background_code] if background else [])
+    found = bench.thresholds(temp, code, others)
+    figures.append(("threshold_ma", "%.4f" % (found[code] * 1e3)))
+    if trimmed_only:
+        return figures
+    figures.append(("untrimmed_ma", "%.4f" % (found[UNTRIMMED_CODE] * 1e3)))
+    figures.append(("untrimmed_error_pct", "%.4f"
+                    % threshold.untrimmed_error_pct(found[UNTRIMMED_CODE] * 1e3)))
+    if background:
+        figures.append(("threshold_background_ma", "%.4f" % (found[background_code] * 1e3)))
+    return figures
+
+
+def with_fallback(run, clear):
+    """Figures of run(MAX_STEP), or of run(FALLBACK_STEP) if the time step stalled.
+
+    A new circuit of the same deck draws the same mismatch from its seed, so the second run is
+    the same sample. clear removes what the first run left, such as its stop condition.
+    """
+    try:
+        return run(MAX_STEP)
+    except SimulationError as error:
+        if STALL not in str(error).lower():
+            raise
+        print("time step stalled with the %g ns cap (%s); running the sample again with %g ns"
+              % (MAX_STEP * 1e9, error, FALLBACK_STEP * 1e9))
+    clear()
+    return run(FALLBACK_STEP)
+
+
 def main(argv):
     cpu = time.process_time()
     env = environment()
-    vdd = float(env["SIGNOFF_VDD"])
-    temp = float(env["SIGNOFF_TEMP"])
 
     # The model bench needs only the trimmed code's threshold
     trimmed_only = argv[1:] == ["--trimmed-only"]
@@ -386,42 +455,17 @@ def main(argv):
     run_end = search_length(estimated_codes=0 if trimmed_only else 2 if background else 1)
     print("threshold search planned within %.1f us" % (run_end * 1e6))
 
-    # Load the kit's compact models, then the deck
+    # Load the kit's compact models, then measure
     session = Session(os.path.join(env["SIGNOFF_DIR"], "ngspice.log"))
     session.load_osdi(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    session.load(deck(header, cells, run_end))
-    session.command("save %s %s" % (" ".join(SAVED), SUPPLY_CURRENT))
-    bench = Bench(session, vdd, run_end)
+    text = deck(header, cells, run_end)
+    figures = with_fallback(
+        lambda step: measure(session, text, env, run_end, background, trimmed_only, step),
+        lambda: session.command("delete all"))
 
-    # Trim at 27 C and 1.2 V through 10 Mohm meters
-    print("trim reading at %g C and %g V, code %d, %.0f mA forced, %.0f Mohm meters"
-          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3, METER_OHMS / 1e6))
-    readings = bench.trim_readings(background)
-    code, exact = trimmed_code(readings[0])
-    print("trim_code = %d" % code)
-
-    # Same trim with the core's own current on top of the forced load
-    if background:
-        print("trim reading with %.0f mA of background core current"
-              % (BACKGROUND_CURRENT * 1e3))
-        background_code, background_exact = trimmed_code(readings[1])
-        print("background_code = %d" % background_code)
-        print("background_shift_pct = %.4f"
-              % (100 * (background_exact - exact) / (trim.TAP_BASE_UNITS + exact)))
-
-    # Threshold at the corner, trimmed, at the default code and at the background trim's code
-    print("threshold search at %g C and %g V" % (temp, vdd))
-    others = [] if trimmed_only else [UNTRIMMED_CODE] + ([background_code] if background else [])
-    found = bench.thresholds(temp, code, others)
-    print("threshold_ma = %.4f" % (found[code] * 1e3))
-    if trimmed_only:
-        print("bench used %.1f s of CPU" % (time.process_time() - cpu))
-        return
-    print("untrimmed_ma = %.4f" % (found[UNTRIMMED_CODE] * 1e3))
-    print("untrimmed_error_pct = %.4f"
-          % threshold.untrimmed_error_pct(found[UNTRIMMED_CODE] * 1e3))
-    if background:
-        print("threshold_background_ma = %.4f" % (found[background_code] * 1e3))
+    # Print the figures only once the sample has finished, so that none is printed twice
+    for name, value in figures:
+        print("%s = %s" % (name, value))
     print("bench used %.1f s of CPU" % (time.process_time() - cpu))
 
 

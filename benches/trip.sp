@@ -20,6 +20,10 @@ vshort SHORT 0 pwl(0 0 27u 0 27.01u 1)
 bshort VCORE 0 i = v(SHORT) * v(VCORE) / 0.05
 
 .control
+* Run one thread with reltol of 1e-3, which takes about 60% off the CPU time of two threads
+* with the sign-off default of 1e-4 and moves no figure by more than a small part of its margin.
+set num_threads=1
+option reltol=1e-3
 * ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
 * while the default 7 stalled the guard bench at ss_cold after the first hold-off.
 set xtrtol=3

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from benches.flow import POWER_REPORT, logic_current_ua
+from elmas.demo import STEP_LEVEL
 from elmas.flow_reports import FlowReportError
 from elmas.threshold import ThresholdError, window_average
 from elmas.trim import CODES, RISING_HYSTERESIS, threshold_ma
@@ -21,7 +22,6 @@ CORE_ERROR_LIMIT = 0.02
 HIGHEST_TRIP_MA = threshold_ma(CODES[-1]) * (1 + RISING_HYSTERESIS)
 
 # Load levels, in amps on the ILOAD node
-STEP_LEVEL = 35e-3
 OFF_CURRENT = 5e-3
 
 # Supply current before the turn-off is averaged over this span before TRIP rises

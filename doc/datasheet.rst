@@ -68,7 +68,7 @@ Condition                       Range            Note
 VIN                             1.08 V to 1.32 V
 Junction temperature            -40 C to 125 C
 CLK                             10 MHz           sets the 10 us hold-off and the zeroing frame
-IREF                            10 uA            from a current source; its accuracy cancels
+IREF                            10 uA            from a current source; the threshold follows it
 Normal core load                0 mA to 20 mA    steps with 10 ns edges cause no trip
 Core decoupling on VCORE        2 nF             the restart slew is sized for it
 VIN decoupling at the pin       at least 100 pF  see below
@@ -136,6 +136,29 @@ at the pin. With that network the VIN peak at a 200 mA trip is given in the tabl
 decoupling or more inductance the peak rises in proportion to the current over the turn-off time
 times the inductance, and you should keep at least 100 pF of on-chip decoupling within the
 guard's VIN connection.
+
+Reference current
+=================
+
+The threshold is I_th = 1000 × I_ref × R_tap / R_sense. The trim removes the ratio of the rppd
+resistors, the replica's ratio error and the sense amplifier's residual offset, but not the
+reference current, because the trim reads V(VSENSE) against V(IREF) while the tester's IREF
+flows. After trim the threshold is therefore
+
+    I_th = 40 mA × I_ref(in use) / I_ref(at trim)
+
+so it follows IREF one to one. An IREF 5% low in your system gives a threshold 5% low.
+
+The first row of the electrical characteristics is the threshold with IREF exactly equal to its
+value at trim. The second row is what that leaves of the ±10% limit for IREF: the current that
+feeds IREF in your system, against the current the tester used at trim, must stay within those
+bounds over your supply, temperature and lifetime. The tester's own IREF error enters the same
+way and is removed only if your system uses the same source.
+
+The trim tool also checks V(IREF) itself. With 10 uA the ladder top reads 0.2749 V to 0.3391 V
+over the rppd sheet spread and mismatch at 27 C, and a die that reads outside that is refused, because a wrong
+reference current or a broken ladder would be trimmed into a wrong threshold (see the trim
+procedure below).
 
 Threshold against code
 ======================

@@ -5,6 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, and ea
 then fixed in the plan. A second reading of the plan against the specification added R9 and R10.
 The last column names the bench, figure or test that now shows the fix, as it stands in this
 build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the five corners.
+R30 to R40 come from a review of the landed guard and R41 to R46 from the review of the plan's
+fourth revision. Where the fix is not built yet, the last column names the part that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +287,112 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
        the switch, with ``make rules`` in CI. The switch has NWell ties under every row.
      - ``tests/test_rules.py``: a case just inside and just outside each rule, in both orders, and
        a missing and a garbled file.
+   * - R30
+     - The start-up bench printed a settling time only for an event that settled, and words for
+       one that did not, so a bias that stayed off after a dip passed bias_startup.
+     - A check that cannot fail
+     - An event that does not settle within the bench's 40 us window prints the window length
+       as its settling time, which is beyond the 20 us limit.
+     - The planted fault ``bias_startup_feed_on_pg`` (the start-up device's drain on PG in
+       place of NG, which leaves the bias off after the ramp and after both dips) must fail
+       bias_startup. No wiring slip of the start-up was found that leaves the bias off after the
+       0.4 V dip alone, because the dip does not turn the bias core off at any corner.
+   * - R31
+     - The switch's planted fault narrowed the merged extraction with a text edit of the build
+       output.
+     - A fault no designer could make in a source
+     - The fault drops the main rows from 50 fingers to 5 in the layout script and the
+       schematic together, and its build step is ``make netlists layout`` alone.
+     - The planted fault ``switch_width_dropped_zero`` must fail switch_drop. No fault's build
+       step edits build output.
+   * - R32
+     - The replica current shares the route to the OTA's inverting input, because the switch
+       has one VREP pin.
+     - Up to 1.8 mV of offset, unseen
+     - A VREP_SENSE port on the replica's drain strip, wired to the sense amplifier's
+       VREP_SENSE.
+     - Not built. The switch still has one VREP pin, and the fix comes with the remaining
+       layouts (part 6).
+   * - R33
+     - The noise estimate left out the closed loop and the held kT/C, and no threshold figure
+       carries noise.
+     - Threshold accuracy stated without its noise term
+     - Noise at SENSE with the loop closed and the held kT/C terms, printed as the threshold's
+       noise share.
+     - ``noise.threshold_share_pct`` (row noise_share, a stretch row that is missed on the
+       estimate, see the datasheet's limitations).
+   * - R34
+     - The datasheet said that the IREF accuracy cancels, while the threshold follows IREF one
+       to one.
+     - Unbudgeted threshold error
+     - The datasheet gives the threshold with IREF exact and the IREF allowance that the ±10%
+       leaves. The trim tool refuses a V(IREF) outside the rppd sheet spread and mismatch.
+     - The IREF row of the characteristics, written by ``benches/datasheet.py`` from the CI run
+       and tested in ``tests/test_datasheet.py``. ``tests/test_trim_tool.py``: a nominal die,
+       half and double V(IREF), each rppd extreme, and a die with two bad readings.
+   * - R35
+     - The sequencer bench trips in ON at one frame phase only.
+     - A sequencer that ignores trips for part of each frame passes
+     - Trips at every frame position, with TRIP following TRIP_RAW within the synchroniser.
+     - Part 5.
+   * - R36
+     - The guard needs its clock to cut an overcurrent.
+     - No protection while CLK is stopped
+     - An asynchronous cut flop, set by TRIP_RAW.
+     - Part 5, with a clock-stop case in a whole-guard bench.
+   * - R37
+     - The 'tool:' rows of the drawn cells were no tool faults.
+     - Pending reasons that are not true
+     - The pending rows say that the rows are held on the schematic until the bias and the gate
+       driver are drawn, and list both cells as not built.
+     - ``signoff/pending``. The layouts and configurations of both cells come with part 6.
+   * - R38
+     - The comparator bench drives its inputs through 1 kohm.
+     - Delay and trip point without the reference's source impedance
+     - The comparator bench drives REF through the reference's own impedance.
+     - Not built in this part. It comes with the leaves still simulated from schematics (part 6).
+   * - R39
+     - README and datasheet mixed runs.
+     - Figures a reader cannot trace
+     - Every figure of both comes from one named CI run.
+     - README and ``doc/characteristics.rst`` name the CI run of this part.
+   * - R40
+     - CI spent more CPU time than a 2-core CI machine has in 120 minutes.
+     - A landing that cannot finish in time
+     - One ngspice thread in every run, reltol of 1e-3 in the trim, offset and whole-guard
+       benches, a 20 ns or 30 ns step cap where 10 ns was used throughout, and the offset
+       bench's second corner run without a reset.
+     - The CPU time that ``.ci/run`` prints, and ``doc/ci-time.rst`` with each bench's CPU time
+       and figures before and after.
+   * - R41
+     - A cut that the synchroniser misses leaves the switch off in ON.
+     - Core off for good with TRIP and FAULT low
+     - The synchroniser samples the cut flop, which is cleared in OFF.
+     - Part 5.
+   * - R42
+     - The CI budget did not add up with the new benches.
+     - A CI that cannot hold the retry bench
+     - A per-bench budget that adds up to 9,000 CPU-seconds with room for the retry bench, the
+       clock-stop case and the two cells still to be drawn.
+     - ``doc/ci-time.rst``.
+   * - R43
+     - A clock lost in zeroing or in RAMP.
+     - Both phases closed at once, or the threshold doubled
+     - A clock monitor that drops PHI_AZ first and releases RAMP_HI.
+     - Part 5 states what a stopped clock does. The monitor is planned with the remaining
+       layouts.
+   * - R44
+     - A supply dip in OFF or FAULT.
+     - The switch might conduct into a faulted core
+     - The unbiased PMOS of R46 holds GATE at VIN in OFF and FAULT.
+     - Part 6, with the drawn gate driver.
+   * - R45
+     - The sequencer bench reaches FAULT on a correct design.
+     - Frame positions left unchecked
+     - RST_N before each frame position.
+     - Part 5.
+   * - R46
+     - The switch conducts at power-up.
+     - VCORE rises to 0.67 V for about 0.4 us
+     - An unbiased PMOS holds GATE at VIN from the first millivolts of VIN.
+     - Part 6, with the drawn gate driver and its own row.

@@ -13,6 +13,11 @@ The factor 1.016 removes the comparator's nominal rising hysteresis. The factor 
 corrects a switch current that is a little off 40 mA, for example because of the core's own
 current.
 
+The trim removes the rppd ratio and the offset, but not the reference current. The threshold is
+1000 × I_ref × R_tap / R_sense, so after trim it is 40 mA × I_ref(in use) / I_ref(at trim) and
+follows IREF one to one. A tester current 1% high leaves every die it trims with a threshold 1%
+low in use.
+
 Procedure
 ---------
 
@@ -31,13 +36,51 @@ Enter the current that the switch really carried, because V(VSENSE) follows the 
 current. If the tester forces 40 mA, the core draws 3 mA on top and you enter 40 mA, a nominal
 die gets code 11 instead of 8.
 
+Reference check
+---------------
+
+V(IREF) is the tester's 10 uA times the ladder of 43 rppd units. Because the current does not
+follow rppd, V(IREF) moves with the sheet resistance alone. At 27 C the kit's rppd corners put a unit
+at 646.4 ohm (res_bcs, 234 ohm/sq) and 782.3 ohm (res_wcs, 286 ohm/sq). That is 9.5% either side
+of the typical 714.3 ohm, not 10%, because the unit's two heads add about 35 ohm that do not
+follow the sheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - rppd corner
+     - Unit (ohm)
+     - Ladder (kohm)
+     - V(IREF) at 10 uA (V)
+   * - res_bcs
+     - 646.4
+     - 27.80
+     - 0.2780, or 0.2772 through 10 Mohm
+   * - res_typ
+     - 714.3
+     - 30.71
+     - 0.3071
+   * - res_wcs
+     - 782.3
+     - 33.64
+     - 0.3364
+
+The tool accepts V(IREF) from 0.2749 V to 0.3391 V. The low end allows for the 10 Mohm meter,
+which reads the ladder top 0.28% low. The kit's mismatch model lifts the 43-unit ladder by about
+0.4% on average with a sigma of about 0.08%, so both ends are widened by 0.8%, and then rounded
+outward to 0.1 mV, the resolution of the readings. A reading outside this window means a wrong
+reference current or a broken ladder, and the die gets no code. A half or double IREF reads
+0.15 V or 0.61 V. Within the window an IREF error can't be told from the sheet resistance, and
+the accuracy of the tester's own current is what remains.
+
 Running the tool
 ----------------
 
 The tool trims every die of a CSV file, or one die given on the command line::
 
     python3 -m elmas.trim readings.csv --out codes.csv
-    python3 -m elmas.trim --die W10 --vsense 0.2613 --viref 0.3071 --ivin-ma 40.07 --tripped no
+    python3 -m elmas.trim --die W10 --vsense 0.2613 --viref 0.3071 --ivin-ma 40.09 --tripped no
 
 It prints a line for each die as it goes, with the code or the reason the die failed, and then a
 count. A die that fails gets no code, and the other dies are still trimmed.
@@ -95,16 +138,16 @@ exactly one of ``isw_ma`` and ``ivin_ma``.
    * - ``ivin_ma``
      - mA
      - VIN current, from which the tool computes the switch current as
-       (I_VIN − 32 uA) / 1.001
+       (I_VIN − 52.8 uA) / 1.001
    * - ``tripped``
      -
      - ``1``, ``yes`` or ``true`` if TRIP rose during the reading, ``0``, ``no`` or ``false`` if
        not
 
 Every reading must be a plain number with a decimal point (``0.2613`` or ``2.613e-1``), without
-a unit and without a decimal comma. The 32 uA taken off the VIN current is the guard's quiescent
-current from the quiescent bench at tt on the schematic. An error of 10 uA in it moves the code by
-less than 0.01 of a step.
+a unit and without a decimal comma. The 52.8 uA taken off the VIN current is the guard's
+quiescent current at tt, analog blocks and logic together. An error of 10 uA in it moves the code
+by less than 0.01 of a step.
 
 Output
 ------
@@ -147,27 +190,27 @@ belongs to the code and not to the die. The trim places the die's own rising tri
 Example
 -------
 
-The file ``tests/cases/trim_wafer.csv`` holds nine dies whose readings were computed from the
+The file ``tests/cases/trim_example.csv`` holds nine dies whose readings were computed from the
 ladder arithmetic, not measured or simulated. W01 to W05 are nominal dies that need codes 0 to
-15, W06 and W07 have the sheet resistance at 234 and 286 ohm/sq, and W08 and W09 carry 1 mA and
-3 mA of core current on top of 40 mA::
+15, W06 and W07 have the rppd unit at its res_bcs and res_wcs values, and W08 and W09 carry 1 mA
+and 3 mA of core current on top of 40 mA::
 
     die,vsense_v,viref_v,isw_ma,tripped
     W01,0.2613,0.3071,40.00,0
     ...
     W09,0.2809,0.3071,43.00,0
 
-Running ``python3 -m elmas.trim tests/cases/trim_wafer.csv --out build/trim_results.csv``
+Running ``python3 -m elmas.trim tests/cases/trim_example.csv --out build/trim_results.csv``
 printed::
 
-    trimming 9 dies from tests/cases/trim_wafer.csv
+    trimming 9 dies from tests/cases/trim_example.csv
     W01: code 8 (8.01 unrounded), nominal threshold 40.00 mA
     W02: code 0 (0.00 unrounded), nominal threshold 31.11 mA
     W03: code 3 (3.01 unrounded), nominal threshold 34.44 mA
     W04: code 12 (12.01 unrounded), nominal threshold 44.44 mA
     W05: code 15 (15.01 unrounded), nominal threshold 47.78 mA
-    W06: code 8 (8.00 unrounded), nominal threshold 40.00 mA
-    W07: code 8 (8.00 unrounded), nominal threshold 40.00 mA
+    W06: code 8 (7.99 unrounded), nominal threshold 40.00 mA
+    W07: code 8 (7.99 unrounded), nominal threshold 40.00 mA
     W08: code 8 (8.01 unrounded), nominal threshold 40.00 mA
     W09: code 8 (8.01 unrounded), nominal threshold 40.00 mA
     results written to build/trim_results.csv
@@ -179,12 +222,18 @@ and wrote ``build/trim_results.csv``, which begins::
     W01,8,40.00,
     W02,0,31.11,
 
-With V(VSENSE) and V(IREF) swapped, the single-die run
-``python3 -m elmas.trim --die W10 --vsense 0.3071 --viref 0.2613 --ivin-ma 40.07 --tripped no``
+The single-die run of W10 under Running the tool printed::
+
+    trimming one die from the command line
+    W10: code 8 (8.01 unrounded), nominal threshold 40.00 mA
+    1 die: 1 trimmed, 0 failed
+
+With V(VSENSE) and V(IREF) swapped, the same run
+``python3 -m elmas.trim --die W10 --vsense 0.3071 --viref 0.2613 --ivin-ma 40.09 --tripped no``
 printed the following and ended with exit status 1::
 
     trimming one die from the command line
-    W10: error: V(VSENSE) / V(IREF) scaled to 40 mA = 1.1753 asks for code 21.74; the ladder covers 0.6498 to 1.0278 (codes 0 to 15)
+    W10: error: V(IREF) reads 0.2613 V, outside the 0.2749 V to 0.3391 V that 10 uA gives across the ladder at any rppd corner: check the reference current and the ladder
     1 die: 0 trimmed, 1 failed
 
 Errors
@@ -203,9 +252,11 @@ A die that fails is printed as ``ID: error:`` followed by every reason found in 
        TRIP.
    * - ``V(IREF) reading '1.2.3' is not a number``
      - The field holds text, a unit, a decimal comma, ``nan`` or ``inf``.
-   * - ``V(IREF) reads 0.0000 V, outside 0.10 V to 0.60 V``
-     - The pin is open or shorted, or the meter is on the wrong pin. V(VSENSE) must lie within
-       0.05 V to 0.80 V.
+   * - ``V(IREF) reads 0.1536 V, outside the 0.2749 V to 0.3391 V ...``
+     - The reference current is wrong, the ladder is broken, the pin is open or shorted, or the
+       meter is on the wrong pin (see Reference check).
+   * - ``V(VSENSE) reads 0.0000 V, outside 0.05 V to 0.80 V``
+     - The pin is open or shorted, or the meter is on the wrong pin.
    * - ``switch current 20 mA is outside 30 mA to 50 mA``
      - The forced load or the current reading is wrong, or the current was entered in A rather
        than mA.

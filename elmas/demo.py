@@ -4,10 +4,12 @@ import sys
 
 import numpy as np
 
-from benches.whole_guard import STEP_LEVEL
 from elmas.waveform import MeasurementError, crossings, read_wrdata
 
 COLUMNS = ["vin", "vcore", "trip", "sw_full", "iload"]
+
+# Load level between the guard bench's base load and its steps, in amps on the ILOAD node
+STEP_LEVEL = 35e-3
 
 
 def events(wave):

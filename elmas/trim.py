@@ -28,9 +28,30 @@ RISING_HYSTERESIS = 0.016
 IREF_PIN_RANGE = (0.1, 0.6)
 VSENSE_PIN_RANGE = (0.05, 0.8)
 
-# Guard's quiescent current, taken off the VIN current to give the switch current
-# (31.7 uA on the quiescent bench at tt, schematic)
-GUARD_QUIESCENT = 32e-6
+# rppd unit (w = 2 um, l = 5.257 um) at 27 C at the kit's res_bcs and res_wcs corners
+# The sheet moves 10% either way (234 and 286 ohm/sq), but the unit's two heads add about
+# 35 ohm that stay put, so the unit moves only 9.5%.
+UNIT_OHM_RANGE = (646.4, 782.3)
+
+# Meter on the pins, at its lowest allowed resistance
+METER_OHM = 10e6
+
+# V(IREF) that the rppd spread allows on the tester
+# IREF is the tester's own 10 uA, which does not follow rppd, so V(IREF) is that current times
+# the 43-unit ladder. The low end is read through the meter, which takes about 0.3% off the
+# ladder top. The kit's mismatch model lifts the ladder by about 0.4% on average with a sigma of
+# about 0.08%, so each end gets 0.8% more, or a die at a corner would be refused for its
+# mismatch. Both ends are rounded outward to 0.1 mV, the resolution of the readings.
+LADDER_MISMATCH = 0.008
+_LADDER_LOW, _LADDER_HIGH = (LADDER_UNITS * ohm for ohm in UNIT_OHM_RANGE)
+IREF_RANGE = (
+    math.floor(1e4 * REFERENCE_CURRENT * _LADDER_LOW * METER_OHM / (_LADDER_LOW + METER_OHM)
+               * (1 - LADDER_MISMATCH)) / 1e4,
+    math.ceil(1e4 * REFERENCE_CURRENT * _LADDER_HIGH * (1 + LADDER_MISMATCH)) / 1e4)
+
+# Guard's own VIN current in ON at tt, taken off the VIN current to give the switch current
+# (quiescent row, analog blocks measured and logic at 10 MHz from the flow's power report)
+GUARD_QUIESCENT = 52.8e-6
 
 # Switch currents that a forced load near the trim current can give; anything else is a
 # misread supply current
@@ -65,6 +86,22 @@ def _voltage(name, value, limits):
         raise TrimError("%s reads %.4f V, outside %.2f V to %.2f V: check the pin for an open or short"
                         % (name, volts, low, high))
     return volts
+
+
+def _reference(volts):
+    low, high = IREF_RANGE
+    if not low <= volts <= high:
+        raise TrimError("V(IREF) reads %.4f V, outside the %.4f V to %.4f V that %.0f uA gives "
+                        "across the ladder at any rppd corner: check the reference current and "
+                        "the ladder"
+                        % (volts, low, high, REFERENCE_CURRENT * 1e6))
+    return volts
+
+
+def _trip_message():
+    return ("TRIP rose at %.0f mA with code %d: the untrimmed threshold is more than %.0f%% low"
+            % (TRIM_CURRENT * 1e3, TRIM_CODE,
+               100 * (1 - TRIM_CURRENT * 1e3 / threshold_ma(TRIM_CODE))))
 
 
 def switch_current(vin_current, quiescent=GUARD_QUIESCENT):
@@ -119,9 +156,7 @@ def trim_code(v_sense, v_iref, tripped, hysteresis=RISING_HYSTERESIS, switch_amp
     if tripped is None or tripped not in (True, False, 0, 1):
         raise TrimError("TRIP reading %r is not a flag" % (tripped,))
     if tripped:
-        raise TrimError("TRIP rose at %.0f mA with code %d: the untrimmed threshold is more than "
-                        "%.0f%% low" % (TRIM_CURRENT * 1e3, TRIM_CODE,
-                                        100 * (1 - TRIM_CURRENT * 1e3 / threshold_ma(TRIM_CODE))))
+        raise TrimError(_trip_message())
     exact = ideal_code(v_sense, v_iref, hysteresis, switch_amps)
     code = int(math.floor(exact + 0.5))
     if code not in CODES:
@@ -158,9 +193,13 @@ Trim code of each die from its reading at TRIM = 15, in ON, with the load forced
 switch carries 40 mA in all, the core's own current included.
 
 Give the switch current in mA (--isw-ma, column isw_ma), or the VIN current in mA (--ivin-ma,
-column ivin_ma), from which the tool takes off the guard's quiescent current (%.0f uA) and the
+column ivin_ma), from which the tool takes off the guard's quiescent current (%.1f uA) and the
 replica's share (one part in %d). Either way the ratio is corrected by 40 mA over the switch
 current.
+
+A die whose V(IREF) lies outside %.4f V to %.4f V, which is what 10 uA gives across the
+ladder at any rppd corner, is refused. The threshold follows IREF one to one and the trim
+can't remove it.
 
 A CSV file has a header line with the columns die, vsense_v, viref_v, tripped, and exactly one
 of isw_ma or ivin_ma, in any order. Other columns are ignored. tripped is 1, yes or true if TRIP
@@ -168,7 +207,7 @@ rose during the reading, and 0, no or false if not.
 
 Exit status: 0 if every die got a code, 1 if any die failed, 2 if the input can't be used
 (missing or empty file, missing column, wrong options) or the output can't be written.
-""" % (GUARD_QUIESCENT * 1e6, REPLICA_RATIO + 1)
+""" % (GUARD_QUIESCENT * 1e6, REPLICA_RATIO + 1, IREF_RANGE[0], IREF_RANGE[1])
 
 
 class InputError(Exception):
@@ -207,6 +246,11 @@ def die_code(v_sense, v_iref, tripped, switch_ma=None, vin_ma=None):
 
     Give exactly one of switch_ma (switch current, mA) and vin_ma (VIN current, mA). Every bad
     reading is named in one TrimError.
+
+    Only the tester's dies are held to IREF_RANGE. trim_code keeps the wide pin limits, because
+    the trim bench simulates dies at a kit corner with mismatch on top, and the kit's rppd
+    mismatch model lifts the ladder by about 0.4% on average, which takes samples beyond the
+    corner.
     """
     if (switch_ma is None) == (vin_ma is None):
         raise TrimError("give either the switch current or the VIN current")
@@ -228,14 +272,20 @@ def die_code(v_sense, v_iref, tripped, switch_ma=None, vin_ma=None):
     else:
         current = parse(_reading, "VIN current", vin_ma)
     tripped = parse(_flag, tripped)
+
+    # Check every reading that parsed against its own range
+    if v_sense is not None:
+        parse(_voltage, "V(VSENSE)", v_sense, VSENSE_PIN_RANGE)
+    if v_iref is not None:
+        parse(_reference, v_iref)
+    switch_amps = None
+    if current is not None:
+        amps = current * 1e-3 if vin_ma is None else switch_current(current * 1e-3)
+        switch_amps = parse(_switch_current, amps)
+    if tripped:
+        problems.append(_trip_message())
     if problems:
         raise TrimError("; ".join(problems))
-
-    # Convert the current to the switch current in amperes
-    if vin_ma is None:
-        switch_amps = current * 1e-3
-    else:
-        switch_amps = switch_current(current * 1e-3)
 
     code = trim_code(v_sense, v_iref, tripped, switch_amps=switch_amps)
     exact = ideal_code(v_sense, v_iref, switch_amps=switch_amps)

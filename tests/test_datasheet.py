@@ -56,3 +56,30 @@ def test_unmeasured_stretch_row_is_written_as_such(tmp_path):
     table = datasheet.characteristics(datasheet.read_values(values_file(tmp_path, lines)),
                                       datasheet.limits())
     assert table[-1][-1] == "estimate, not measured in this run"
+
+
+def iref_found(*values):
+    return {"threshold_trimmed": [("tt", value) for value in values]}
+
+
+def test_iref_allowance_from_the_threshold_spread():
+    print("deriving the IREF allowance from a known threshold spread")
+    for order in ((39.18, 41.39), (41.39, 39.18)):
+        row = datasheet.iref_allowance(iref_found(*order), datasheet.limits())
+        assert float(row[1]) == pytest.approx(-8.12, abs=0.01)
+        assert float(row[3]) == pytest.approx(6.31, abs=0.01)
+
+
+def test_iref_allowance_of_an_exact_threshold_is_ten_percent():
+    row = datasheet.iref_allowance(iref_found(40.0), datasheet.limits())
+    assert (float(row[1]), float(row[3])) == pytest.approx((-10.0, 10.0))
+
+
+def test_iref_allowance_fails_without_a_threshold():
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.iref_allowance({}, datasheet.limits())
+
+
+def test_iref_allowance_fails_outside_the_limit():
+    with pytest.raises(datasheet.DatasheetError, match="no allowance"):
+        datasheet.iref_allowance(iref_found(35.0, 41.0), datasheet.limits())

@@ -90,7 +90,8 @@ def test_threshold_table():
 def test_switch_current_is_the_vin_current_less_quiescent_and_replica():
     vin_current = 40e-3 * (1 + 1 / trim.REPLICA_RATIO) + trim.GUARD_QUIESCENT
     assert trim.switch_current(vin_current) == pytest.approx(40e-3, rel=1e-9)
-    assert trim.switch_current(2 * vin_current) == pytest.approx(80.032e-3, rel=1e-4)
+    doubled = 80e-3 + trim.GUARD_QUIESCENT / (1 + 1 / trim.REPLICA_RATIO)
+    assert trim.switch_current(2 * vin_current) == pytest.approx(doubled, rel=1e-9)
 
 
 @pytest.mark.parametrize("vin_current", [None, "4O mA", float("nan"), float("inf")])

@@ -152,7 +152,7 @@ the scripts, the demo and the tests import (numpy, scipy, pytest, matplotlib and
 `make demo` and `make test` run it first.
 
 Run the guard through an overcurrent trip, hold-off and restart at typical, and print what happened
-(about 4 minutes):
+(about 3 minutes):
 
 ```
 make demo
