@@ -20,15 +20,14 @@ CLOCK = 100e-9
 FRAME = 64 * CLOCK
 EDGE = 1e-9
 FIRST_FRAME = 2.7e-6
-# Step cap and tolerance of this bench
-# reltol of 1e-3 and a 20 ns cap take about half the CPU time of 1e-4 and 10 ns, and move a
-# threshold by at most 0.003 mA. With the 20 ns cap about one sample in thirty stalls on the
-# package node when the comparator switches, so a stalled sample is run again from the start
-# with the 10 ns cap, which ran those samples through.
-MAX_STEP = 20e-9
-FALLBACK_STEP = 10e-9
+# Step caps and tolerance of this bench
+# reltol of 1e-3 takes about a quarter off the CPU time of 1e-4 and moves a threshold by at most
+# 0.003 mA. The trim reading has no comparator edge and runs with a 20 ns cap, which halves its
+# time again. The search keeps 10 ns, because with 15 ns or 20 ns one sample in thirty to fifty
+# stalled on the package node when the comparator switched.
+READING_STEP = 20e-9
+SEARCH_STEP = 10e-9
 RELTOL = 1e-3
-STALL = "timestep too small"
 
 # Trim run at 27 C and 1.2 V, read at the end of the second amplifying phase
 TRIM_TEMP = 27.0
@@ -214,11 +213,10 @@ def deck(header, cells, run_end):
 
 
 class Bench:
-    def __init__(self, session, vdd, run_end, max_step):
+    def __init__(self, session, vdd, run_end):
         self.session = session
         self.vdd = vdd
         self.run_end = run_end
-        self.max_step = max_step
         self.session.command("option reltol=%g" % RELTOL)
         self.session.command("stop when v(watch) > %g" % (vdd / 2))
 
@@ -255,7 +253,7 @@ class Bench:
 
         # Start from zero, because the operating point fails for some mismatch samples at ff_cold
         stop = TRIM_STOP + (len(windows) - 1) * FRAME
-        self.session.run("tran %g %g 0 %g uic" % (self.max_step, stop, self.max_step))
+        self.session.run("tran %g %g 0 %g uic" % (READING_STEP, stop, READING_STEP))
         wave = self.waveforms()
         self.set_meters(OPEN_OHMS)
         self.session.command("alter vbackground dc=0")
@@ -278,7 +276,7 @@ class Bench:
         self.session.command("alter varm dc=%.9g" % arm)
         self.session.command("alter vhalt dc=%.9g" % limit)
         if first:
-            self.session.run("tran %g %g 0 %g uic" % (self.max_step, self.run_end, self.max_step))
+            self.session.run("tran %g %g 0 %g uic" % (SEARCH_STEP, self.run_end, SEARCH_STEP))
         else:
             self.session.run("resume")
         wave = self.waveforms()
@@ -381,19 +379,18 @@ def trimmed_code(reading):
     return code, exact
 
 
-def measure(session, text, env, run_end, background, trimmed_only, max_step):
+def measure(session, text, env, run_end, background, trimmed_only):
     """Trim reading and threshold search of one sample; returns its figures as (name, text)."""
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     session.load(text)
     session.command("save %s %s" % (" ".join(SAVED), SUPPLY_CURRENT))
-    bench = Bench(session, vdd, run_end, max_step)
+    bench = Bench(session, vdd, run_end)
     figures = []
 
     # Trim at 27 C and 1.2 V through 10 Mohm meters
-    print("trim reading at %g C and %g V, code %d, %.0f mA forced, %.0f Mohm meters, %g ns step cap"
-          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3, METER_OHMS / 1e6,
-             max_step * 1e9))
+    print("trim reading at %g C and %g V, code %d, %.0f mA forced, %.0f Mohm meters"
+          % (TRIM_TEMP, TRIM_VDD, trim.TRIM_CODE, trim.TRIM_CURRENT * 1e3, METER_OHMS / 1e6))
     readings = bench.trim_readings(background)
     code, exact = trimmed_code(readings[0])
     figures.append(("trim_code", "%d" % code))
@@ -422,23 +419,6 @@ def measure(session, text, env, run_end, background, trimmed_only, max_step):
     return figures
 
 
-def with_fallback(run, clear):
-    """Figures of run(MAX_STEP), or of run(FALLBACK_STEP) if the time step stalled.
-
-    A new circuit of the same deck draws the same mismatch from its seed, so the second run is
-    the same sample. clear removes what the first run left, such as its stop condition.
-    """
-    try:
-        return run(MAX_STEP)
-    except SimulationError as error:
-        if STALL not in str(error).lower():
-            raise
-        print("time step stalled with the %g ns cap (%s); running the sample again with %g ns"
-              % (MAX_STEP * 1e9, error, FALLBACK_STEP * 1e9))
-    clear()
-    return run(FALLBACK_STEP)
-
-
 def main(argv):
     cpu = time.process_time()
     env = environment()
@@ -458,12 +438,8 @@ def main(argv):
     # Load the kit's compact models, then measure
     session = Session(os.path.join(env["SIGNOFF_DIR"], "ngspice.log"))
     session.load_osdi(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    text = deck(header, cells, run_end)
-    figures = with_fallback(
-        lambda step: measure(session, text, env, run_end, background, trimmed_only, step),
-        lambda: session.command("delete all"))
-
-    # Print the figures only once the sample has finished, so that none is printed twice
+    figures = measure(session, deck(header, cells, run_end), env, run_end, background,
+                      trimmed_only)
     for name, value in figures:
         print("%s = %s" % (name, value))
     print("bench used %.1f s of CPU" % (time.process_time() - cpu))

@@ -71,3 +71,110 @@ the README names.
      - 14,728
      - 9,000
      - CI_TOTAL
+
+Savings
+-------
+
+Every ngspice run of the project now uses one thread. ngspice evaluates the kit's compact models
+in two OpenMP threads by default, and on a loaded machine the second thread costs more CPU time
+than it saves wall time. The Python benches already set one thread. The decks now do too (``set
+num_threads=1``).
+
+The benches below were measured with ``signoff sim`` or with ngspice on the deck that signoff
+wrote, on this machine, with the sense amplifier and the switch extracted. CPU time of one run
+varies by up to a half with the load of other jobs, so before and after were run side by side, and
+the whole-guard decks are also compared by their time steps, which do not depend on the load.
+
+Trim bench. reltol of 1e-3 throughout, and a step cap of 20 ns in the trim reading, in place of
+reltol of 1e-4 and 10 ns. The threshold search keeps 10 ns, because with 15 ns or 20 ns one sample
+in thirty to fifty stalled there (``doc/failures/trim-step-cap-stall.rst``). The samples in the
+table below ran with 20 ns throughout, and the ones with reltol of 1e-3 and 10 ns throughout give
+the other end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - CPU s, before
+     - CPU s, after
+     - Trimmed threshold, mA, before and after
+     - Threshold at code 8, mA, before and after
+   * - ff_hot 1 and 2
+     - 28.5 and 22.8
+     - 12.6 and 9.9
+     - 40.3670 / 40.3669, 40.2488 / 40.2473
+     - 41.4978 / 41.4962, 40.2488 / 40.2473
+   * - ss_hot 1 to 6
+     - 204.8 in all
+     - 106.3 in all
+     - within 0.003 mA (39.8919 / 39.8918 to 40.2384 / 40.2412)
+     - within 0.003 mA (40.9995 / 40.9999 to 41.3636 / 41.3659)
+
+The CPU times are the bench's own print. With reltol of 1e-3 and a 10 ns cap the ff_hot samples
+took 20.5 s and 16.0 s, and with caps of 50 ns and 100 ns the thresholds moved by up to 0.04 mA and
+0.17 mA, so 20 ns was kept for the reading.
+
+Offset bench. reltol of 5e-4, a 30 ns step cap with breakpoints placed just after the last
+PHI_AMP rise, where ``fg_step_mv`` is read, and the second transient at 27 C and 1.2 V without a
+``reset``, which parsed the whole netlist again. With reltol of 1e-3 one run in 150 stalled at the
+comparator edge during start-up (ff_cold, sample 22). Samples 1 to 3 at each corner took 438
+CPU-seconds before (15 runs) and each run now takes about a third of its time steps. All 150 runs
+took 1,565 CPU-seconds, 10.4 s a run, against 23.3 s a run in the CI of part 3. Over samples 1
+to 3 at every corner the largest change of a figure is 0.77% of its limit (residual change at
+ff_hot, sample 2, 0.0237 mV before and 0.0218 mV after). The offset, the gate step and the sense
+kick change by at most 0.38%, 0.65% and 0.33% of their limits. Over all 150 runs against the
+original deck on the same headers, each figure stayed within 1.8% of its limit (residual change
+at ss_cold, sample 14) and each row's 3-sigma figure within 1.2%. The looser tolerance reads a
+little towards zero: on ss_cold sample 3 a run at reltol of 1e-5 and 5 ns gave a sense kick of
+0.791 mV, the original deck 0.787 mV and this deck 0.625 mV, 0.3% of the limit. The gate step of
+two samples (ss_cold 30, tt 18) changes sign by about 1 mV, because its upward and downward
+excursions are nearly equal there and the figure keeps the larger with its sign.
+
+Whole-guard benches. One thread and reltol of 1e-3, at tt, decks as signoff wrote them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s and time steps, before
+     - CPU s and time steps, after
+     - Figures, before and after
+   * - guard
+     - 411, 44,541
+     - 167, 24,899
+     - trip delay 1.04907 / 1.0494 us, restart error 0.3383 / 0.3384%, settle margin
+       7.03153 / 7.02805 us
+   * - trip
+     - 259, 25,180
+     - 95, 13,825
+     - response 1.16136 / 1.16194 us, turn-off 30.46 / 30.32 ns, VIN peak 0.961 / 1.018%,
+       short trip 1.40007 / 1.4 us
+   * - scr
+     - 280, 28,604
+     - 101, 16,894
+     - core error 0.3373 / 0.3373%, latched margin 408.3 / 409.9%
+   * - quiescent
+     - 123, 16,406
+     - 43, 7,383
+     - analog 37.3361 / 37.3384 uA
+
+One thread alone took the guard bench from 411 s to 304 s in the same 44,541 steps, and the
+quiescent bench from 123 s to 83 s. A step cap of 50 ns or 100 ns in place of 20 ns saved only 4%
+of the guard's steps, so the cap stayed. The quiescent bench needs ``xtrtol=3`` with the looser
+tolerance, as the others have (``doc/failures/quiescent-reltol-stall.rst``). All five
+whole-guard benches at the five corners with ``signoff sim``, five jobs at a time, then met every
+row and took 745 (guard), 489 (trip), 538 (scr), 602 (load_steps, ten runs) CPU-seconds.
+
+The model bench runs the trim bench for its transistor threshold and gained from it: 54
+CPU-seconds at tt with ``signoff sim``, and ``model.error_pct`` of -0.042%.
+
+Changes that were not kept
+--------------------------
+
+A trim bench that continues at tt from the trim reading into the threshold search would save
+only the 6 us before the coarse ramp at one corner of five. A step cap of 50 ns in the trim bench
+moved a threshold by 0.04 mA. KLU was not tried again, because it saved only 3% to 11% at reltol
+of 1e-4.
+
+If you change a bench's tolerance or step cap, run all of its samples at every corner before CI,
+because each stall above showed up in only one run in 30 to 150.

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from benches import trim as bench
-from elmas.ngspice import SimulationError
 
 
 def pwl(text):
@@ -91,51 +90,3 @@ def test_ramp_past_the_run_end_fails():
     with pytest.raises(bench.BenchError, match="fine attempt 3 would end at 259.00 us"):
         bench.check_fits(259e-6, 250e-6, "fine attempt 3")
 
-
-class Stalling:
-    """Stands in for a sample run that stalls a given number of times."""
-
-    def __init__(self, stalls, message="tran: doAnalyses: TRAN:  Timestep too small; time = 1e-05"):
-        self.stalls = stalls
-        self.message = message
-        self.steps = []
-        self.cleared = 0
-
-    def run(self, step):
-        self.steps.append(step)
-        if len(self.steps) <= self.stalls:
-            raise SimulationError(self.message)
-        return [("threshold_ma", "40.0000")]
-
-    def clear(self):
-        self.cleared += 1
-
-
-def test_stalled_sample_runs_again_with_the_fallback_step():
-    print("stalling the first run of a sample")
-    sample = Stalling(1)
-    assert bench.with_fallback(sample.run, sample.clear) == [("threshold_ma", "40.0000")]
-    assert sample.steps == [bench.MAX_STEP, bench.FALLBACK_STEP]
-    assert bench.FALLBACK_STEP < bench.MAX_STEP
-    assert sample.cleared == 1
-
-
-def test_sample_that_runs_through_runs_once():
-    sample = Stalling(0)
-    bench.with_fallback(sample.run, sample.clear)
-    assert sample.steps == [bench.MAX_STEP]
-    assert sample.cleared == 0
-
-
-def test_other_simulation_error_is_not_retried():
-    sample = Stalling(1, message="tran: singular matrix")
-    with pytest.raises(SimulationError, match="singular"):
-        bench.with_fallback(sample.run, sample.clear)
-    assert sample.steps == [bench.MAX_STEP]
-
-
-def test_second_stall_fails():
-    sample = Stalling(2)
-    with pytest.raises(SimulationError, match="Timestep too small"):
-        bench.with_fallback(sample.run, sample.clear)
-    assert sample.steps == [bench.MAX_STEP, bench.FALLBACK_STEP]

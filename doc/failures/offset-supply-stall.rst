@@ -15,3 +15,9 @@ sample 8 and two more) stalled on VIN at 4.4 us to 4.5 us. The VIN node had only
 source against 100 pF, a 2 ps time constant. The offset bench now takes VIN from the bench supply
 with its package, as the whole-guard benches do, and sets the supply level of the trim-condition
 run with ``alter``. All 150 samples then finished (`signoff sim` at each corner with 30 samples).
+
+To fit CI's CPU budget the bench later went to a 30 ns cap with reltol of 5e-4 and breakpoints
+just after the last PHI_AMP rise. With reltol of 1e-3 and the 30 ns cap, ff_cold sample 22
+stalled at 0.36 us at the comparator's start-up edge, while a 20 ns cap, ``trtol`` of 3 or
+reltol of 5e-4 each ran it and the 14 other samples of the check through. reltol of 5e-4 was
+kept, and all 150 samples then finished (``signoff sim`` at each corner with 30 samples).
