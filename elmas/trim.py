@@ -248,9 +248,7 @@ def die_code(v_sense, v_iref, tripped, switch_ma=None, vin_ma=None):
     reading is named in one TrimError.
 
     Only the tester's dies are held to IREF_RANGE. trim_code keeps the wide pin limits, because
-    the trim bench simulates dies at a kit corner with mismatch on top, and the kit's rppd
-    mismatch model lifts the ladder by about 0.4% on average, which takes samples beyond the
-    corner.
+    the trim bench calls it on simulated dies whose reference current is exact by construction.
     """
     if (switch_ma is None) == (vin_ma is None):
         raise TrimError("give either the switch current or the VIN current")
