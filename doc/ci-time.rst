@@ -13,8 +13,13 @@ The budget below was set from one or a few samples of each bench measured with e
 before the retry bench of part 5 and the two cells of part 6 exist, and it keeps room for them.
 The retry bench is about 60 us of the whole guard at five corners, about 2.3 CPU-seconds a
 simulated microsecond with the levers below. The clock-stop case goes at the end of a whole-guard
-bench that is already back in ON, so it costs no new start-up. The last column is the CI run that
-the README names.
+bench that is already back in ON, so it costs no new start-up.
+
+The last column was measured after the savings on commit 590d77d, on this machine with nothing
+else running: one ``signoff sim signoff/elmas.toml BENCH -j 8`` for each bench in turn, timed by
+``/usr/bin/time`` with its children. Each call netlists and extracts the cells again, which CI
+does once, so these figures are a little above what the benches cost inside CI. The build, the
+planted faults, the drawn cells' configurations and the tests were not timed apart.
 
 .. list-table::
    :header-rows: 1
@@ -22,39 +27,39 @@ the README names.
    * - Item
      - Part 3 CI, s
      - Budget, s
-     - This part's CI, s
+     - Measured on 590d77d, s
    * - Installs, build (netlists, layouts, extraction, sequencer, flow), rules, tests
      - about 700 with the benches below not listed
      - 500
-     - CI_BUILD
+     - not timed apart
    * - trim, 150 runs
      - 5,918
      - 2,400
-     - CI_TRIM
+     - 2,413
    * - offset, 150 runs
      - 3,495
      - 1,500
-     - CI_OFFSET
+     - 932
    * - guard, trip, scr, load_steps and quiescent, 26 runs
      - 3,971
      - 2,150
-     - CI_WHOLE
+     - 1,460 (485, 281, 334, 327 and 33)
    * - model, 5 runs
      - 500
      - 300
-     - CI_MODEL
+     - 229
    * - stability, noise, comparator, drop, startup, sequencer, flow reports
      - in the 700 above
      - 400
-     - CI_SMALL
+     - 248 (102, 49, 42, 22, 7, 25 and 1)
    * - Planted faults, four
      - in the 700 above
      - 250
-     - CI_FAULTS
+     - not timed apart
    * - Configurations of the two drawn cells
      - in the 700 above
      - 350
-     - CI_DRAWN
+     - not timed apart
    * - Room: retry bench (part 5)
      -
      - 700
@@ -70,7 +75,20 @@ the README names.
    * - Total
      - 14,728
      - 9,000
-     - CI_TOTAL
+     - 5,113 for the whole CI run
+
+The CI run of commit 590d77d (``.ci/run`` on a clean clone, nothing else running) took 13 minutes
+on 8 cores and printed 5,113 CPU-seconds, of which the trim bench's own count of its 150 runs was
+2,030. The trim bench is at its line, 13 s over it in the measurement above, and the offset and
+whole-guard benches are 1,258 s under theirs together. The CI run of commit 3c36c1d, with other
+simulation jobs on the machine and five trim samples run twice after a stall, printed 8,140
+CPU-seconds for much the same work, and the trim bench alone took 3,189 CPU-seconds at that load
+(``signoff sim``, eight jobs, beside other jobs). CPU time of the same work thus rises by up to
+about half when the machine is shared, which is what the gap between 9,000 CPU-seconds and the
+14,400 that a 2-core machine has in 120 minutes is for. On the run of 590d77d, the retry bench,
+the clock-stop case and the two cells have 3,887 CPU-seconds before 9,000. Part 6's cells make
+every whole-guard bench slower, so their 350 s line is the tightest, and part 6 pays for what it
+needs beyond it with savings recorded here.
 
 Savings
 -------
@@ -114,21 +132,22 @@ The CPU times are the bench's own print. With reltol of 1e-3 and a 10 ns cap the
 took 20.5 s and 16.0 s, and with caps of 50 ns and 100 ns the thresholds moved by up to 0.04 mA and
 0.17 mA, so 20 ns was kept for the reading.
 
-Offset bench. reltol of 5e-4, a 30 ns step cap with breakpoints placed just after the last
-PHI_AMP rise, where ``fg_step_mv`` is read, and the second transient at 27 C and 1.2 V without a
-``reset``, which parsed the whole netlist again. With reltol of 1e-3 one run in 150 stalled at the
-comparator edge during start-up (ff_cold, sample 22). Samples 1 to 3 at each corner took 438
-CPU-seconds before (15 runs) and each run now takes about a third of its time steps. All 150 runs
-took 1,565 CPU-seconds, 10.4 s a run, against 23.3 s a run in the CI of part 3. Over samples 1
-to 3 at every corner the largest change of a figure is 0.77% of its limit (residual change at
-ff_hot, sample 2, 0.0237 mV before and 0.0218 mV after). The offset, the gate step and the sense
-kick change by at most 0.38%, 0.65% and 0.33% of their limits. Over all 150 runs against the
-original deck on the same headers, each figure stayed within 1.8% of its limit (residual change
-at ss_cold, sample 14) and each row's 3-sigma figure within 1.2%. The looser tolerance reads a
-little towards zero: on ss_cold sample 3 a run at reltol of 1e-5 and 5 ns gave a sense kick of
-0.791 mV, the original deck 0.787 mV and this deck 0.625 mV, 0.3% of the limit. The gate step of
-two samples (ss_cold 30, tt 18) changes sign by about 1 mV, because its upward and downward
-excursions are nearly equal there and the figure keeps the larger with its sign.
+Offset bench. reltol of 5e-4, a 30 ns step cap with breakpoints placed just after the last PHI_AMP
+rise, where ``fg_step_mv`` is read, and the second transient at 27 C and 1.2 V without a ``reset``,
+which parsed the whole netlist again. With reltol of 1e-3 one run in 150 stalled at the comparator
+edge during start-up (ff_cold, sample 22). Samples 1 to 3 at each corner took 438 CPU-seconds
+before (15 runs) and each run now takes about a third of its time steps. All 150 runs took 1,565
+CPU-seconds, 10.4 s a run, with other jobs on the machine, and 932 CPU-seconds, 6.2 s a run, with
+nothing else running (budget table), against 23.3 s a run in the CI of part 3. Over samples 1 to 3
+at every corner the largest change of a figure is 0.77% of its limit (residual change at ff_hot,
+sample 2, 0.0237 mV before and 0.0218 mV after). The offset, the gate step and the sense kick
+change by at most 0.38%, 0.65% and 0.33% of their limits. Over all 150 runs against the original
+deck on the same headers, each figure stayed within 1.8% of its limit (residual change at ss_cold,
+sample 14) and each row's 3-sigma figure within 1.2%. The looser tolerance reads a little towards
+zero: on ss_cold sample 3 a run at reltol of 1e-5 and 5 ns gave a sense kick of 0.791 mV, the
+original deck 0.787 mV and this deck 0.625 mV, 0.3% of the limit. The gate step of two samples
+(ss_cold 30, tt 18) changes sign by about 1 mV, because its upward and downward excursions are
+nearly equal there and the figure keeps the larger with its sign.
 
 Whole-guard benches. One thread and reltol of 1e-3, at tt, decks as signoff wrote them:
 
@@ -161,9 +180,10 @@ Whole-guard benches. One thread and reltol of 1e-3, at tt, decks as signoff wrot
 One thread alone took the guard bench from 411 s to 304 s in the same 44,541 steps, and the
 quiescent bench from 123 s to 83 s. A step cap of 50 ns or 100 ns in place of 20 ns saved only 4%
 of the guard's steps, so the cap stayed. The quiescent bench needs ``xtrtol=3`` with the looser
-tolerance, as the others have (``doc/failures/quiescent-reltol-stall.rst``). All five
-whole-guard benches at the five corners with ``signoff sim``, five jobs at a time, then met every
-row and took 745 (guard), 489 (trip), 538 (scr), 602 (load_steps, ten runs) CPU-seconds.
+tolerance, as the others have (``doc/failures/quiescent-reltol-stall.rst``). All five whole-guard
+benches at the five corners with ``signoff sim``, five jobs at a time, then met every row and took
+745 (guard), 489 (trip), 538 (scr), 602 (load_steps, ten runs) CPU-seconds with other jobs on the
+machine, and 485, 281, 334 and 327 with nothing else running (budget table).
 
 The model bench runs the trim bench for its transistor threshold and gained from it: 54
 CPU-seconds at tt with ``signoff sim``, and ``model.error_pct`` of -0.042%.

@@ -102,7 +102,7 @@ Sense loop stability
 
 The sense loop is broken at the follower gate and its loop gain is taken from one voltage and one
 current injection. The phase margins at 1 mA and 35 mA of load are in the table above. The plot
-shows the loop at tt, from ``make plots`` on commit 44511a9, which runs ``signoff sim
+shows the loop at tt, from ``make plots`` on commit 590d77d, which runs ``signoff sim
 signoff/elmas.toml stability --corner tt`` (sense amplifier and switch extracted) and draws the
 loop data that the bench keeps in its run folder.
 
@@ -121,10 +121,11 @@ off. It includes the hold, the comparator, the two-flop synchroniser, the trip r
 gate pull-up. The switch turns off in 20 ns to 40 ns, so that 200 mA falling through 1 nH of
 package inductance lifts VIN by only a few percent.
 
-The plot is the guard bench at tt. A 60 mA pulse trips the guard, which holds off for 10 us and
-restarts at a limited slew, with half of R_sense shorted (RAMP_HI) so that the decoupling's
-charging current doesn't trip it. From 46 us a persisting 60 mA overcurrent trips it again, and
-the retry ends in OFF as soon as SW_FULL rises.
+The plot is the guard bench at tt in the CI run of commit 590d77d (sense amplifier and switch
+extracted, the other blocks from their schematics), drawn by the demo's script. A 60 mA pulse trips
+the guard, which holds off for 10 us and restarts at a limited slew, with half of R_sense shorted
+(RAMP_HI) so that the decoupling's charging current doesn't trip it. From 46 us a persisting 60 mA
+overcurrent trips it again, and the retry ends in OFF as soon as SW_FULL rises.
 
 .. image:: guard_tt.png
 
@@ -222,7 +223,8 @@ and routed on its own by the kit's OpenROAD flow. ``doc/layout.rst`` describes t
 Limitations
 ===========
 
-- The noise estimate exceeds the share that the threshold budget books for noise.
+- The noise estimate exceeds the share that the threshold budget books for noise, and it was not
+  measured at ss_cold, where the noise bench's operating point needs ngspice's transient fallback.
 - The quiescent current with the logic's share misses the 40 uA stretch aim.
 - ``make crossings`` was last run before the sense amplifier got its level-shift followers, so
   ``doc/crossings.rst`` holds the earlier first stage's figures.

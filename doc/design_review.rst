@@ -320,7 +320,8 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - Noise at SENSE with the loop closed and the held kT/C terms, printed as the threshold's
        noise share.
      - ``noise.threshold_share_pct`` (row noise_share, a stretch row that is missed on the
-       estimate, see the datasheet's limitations).
+       estimate at four corners and not measured at ss_cold, where the operating point needs
+       ngspice's transient fallback). The closed loop and the held kT/C terms come with part 6.
    * - R34
      - The datasheet said that the IREF accuracy cancels, while the threshold follows IREF one
        to one.

@@ -172,11 +172,12 @@ sample is counted. CODE follows TRIM, so it is known only from the release.
 Results
 -------
 
-The figures below come from one run of the command above on commit 4e7316a. The model's
-parameters came from block simulations at tt with the sense amplifier and the switch extracted
-and the other blocks from their schematics: R_on 0.409 ohm, ratio error +0.00035%, residual
-offset 0.075 mV, τ 668 ns, R_sense 6429 ohm, ladder 30717 ohm, rising and falling trip points
-1.62% above and 1.50% below the reference, and t_cmp 150 ns. Code 8 settles at 40.46 mA.
+The figures below come from the CI run of commit 590d77d (``.ci/run`` on a clean clone), in which
+``signoff run signoff/elmas.toml`` ran the command above at tt. The model's parameters came from
+block simulations at tt with the sense amplifier and the switch extracted and the other blocks
+from their schematics: R_on 0.409 ohm, ratio error +0.00035%, residual offset 0.034 mV, τ 586 ns,
+R_sense 6429 ohm, ladder 30717 ohm, rising and falling trip points 1.62% above and 1.50% below the
+reference, and t_cmp 150 ns. Code 8 settles at 40.56 mA.
 
 .. list-table::
    :header-rows: 1
@@ -191,13 +192,13 @@ offset 0.075 mV, τ 668 ns, R_sense 6429 ohm, ladder 30717 ohm, rising and falli
    * - Unknown outputs after reset (sequencer.unknown_outputs)
      - 0
      - 0, after 40 clocks with RAMP reached
-   * - Trip response, 20.23 mA to 60.69 mA
-     - 812 ns to 1516 ns
-     - 864 ns, three times
+   * - Trip response, 20.28 mA to 60.85 mA
+     - 755 ns to 1459 ns
+     - 764 ns, four times
    * - TRIP_RAW in the last RAMP clock test
      - 97 to 98 clocks into RAMP
      - 97.5 clocks
 
 The planted fault ``tests/faults/ramp_count_before_trip.patch`` tests the RAMP count before the
-trip. On a patched copy the same command gave 1 failed check of 538, the trip in the last RAMP
-clock, which went to ON for one clock before OFF.
+trip. In the same CI run, signoff's run of the command on the patched copy gave 1 failed check of
+538, the trip in the last RAMP clock, which went to ON for one clock before OFF.

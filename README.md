@@ -40,107 +40,91 @@ netlists. The gate driver, reference, comparator and bias are simulated from the
 
 ## Results
 
-The whole CI run of commit 44511a9 (`.ci/run` on a clean clone, 29 minutes, 11,933
-CPU-seconds) ended with SIGNOFF PASS on `signoff/elmas.toml`, every row met at every corner, and
-SIGNOFF OPEN on the two drawn cells' own configurations, held open only by their 'tool:' rows.
-The datasheet's characteristics table (`doc/characteristics.rst`) gives the least, typical and
-greatest figure of every row from that run. In it the noise stretch row was not measured, because
-the noise bench's operating point at ss_cold needed ngspice's transient fallback. The tables
-below are from the earlier run of commit e32451f, before the sense amplifier got its level-shift
-followers, and are kept for comparison.
-
-The figures below come from one run of `.ci/run` on a clean clone (2026-12-24, commit e32451f),
-in which `signoff run signoff/elmas.toml` judged the rows at the five corners tt, ss_cold (ss,
-1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot (ff, 1.32 V,
-125 C). The sense amplifier and the switch were simulated extracted (signoff's extraction of the
-sense amplifier, the switch's own row-merged extraction) and the other blocks from their
-schematics, so signoff prints each row as "met on the schematic". The worst value over the corners
-is given. Sampled rows use 30 fixed-seed mismatch samples at every corner and give the 3-sigma
-bound.
+The figures below come from the CI run of commit 590d77d (`.ci/run` on a clean clone, 2026-12-24,
+13 minutes on 8 cores, 5,113 CPU-seconds). In it `signoff run signoff/elmas.toml` judged the rows
+at the five corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
+1.32 V, -40 C) and ff_hot (ff, 1.32 V, 125 C) and ended in SIGNOFF OPEN: every row was met at
+every corner, and the one open row is the retry limit, which is not built yet (part 5). The
+sense amplifier and the switch were simulated extracted (signoff's extraction of the sense
+amplifier, the switch's own row-merged extraction) and the other blocks from their schematics,
+which signoff prints as "met on the schematic". The worst figure over the corners is given.
+Sampled rows use 30 fixed-seed mismatch samples at every corner and give the 3-sigma bound. The
+datasheet's characteristics table (`doc/characteristics.rst`) gives the least, typical and
+greatest figure of every row from the same run.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
-| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 39.20 to 41.42 mA | ff_hot |
-| Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -5.3% to 9.3% | ff_hot |
-| Sense-loop phase margin at 1 mA | at least 45 deg | 89.0 deg | ss_cold |
-| Sense-loop phase margin at 35 mA | at least 45 deg | 84.5 deg | ss_cold |
-| Nulling-loop phase margin | at least 45 deg | 76.7 deg | ss_cold |
-| Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 55.9 deg | ff_cold |
-| First-stage gain, from node voltages (own row) | at least 60 dB | missed, 48.8 dB | ff_hot |
-| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.26 us | ss_hot |
-| Turn-off of 200 mA, 90% to 10% (own row) | 20 ns to 40 ns | 27.0 ns to 33.8 ns | ff_hot, ss_cold |
-| VIN peak at the trip, over the source (own row) | at most 10% | 1.09% | ff_cold |
+| Trip threshold after trim, 3 sigma (threshold_trimmed) | 36 to 44 mA | 39.18 to 41.39 mA | ff_hot |
+| Untrimmed threshold error, 3 sigma (stretch) | -15% to 15% | -5.03% to 9.15% | ff_hot |
+| Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.158 mV | ss_hot |
+| Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.062 mV | ss_cold |
+| Sense kick at PHI_AMP rise, 3 sigma (own row) | -50 to 50 mV | 2.61 mV | ss_cold |
+| Follower-gate step at PHI_AMP rise, 3 sigma (own row) | -8 to 8 mV | 3.51 mV | ff_cold |
+| Sense-loop phase margin at 1 mA | at least 45 deg | 89.3 deg | ss_cold |
+| Sense-loop phase margin at 35 mA | at least 45 deg | 87.3 deg | ss_hot |
+| Nulling-loop phase margin | at least 45 deg | 72.8 deg | ff_cold |
+| Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 55.7 deg | ff_cold |
+| First-stage gain, from node voltages (own row) | at least 60 dB | 61.4 dB | ff_hot |
+| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.27 us | ss_cold |
+| Turn-off of 200 mA, 90% to 10% (own row) | 20 ns to 40 ns | 26.7 ns to 33.5 ns | ff_hot, ss_cold |
+| VIN peak at the trip, over the source (own row) | at most 10% | 1.11% | ff_cold |
 | Comparator delay at 10% overdrive (own row) | at most 300 ns | 189 ns | ss_hot |
 | False trips, 0 to 20 mA steps and restart, at 1.08 V and 1.32 V | 0 | 0 | every corner |
 | Core error 20 us after retry from a latched SCR | at most 2% | 0.55% | ss_hot |
-| Latched SCR current over 48.5 mA (own row) | at least 0% | 72% | ss_hot |
+| Latched SCR current over 48.5 mA (own row) | at least 0% | 72.5% | ss_hot |
 | Switch drop at 20 mA | at most 50 mV | 11.8 mV | ss_hot |
-| Quiescent current, analog blocks | at most 80 uA (stretch 40 uA) | 37.1 uA | tt only |
 | Function: trip, 10 us hold-off, retry and restart | met | met | every corner |
 | Retry into a persisting overcurrent or a dead short ends in OFF (own rows) | met | met | every corner |
-| VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.4 us | ss_cold |
+| VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.41 us | ss_cold |
 | Bias within its nominal current +-5% after ramps and dips | at most 20 us | 0.30 us | ss_hot |
-| Noise, estimate from .noise, rms share of the switch drop (stretch) | at most 0.33% | missed, 1.6% | ff_hot |
-
-In that run four offset samples stalled in ngspice, so the offset rows were not measured. The
-offset bench was then fed from the bench supply (commit a7a5491), and `signoff sim` of the
-offset bench with 30 samples at each corner gave the rows below (extracted cells as above). The
-whole CI was not run again on that commit.
-
-| Row | Limit | Worst over corners | Where |
-|---|---|---|---|
-| Sense-amplifier offset after auto-zero, 3 sigma | -1 to 1 mV | -0.40 mV | ss_hot |
-| Residual offset change against 27 C and 1.2 V, 3 sigma (own row) | -0.25 to 0.25 mV | -0.172 mV | ss_hot |
-| Sense kick at PHI_AMP rise, 3 sigma (own row) | -50 to 50 mV | 2.5 mV | ss_cold |
-| Follower-gate step at PHI_AMP rise, 3 sigma (own row) | -8 to 8 mV | 3.4 mV | ss_hot |
-
-The drawn cells' own configurations end in SIGNOFF OPEN, with zero DRC errors and an LVS match
-on both cells. Their rows are met on the extracted cell, with the neighbouring bias and gate
-driver simulated from their schematics, which signoff holds open (the reasons stand in
-`signoff/pending`).
-
-| Row (own configuration) | Limit | Figure | Where |
-|---|---|---|---|
-| Nulling-loop phase margin of the drawn sense amplifier | at least 45 deg | 76.7 deg | ss_cold |
-| Drop of the drawn switch at 20 mA, wire resistance extracted | at most 50 mV | 13.6 mV | ss_hot |
-| Kelvin error at 40 mA (own row) | at most 0.1 mV | 0.0046 mV | ff_cold |
-
-The first-stage gain row reads 48.8 dB in that run. The sense amplifier has since been given source
-followers ahead of a moderate-inversion pair and a higher-resistance output branch, and
-`signoff sim` of the stability bench on the extracted cell gives 61.4 dB at ff_hot, 61.9 dB at
-ss_hot and 66.1 dB to 67.5 dB at the other corners. The whole CI was not run again on that
-change. Four attempts are recorded in `doc/failures/thin-oxide-gain.rst`. The residual-change row
-holds in that run, with -0.172 mV at ss_hot.
-
-The threshold budget of the design books the noise at 1% of the threshold at 3 sigma. The .noise
-estimate gives 0.76% to 1.6% rms of the switch drop at 40 mA, of which about 30 uV is flicker
-noise that the auto-zero removes in large part, so the booked share is exceeded on this estimate.
-The sequencer's flow rows and the quiescent row with the logic's share were run later on commit
-195843c, each with `signoff sim` at tt, after `make` had taken the sequencer through the stock
-OpenROAD flow (`doc/flow.rst`). The quiescent bench ran with the sense amplifier
-and the switch extracted, and signoff holds the row on the schematic as above.
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
+| Model threshold against the transistors (own row) | -3% to 3% | -0.19% | ff_hot |
+| Quiescent current, analog blocks and logic | at most 80 uA (stretch 40 uA) | 52.8 uA (37.3 uA and 15.5 uA), stretch missed | tt only |
+| Sequencer bench, failed checks | 0 | 0 of 536 | logic, tt |
+| Sequencer outputs unknown after reset | 0 | 0 | logic, tt |
 | Routing, antenna and DRC violations of the sequencer's flow | 0 | 0 | flow |
-| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.292 ns (hold) | flow, slow |
-| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.123 ns (hold) | flow, fast |
-| Quiescent current, analog blocks and logic | at most 80 uA (stretch 40 uA) | 52.6 uA (37.1 uA and 15.5 uA), stretch missed | tt only |
+| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.292 ns | flow, slow |
+| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.123 ns | flow, fast |
+| Retry limit with FAULT (retry_limit) | met | not built (part 5) | open |
+| Noise, estimate from .noise, rms share of the switch drop (stretch) | at most 0.33% | not measured | see below |
+
+The trimmed threshold is the threshold with IREF exactly at its value at trim. The threshold
+follows IREF one to one (40 mA × I_ref in use / I_ref at trim), so the ±10% limit leaves IREF
+8.1% low to 6.3% high against the tester's current at trim, as the datasheet's section
+"Reference current" sets out.
+
+The noise stretch row was not measured, because the noise bench's operating point at ss_cold
+needed ngspice's transient fallback, which the bench refuses. At the other four corners the .noise
+estimate gave 0.49% (ss_hot) to 0.79% (ff_hot) rms of the switch drop at 40 mA (72 uV to 116 uV
+referred to the inputs), over the stretch aim of 0.33%. The estimate includes flicker noise, which
+the auto-zero removes in large part, and it is more than the 1% at 3 sigma that the threshold
+budget books for noise. Part 6 gives the threshold's accuracy its noise term.
 
 The logic's 15.5 uA is the flow's power report at 1.2 V with the activity of ON. It is on the high
 side, because OpenROAD counts the registers' clock-pin energy about twice, and without that it
 would be about 9.2 uA. The stretch row is missed either way.
 
-The
-crossings of the specification's ranges are recorded in `doc/crossings.rst`. At ss_cold_bcs
-the stability bench found no amplifying point there, which is not mended.
+The four planted faults were caught in the same run: the bias start-up slip (its feed transistor's
+drain on PG) by bias_startup (40 us, never settled, at tt), the switch's main rows cut from 50 to 5
+fingers in the layout script and the schematic by switch_drop (87.7 mV at ss_hot), the starved
+comparator tail by comparator_delay (933 ns at ss_hot), and the RAMP count before the trip by the
+sequencer bench (1 failed check of 538).
 
-The sequencer's self-checking bench and its reset test run in Icarus against the real-number
-sense model, whose parameters come from the bench's own block simulations at tt (sense amplifier
-and switch extracted). `signoff sim signoff/elmas.toml sequencer --corner tt` on commit 4e7316a
-gave 0 failed checks of 536 and 0 unknown outputs after reset, and the planted fault that tests
-the RAMP count before the trip failed 1 check. `doc/sequencer.rst` describes the states, the
-zeroing frame and the checks.
+The drawn cells' own configurations ended in SIGNOFF OPEN, with zero DRC errors and an LVS match on
+both cells. Their rows were met on the extracted cell, with the neighbouring bias and gate driver
+from their schematics, and signoff holds them on the schematic until those cells are drawn
+(part 6; the reasons stand in `signoff/pending`). The switch's planted fault (the replica's full
+contacts) was caught by kelvin_error (0.140 mV at ff_cold).
+
+| Row (own configuration) | Limit | Figure | Where |
+|---|---|---|---|
+| Nulling-loop phase margin of the drawn sense amplifier | at least 45 deg | 72.8 deg | ff_cold |
+| Drop of the drawn switch at 20 mA, wire resistance extracted | at most 50 mV | 13.6 mV | ss_hot |
+| Kelvin error at 40 mA (own row) | at most 0.1 mV | 0.0046 mV | ff_cold |
+
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run before
+the sense amplifier got its level-shift followers, and were not run again. At ss_cold_bcs the
+stability bench found no amplifying point there, which is not mended. `doc/sequencer.rst`
+describes the sequencer's states, zeroing frame and checks, with its figures from the same CI run.
 
 ## Using it
 
@@ -158,8 +142,9 @@ Run the guard through an overcurrent trip, hold-off and restart at typical, and 
 make demo
 ```
 
-The figure below is the plot that `make demo` writes, copied to `doc/guard_tt.png` (guard bench,
-tt, sense amplifier and switch extracted). A 60 mA pulse trips the guard, which holds off for
+The figure below is the plot that `make demo` draws, here drawn by the same script from the guard
+bench at tt in the CI run of commit 590d77d (sense amplifier and switch extracted, the other blocks
+from their schematics) and kept as `doc/guard_tt.png`. A 60 mA pulse trips the guard, which holds off for
 10 us and restarts at a limited slew. From 46 us a persisting 60 mA overcurrent trips it again,
 and the retry ends in OFF as soon as SW_FULL rises.
 
@@ -181,10 +166,11 @@ crossings of the specification's ranges, outside CI. `signoff sim signoff/elmas.
 sign-off, as `.ci/run` does for each configuration. The items that are not met or not built yet
 stand in `signoff/pending` with their reasons.
 
-Trim the dies of a tester's CSV file, one die a line, with the test-floor trim tool. It prints
-each die's code or the reason the die failed, writes both to the results file, and ends with exit
-status 1 if any die failed and 2 if the file can't be used. `doc/trim.rst` gives the procedure,
-the file format and the error messages.
+Trim the dies of a tester's CSV file, one die a line, with the test-floor trim tool. It prints each
+die's code or every reason the die failed (a V(IREF) outside 0.2749 V to 0.3391 V, the rppd spread
+at 10 uA, is one), writes both to the results file, and ends with exit status 1 if any die failed
+and 2 if the file can't be used. `doc/trim.rst` gives the procedure, the file format and the error
+messages.
 
 ```
 python3 -m elmas.trim readings.csv --out codes.csv
@@ -227,16 +213,12 @@ the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switc
 
 ## Simulation cost
 
-With both cells extracted, one trim sample takes 31 s to 39 s of CPU at tt, and one guard run
-(80 us) 324 s, about 4 s a simulated microsecond, against 1.9 s on the schematic in part 1. The
-whole CI run of commit e32451f (`.ci/run`, with installs, build, rules, the three sign-offs with
-their planted faults and the tests) took 32 minutes on 8 cores and 13,251 CPU-seconds, which is
-over the aim of 30 minutes and 12,000 CPU-seconds.
-
-Shorter trim spans, a looser time-step tolerance in the whole-guard benches, a guard run of
-70 us and a single offset transient at tt take about 2,300 CPU-seconds out of that run, measured
-bench by bench with `signoff sim` as the note "CI run time" records. The whole CI has not been
-run again with them.
-
-The sequencer's flow in `make` took 92 s of wall time and 97 CPU-seconds on one core (`flow/run.sh`
-at commit ebfdfbc), which that CI run did not yet hold.
+The CI run of commit 590d77d (`.ci/run` on a clean clone, with installs, build, rules, the three
+sign-offs with their planted faults and the tests) took 13 minutes on 8 cores and printed 5,113
+CPU-seconds, against 14,728 in the CI of part 3 and the limit of 9,000. One ngspice thread in
+every run, a looser time-step tolerance in the trim, offset and whole-guard benches and a longer
+step cap where an edge does not need 10 ns made the saving, with no row, corner, sample count or
+seed changed. `doc/ci-time.rst` gives the budget of each bench with the room kept for the retry
+bench and the two cells still to be drawn, and each saving with the bench's CPU time and figures
+before and after. CPU time of the same work rose by up to about half when other jobs shared the
+machine (8,140 CPU-seconds for the CI run of commit 3c36c1d).
