@@ -89,4 +89,3 @@ def test_ramp_past_the_run_end_fails():
     bench.check_fits(249e-6, 250e-6, "fine attempt 3")
     with pytest.raises(bench.BenchError, match="fine attempt 3 would end at 259.00 us"):
         bench.check_fits(259e-6, 250e-6, "fine attempt 3")
-

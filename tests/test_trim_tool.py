@@ -167,8 +167,13 @@ def test_heads_scaled_with_the_sheet_stay_inside():
     print("running the wafer case, whose W06 and W07 lie just beyond the rppd corners")
     dies = {die["die"]: die for die in trim.trim_dies(trim.read_dies(CASES / "trim_wafer.csv"))}
     assert [name for name, die in dies.items() if die["code"] is None] == []
-    assert trim.IREF_RANGE[0] < 0.2764 < 0.2771
-    assert 0.3364 < 0.3379 < trim.IREF_RANGE[1]
+
+    # Their V(IREF) readings lie between the corner's ladder top and the tool's window edge
+    v_iref = {row["die"]: float(row["viref_v"]) for row in rows(CASES / "trim_wafer.csv")}
+    low_corner = expected_reading(8, LOW_UNIT_OHM)[1]
+    high_corner = expected_reading(8, HIGH_UNIT_OHM)[1]
+    assert trim.IREF_RANGE[0] < v_iref["W06"] < low_corner
+    assert high_corner < v_iref["W07"] < trim.IREF_RANGE[1]
 
 
 @pytest.mark.parametrize("background_ma", [0.0, 1.0, 3.0])
