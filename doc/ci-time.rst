@@ -79,16 +79,18 @@ planted faults, the drawn cells' configurations and the tests were not timed apa
 
 The CI run of commit 590d77d (``.ci/run`` on a clean clone, nothing else running) took 13 minutes
 on 8 cores and printed 5,113 CPU-seconds, of which the trim bench's own count of its 150 runs was
-2,030. The trim bench is at its line, 13 s over it in the measurement above, and the offset and
+2,030. A second clean-clone run, of commit b59df5e, which changes only documents and tests, took 14
+minutes and printed 5,333 CPU-seconds, and wrote the same figures, byte for byte, in its table of
+values. The trim bench is at its line, 13 s over it in the measurement above, and the offset and
 whole-guard benches are 1,258 s under theirs together. The CI run of commit 3c36c1d, with other
 simulation jobs on the machine and five trim samples run twice after a stall, printed 8,140
 CPU-seconds for much the same work, and the trim bench alone took 3,189 CPU-seconds at that load
 (``signoff sim``, eight jobs, beside other jobs). CPU time of the same work thus rises by up to
 about half when the machine is shared, which is what the gap between 9,000 CPU-seconds and the
-14,400 that a 2-core machine has in 120 minutes is for. On the run of 590d77d, the retry bench,
-the clock-stop case and the two cells have 3,887 CPU-seconds before 9,000. Part 6's cells make
-every whole-guard bench slower, so their 350 s line is the tightest, and part 6 pays for what it
-needs beyond it with savings recorded here.
+14,400 that a 2-core machine has in 120 minutes is for. On the run of 590d77d, the retry bench, the
+clock-stop case and the two cells have 3,887 CPU-seconds before 9,000. Part 6's cells make every
+whole-guard bench slower, so their 350 s line is the tightest, and part 6 pays for what it needs
+beyond it with savings recorded here.
 
 Savings
 -------
