@@ -10,15 +10,16 @@ xbias VIN 0 IB_SA IB_CMP IB_GD elmas_bias
 xsense IB_SA IB_SA 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xdriver IB_GD IB_GD 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-* reference and input through 1 kohm, the input a slow triangle or a step
+* reference and input through 1 kohm, the input a slow triangle or a step up and down
 .param inn=0.25 span=0.02 rate=0.05 hold=20u
 .param ramp_time={2*span/rate*1e-3}
 .param t1={hold} v0={inn-span} v1={inn-span}
 .param t2={hold+ramp_time} v2={inn+span}
 .param t3={hold+2*ramp_time} v3={inn-span}
+.param t4={hold+2*ramp_time+1u} v4={inn-span}
 vinn INN_SOURCE 0 {inn}
 rinn INN_SOURCE INN 1k
-vinp INP_SOURCE 0 pwl(0 {v0} {t1} {v1} {t2} {v2} {t3} {v3})
+vinp INP_SOURCE 0 pwl(0 {v0} {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4})
 rinp INP_SOURCE INP 1k
 
 xcomparator INP INN IB_CMP VIN_COMPARATOR 0 OUT elmas_comparator
@@ -54,19 +55,26 @@ echo "fall_trip_mv = $&fall_trip_mv"
 echo "hysteresis_pct = $&hysteresis_pct"
 echo "supply_ua = $&supply_ua"
 
-* delay from below the falling point to 10% above the reference
+* delay from below the falling point to 10% above the reference, then 2 us later the fall
+* to 0 V that the cut gives when the replica turns off with the switch
 alterparam v0={0.9*inn}
 alterparam v1={0.9*inn}
 alterparam t2={hold+10n}
 alterparam v2={1.1*inn}
-alterparam t3={hold+10u}
+alterparam t3={hold+2u}
 alterparam v3={1.1*inn}
+alterparam t4={hold+2u+10n}
+alterparam v4=0
 reset
-tran 1n 25u 0 2n
+tran 1n 23u 0 2n
 meas tran step_at when v(INP)=inn rise=1 > /dev/null
 meas tran out_at when v(OUT)=half rise=1 > /dev/null
 let delay_ns = 1e9 * (out_at - step_at)
 echo "delay_ns = $&delay_ns"
+meas tran cut_at when v(INP)=inn fall=1 > /dev/null
+meas tran out_fall_at when v(OUT)=half fall=1 td=21u > /dev/null
+let fall_delay_ns = 1e9 * (out_fall_at - cut_at)
+echo "fall_delay_ns = $&fall_delay_ns"
 
 * same at code 0's reference with 200 ns edges, the slowest case of the threshold search
 alterparam inn=0.19
@@ -75,6 +83,9 @@ alterparam v1={0.9*inn}
 alterparam t2={hold+200n}
 alterparam v2={1.1*inn}
 alterparam v3={1.1*inn}
+alterparam t3={hold+10u}
+alterparam t4={hold+11u}
+alterparam v4={1.1*inn}
 reset
 tran 1n 25u 0 2n
 meas tran low_step_at when v(INP)=0.19 rise=1 > /dev/null

@@ -10,7 +10,7 @@
 * supply with its source impedance and package, ramped up from zero
 xsupply VIN 0 bench_supply
 
-xbench VIN VCORE TRIP VSENSE guard_bench
+xbench VIN VCORE TRIP FAULT VSENSE guard_bench
 
 * load: 10 mA, a 60 mA pulse at 18 us, then 60 mA from 46 us on
 vload ILOAD 0 pwl(0 10m 18u 10m 18.01u 60m 20u 60m 20.01u 10m 46u 10m 46.01u 60m)

@@ -9,7 +9,7 @@
 
 * supply with its source impedance and package, ramped up from zero
 xsupply VIN 0 bench_supply
-xbench VIN VCORE TRIP VSENSE guard_bench
+xbench VIN VCORE TRIP FAULT VSENSE guard_bench
 
 * load: 20 mA through the restart, then 0 to 20 mA steps with 10 ns edges
 * The steps fall at different places of the zeroing frame, one just before PHI_AMP rises

@@ -34,7 +34,8 @@ def parameter_text(values, code, extra=(), writer="benches/model.py"):
             ("R_ON", values["r_on_ohm"]), ("TAU", values["tau_s"]),
             ("R_SENSE", values["r_sense_ohm"]), ("R_LADDER", values["r_ladder_ohm"]),
             ("H_RISE", values["h_rise"]), ("H_FALL", values["h_fall"]),
-            ("T_CMP", values["t_cmp_s"]), ("I_REF", REFERENCE_CURRENT)] + list(extra)
+            ("T_CMP", values["t_cmp_s"]), ("T_FALL", values["t_fall_s"]),
+            ("I_REF", REFERENCE_CURRENT)] + list(extra)
     lines = ["// Written by %s from the block simulations of one run" % writer]
     lines += ["localparam real %s = %.9g;" % (name, value) for name, value in real]
     lines.append("localparam int CODE = %d;" % code)
@@ -126,7 +127,8 @@ def main():
             ("tap_units", values["taps"][code]),
             ("h_rise_pct", 100 * values["h_rise"]),
             ("h_fall_pct", 100 * values["h_fall"]),
-            ("t_cmp_ns", 1e9 * values["t_cmp_s"])]:
+            ("t_cmp_ns", 1e9 * values["t_cmp_s"]),
+            ("t_fall_ns", 1e9 * values["t_fall_s"])]:
         print("%s = %.6g" % (name, value))
 
 

@@ -20,8 +20,9 @@ SWITCH_LOADS = (20e-3, 40e-3)
 SWITCH_WINDOW = 3e-6
 # Sense resistor current, the replica current at 40 mA
 SENSE_TEST_CURRENT = 40e-6
-# Comparator bench reference
+# Comparator bench reference and the figures read from it
 COMPARATOR_REFERENCE = 0.25
+COMPARATOR_FIGURES = ("rise_trip_mv", "fall_trip_mv", "delay_ns", "fall_delay_ns")
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
@@ -248,13 +249,17 @@ def reference_figures(found, codes=range(16)):
 
 
 def comparator_figures(found):
-    """Hysteresis as shares of the reference, and the delay."""
+    """Hysteresis as shares of the reference, and the rising and falling delays."""
     rise = found["rise_trip_mv"] * 1e-3 / COMPARATOR_REFERENCE
     fall = -found["fall_trip_mv"] * 1e-3 / COMPARATOR_REFERENCE
     if rise <= -fall:
         raise BlockError("the comparator's rising trip point %.2f mV is not above its falling one "
                          "%.2f mV" % (found["rise_trip_mv"], found["fall_trip_mv"]))
-    return {"h_rise": rise, "h_fall": fall, "t_cmp_s": found["delay_ns"] * 1e-9}
+    for name in ("delay_ns", "fall_delay_ns"):
+        if not found[name] > 0:
+            raise BlockError("the comparator's %s %r is not a positive delay" % (name, found[name]))
+    return {"h_rise": rise, "h_fall": fall, "t_cmp_s": found["delay_ns"] * 1e-9,
+            "t_fall_s": found["fall_delay_ns"] * 1e-9}
 
 
 def loop_time_constant(crossover_mhz):
@@ -290,13 +295,13 @@ def parameters(env):
     log("reference: R_sense %.1f ohm (%.1f ohm under RAMP_HI), ladder %.1f ohm"
         % (reference["r_sense_ohm"], reference["r_sense_ramp_ohm"], reference["r_ladder_ohm"]))
 
-    # Comparator trip points and delay
+    # Comparator trip points and delays
     body = (ROOT / "benches" / "comparator.sp").read_text()
-    found = run_deck(folder, "comparator", compose(header, netlist, body),
-                     ["rise_trip_mv", "fall_trip_mv", "delay_ns"])
+    found = run_deck(folder, "comparator", compose(header, netlist, body), COMPARATOR_FIGURES)
     result.update(comparator_figures(found))
-    log("comparator: rises %.2f%% above REF, falls %.2f%% below, %.1f ns"
-        % (100 * result["h_rise"], 100 * result["h_fall"], result["t_cmp_s"] * 1e9))
+    log("comparator: rises %.2f%% above REF, falls %.2f%% below, %.1f ns rising, %.1f ns falling"
+        % (100 * result["h_rise"], 100 * result["h_fall"], result["t_cmp_s"] * 1e9,
+           result["t_fall_s"] * 1e9))
 
     # Residual offset in the offset bench's circuit
     body = (ROOT / "benches" / "offset.sp").read_text()

@@ -38,7 +38,7 @@ def main():
     for code, found, _ in rows:
         print("threshold_code%d_ma = %.5f" % (code, found))
     for name in ("r_on_ohm", "delta", "v_os_v", "tau_s", "r_sense_ohm", "r_ladder_ohm", "h_rise",
-                 "h_fall", "t_cmp_s"):
+                 "h_fall", "t_cmp_s", "t_fall_s"):
         print("%s = %.6g" % (name, values[name]))
 
 

@@ -25,9 +25,10 @@ module model_threshold_tb;
     elmas_sense_model #(
         .RATIO(RATIO), .DELTA(DELTA), .V_OS(V_OS), .R_ON(R_ON), .TAU(TAU),
         .R_SENSE(R_SENSE), .R_LADDER(R_LADDER), .H_RISE(H_RISE), .H_FALL(H_FALL),
-        .T_CMP(T_CMP)
+        .T_CMP(T_CMP), .T_FALL(T_FALL)
     ) model (
-        .i_core(i_core), .i_ref(i_ref), .phi_amp(phi_amp), .ramp_hi(ramp_hi), .code(code),
+        .i_core(i_core), .i_ref(i_ref), .phi_amp(phi_amp), .sw_on(1'b1), .ramp_hi(ramp_hi),
+        .code(code),
         .i_rep(i_rep), .v_sense(v_sense), .v_ref(v_ref), .trip_raw(trip_raw)
     );
 

@@ -9,7 +9,7 @@
 
 * supply with its source impedance and package, ramped up from zero
 xsupply VIN 0 bench_supply
-xbench VIN VCORE TRIP VSENSE guard_bench
+xbench VIN VCORE TRIP FAULT VSENSE guard_bench
 
 * no load beyond the decoupling
 vload ILOAD 0 0

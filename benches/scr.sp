@@ -9,7 +9,7 @@
 
 * supply with its source impedance and package, ramped up from zero
 xsupply VIN 0 bench_supply
-xbench VIN VCORE TRIP VSENSE guard_bench
+xbench VIN VCORE TRIP FAULT VSENSE guard_bench
 
 * 10 mA background load and an SCR triggered at 16 us
 vload ILOAD 0 10m

@@ -14,7 +14,7 @@ RESET_TESTBENCH = ROOT / "benches" / "sequencer_reset_tb.sv"
 
 TARGET_THRESHOLD = 40e-3
 CODES = range(16)
-OUTPUT_BITS = 10
+OUTPUT_BITS = 11
 # The testbench prints the threshold with six decimals in mA.
 THRESHOLD_TOLERANCE = 1e-5
 

@@ -8,7 +8,7 @@ module sequencer_reset_tb;
     localparam int  RESET_CLOCKS = 5;
     localparam int  LEAST_CLOCKS = 40;
     localparam int  MOST_CLOCKS = 200;
-    localparam int  OUTPUTS = 10;
+    localparam int  OUTPUTS = 11;
     localparam logic [3:0] TRIM_AT_RELEASE = 4'b1010;
 
     logic       clk;
@@ -21,12 +21,14 @@ module sequencer_reset_tb;
     logic       phi_az;
     logic       phi_amp;
     logic       trip;
+    logic       fault;
     logic [3:0] code;
 
     logic [OUTPUTS-1:0] sampled_outputs;
     logic [OUTPUTS-1:0] unknown = '0;
-    string              names[OUTPUTS] = '{"code[0]", "code[1]", "code[2]", "code[3]", "trip",
-                                           "phi_amp", "phi_az", "ramp_hi", "sw_full", "sw_on"};
+    string              names[OUTPUTS] = '{"code[0]", "code[1]", "code[2]", "code[3]", "fault",
+                                           "trip", "phi_amp", "phi_az", "ramp_hi", "sw_full",
+                                           "sw_on"};
     int                 clocks = 0;
     bit                 zero_seen = 1'b0;
     bit                 ramp_seen = 1'b0;
@@ -35,10 +37,10 @@ module sequencer_reset_tb;
     elmas_sequencer dut (
         .clk(clk), .rst_n(rst_n), .trip_raw(trip_raw), .trim(trim),
         .sw_on(sw_on), .sw_full(sw_full), .ramp_hi(ramp_hi), .phi_az(phi_az),
-        .phi_amp(phi_amp), .trip(trip), .code(code)
+        .phi_amp(phi_amp), .trip(trip), .fault(fault), .code(code)
     );
 
-    assign sampled_outputs = {sw_on, sw_full, ramp_hi, phi_az, phi_amp, trip, code};
+    assign sampled_outputs = {sw_on, sw_full, ramp_hi, phi_az, phi_amp, trip, fault, code};
 
     initial begin
         // Hold every input unknown in reset, then run the clock for the last reset clocks

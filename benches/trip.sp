@@ -9,7 +9,7 @@
 
 * supply with its source impedance and package, ramped up from zero
 xsupply VIN 0 bench_supply
-xbench VIN VCORE TRIP VSENSE guard_bench
+xbench VIN VCORE TRIP FAULT VSENSE guard_bench
 
 * load: 10 mA, a 200 mA step at the start of the hold window that begins at 22.35 us
 vload ILOAD 0 pwl(0 10m 22.36u 10m 22.37u 200m 25u 200m 25.01u 10m)

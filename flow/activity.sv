@@ -12,7 +12,7 @@ module elmas_sequencer_activity;
     logic       rst_n = 1'b0;
     logic       trip_raw = 1'b0;
     logic [3:0] trim = 4'd8;
-    wire        sw_on, sw_full, ramp_hi, phi_az, phi_amp, trip;
+    wire        sw_on, sw_full, ramp_hi, phi_az, phi_amp, trip, fault;
     wire  [3:0] code;
     string      vcd;
 

@@ -12,12 +12,14 @@ module elmas_sense_model #(
     parameter real R_LADDER     = 30.7e3,   // whole reference ladder, in ohm
     parameter real H_RISE       = 0.016,    // rising trip point above V_REF, share of V_REF
     parameter real H_FALL       = 0.016,    // falling trip point below V_REF, share of V_REF
-    parameter real T_CMP        = 150e-9,   // comparator delay, in s
+    parameter real T_CMP        = 150e-9,   // comparator rising delay, in s
+    parameter real T_FALL       = 80e-9,    // comparator falling delay, in s
     parameter real STEP         = 1e-9      // integration step, in s
 ) (
     input  real        i_core,
     input  real        i_ref,
     input  logic       phi_amp,
+    input  logic       sw_on,
     input  logic       ramp_hi,
     input  logic [3:0] code,
     output real        i_rep,
@@ -47,8 +49,11 @@ module elmas_sense_model #(
     end
 
     // Settle with the loop, hold while PHI_AMP is low
+    // The replica shares the switch's gate, so it turns off with SW_ON whatever the loop holds.
     always #(STEP * 1e9) begin
-        if (phi_amp)
+        if (sw_on !== 1'b1)
+            i_rep = 0.0;
+        else if (phi_amp)
             i_rep = i_rep + (i_target - i_rep) * (1.0 - $exp(-STEP / TAU));
     end
 
@@ -66,8 +71,16 @@ module elmas_sense_model #(
             above = 1'b0;
     end
 
-    // Delay the decision
-    always @(above)
-        trip_raw <= #(T_CMP * 1e9) above;
+    // Delay the decision, rising by T_CMP and falling by T_FALL
+    // A change that is undone before its delay has run is dropped, as in the comparator, so the
+    // unequal delays can never deliver the two edges of a short pulse in reverse order.
+    always begin
+        wait (above !== trip_raw);
+        fork : pending
+            #((above ? T_CMP : T_FALL) * 1e9) trip_raw = above;
+            @(above);
+        join_any
+        disable pending;
+    end
 
 endmodule

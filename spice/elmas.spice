@@ -3,7 +3,7 @@
 * The sequencer runs in Icarus through d_cosim. The deck that includes this file defines
 * the model elmas_sequencer_vvp with the path of the compiled sequencer.
 
-.subckt elmas VIN VSS VCORE IREF CLK RST_N TRIM3 TRIM2 TRIM1 TRIM0 VSENSE TRIP
+.subckt elmas VIN VSS VCORE IREF CLK RST_N TRIM3 TRIM2 TRIM1 TRIM0 VSENSE TRIP FAULT
 
 * input pin loads
 xcclk CLK VSS cparasitic C=10f
@@ -27,12 +27,12 @@ aadc [CLK RST_N TRIP_RAW TRIM3 TRIM2 TRIM1 TRIM0]
 
 * sequencer
 asequencer [clk_d rst_n_d trip_raw_d trim3_d trim2_d trim1_d trim0_d]
-+ [sw_on_d sw_full_d ramp_hi_d phi_az_d phi_amp_d trip_d code3_d code2_d code1_d code0_d]
++ [sw_on_d sw_full_d ramp_hi_d phi_az_d phi_amp_d trip_d fault_d code3_d code2_d code1_d code0_d]
 + elmas_sequencer_vvp
 
 * logic outputs, into the leaves' own input inverters
-adac [sw_on_d sw_full_d ramp_hi_d phi_az_d phi_amp_d trip_d code3_d code2_d code1_d code0_d]
-+ [SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP TRIP CODE3 CODE2 CODE1 CODE0] elmas_dac
+adac [sw_on_d sw_full_d ramp_hi_d phi_az_d phi_amp_d trip_d fault_d code3_d code2_d code1_d code0_d]
++ [SW_ON SW_FULL RAMP_HI PHI_AZ PHI_AMP TRIP FAULT CODE3 CODE2 CODE1 CODE0] elmas_dac
 .model elmas_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1p t_rise=2n t_fall=2n
 

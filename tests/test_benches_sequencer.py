@@ -12,8 +12,9 @@ from benches.model_blocks import ROOT, BlockError
 # The tt parameters of one model run
 TT = {"delta": 3.5e-6, "v_os_v": 75e-6, "r_on_ohm": 0.409, "tau_s": 668e-9,
       "r_sense_ohm": 6429.0, "r_ladder_ohm": 30717.0, "h_rise": 0.0162, "h_fall": 0.0150,
-      "t_cmp_s": 150e-9}
+      "t_cmp_s": 150e-9, "t_fall_s": 58e-9}
 PATCH = ROOT / "tests" / "faults" / "ramp_count_before_trip.patch"
+RETRY_PATCH = ROOT / "tests" / "faults" / "retry_count_one_short.patch"
 
 
 def sequencer_copy(folder, patch=None):
@@ -72,8 +73,9 @@ def test_bench_results_that_make_no_sense_fail(text):
 
 def test_reset_results():
     assert bench.reset_results("unknown_outputs = 4\n") == {"unknown_outputs": 4}
+    assert bench.reset_results("unknown_outputs = 11\n") == {"unknown_outputs": 11}
     with pytest.raises(BlockError):
-        bench.reset_results("unknown_outputs = 11\n")
+        bench.reset_results("unknown_outputs = 12\n")
     with pytest.raises(BlockError):
         bench.reset_results("sampled 40 clocks\n")
 
@@ -101,19 +103,42 @@ def test_bench_catches_the_count_tested_first(tmp_path):
     assert "check failed: last_ramp_clock_trip_ends_in_off" in text
 
 
+def test_bench_catches_a_retry_count_one_short(tmp_path):
+    print("running the sequencer bench on the planted retry count")
+    sequencer = sequencer_copy(tmp_path / "copy", RETRY_PATCH)
+    text = run_bench(tmp_path, sequencer)
+    assert bench.bench_results(text, analytic_threshold(TT, 8))["failures"] >= 1
+    assert "check failed: cut_to_fault_on_the_fourth_trip" in text
+
+
+def test_bench_catches_retries_counted_only_in_on(tmp_path):
+    print("running the sequencer bench on a copy whose retries count only trips in ON")
+    sequencer = sequencer_copy(tmp_path / "copy")
+    source = sequencer.read_text()
+    late = source.replace("if (state_next == OFF && state != OFF)",
+                          "if (state_next == OFF && state == ON)", 1)
+    assert late != source
+    sequencer.write_text(late)
+    text = run_bench(tmp_path, sequencer)
+    assert bench.bench_results(text, analytic_threshold(TT, 8))["failures"] >= 1
+    assert "check failed: missing_iref_ends_in_fault" in text
+
+
 def test_reset_test_counts_an_unreset_output(tmp_path):
-    print("running the reset test on the sequencer and on a copy with TRIP left unreset")
+    print("running the reset test on the sequencer and on copies with TRIP or FAULT left unreset")
     text = icarus(tmp_path, "reset", [bench.SEQUENCER, bench.RESET_TESTBENCH])
     assert bench.reset_results(text) == {"unknown_outputs": 0}
 
     sequencer = sequencer_copy(tmp_path / "copy")
     source = sequencer.read_text()
-    unreset = source.replace("            trip    <= 1'b0;\n", "", 1)
-    assert unreset != source
-    sequencer.write_text(unreset)
-    text = icarus(tmp_path, "unreset", [sequencer, bench.RESET_TESTBENCH])
-    assert bench.reset_results(text) == {"unknown_outputs": 1}
-    assert "unknown after release: trip" in text
+    for line, name in (("            trip_q    <= 1'b0;\n", "trip"),
+                       ("            fault     <= 1'b0;\n", "fault")):
+        unreset = source.replace(line, "", 1)
+        assert unreset != source
+        sequencer.write_text(unreset)
+        text = icarus(tmp_path, "unreset_" + name, [sequencer, bench.RESET_TESTBENCH])
+        assert bench.reset_results(text) == {"unknown_outputs": 1}
+        assert "unknown after release: %s" % name in text
 
 
 def test_main_prints_no_figure_it_could_not_measure(tmp_path, monkeypatch, capsys):

@@ -12,7 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 NOMINAL = {"delta": 0.0, "v_os_v": 0.0, "r_on_ohm": 0.4, "tau_s": 100e-9, "r_sense_ohm": 6400.0,
-           "r_ladder_ohm": 30960.0, "h_rise": 0.02, "h_fall": 0.01, "t_cmp_s": 150e-9}
+           "r_ladder_ohm": 30960.0, "h_rise": 0.02, "h_fall": 0.01, "t_cmp_s": 150e-9,
+           "t_fall_s": 60e-9}
+COMPARATOR_LOG = ("rise_trip_mv = 4.0417\nfall_trip_mv = -3.755\nhysteresis_pct = 3.1187\n"
+                  "delay_ns = 150.28\nfall_delay_ns = 57.71\ndelay_low_ref_ns = 184.99\n")
 
 
 def values(**changes):
@@ -92,15 +95,44 @@ def test_reference_figures_known_answer():
 
 
 def test_comparator_figures_known_answer_and_swap():
-    print("comparator trip points as shares of REF")
+    print("comparator trip points as shares of REF, and both delays")
     result = model_blocks.comparator_figures({"rise_trip_mv": 4.0, "fall_trip_mv": -3.75,
-                                              "delay_ns": 150})
+                                              "delay_ns": 150, "fall_delay_ns": 60})
     assert result["h_rise"] == pytest.approx(0.016)
     assert result["h_fall"] == pytest.approx(0.015)
     assert result["t_cmp_s"] == pytest.approx(150e-9)
+    assert result["t_fall_s"] == pytest.approx(60e-9)
     with pytest.raises(BlockError, match="not above"):
         model_blocks.comparator_figures({"rise_trip_mv": -3.75, "fall_trip_mv": 4.0,
-                                         "delay_ns": 150})
+                                         "delay_ns": 150, "fall_delay_ns": 60})
+
+    # The delays keep their own edges in either order
+    result = model_blocks.comparator_figures({"rise_trip_mv": 4.0, "fall_trip_mv": -3.75,
+                                              "delay_ns": 60, "fall_delay_ns": 150})
+    assert (result["t_cmp_s"], result["t_fall_s"]) == pytest.approx((60e-9, 150e-9))
+
+
+def test_comparator_log_gives_both_delays():
+    print("reading the comparator bench's log")
+    found = model_blocks.figures(COMPARATOR_LOG, model_blocks.COMPARATOR_FIGURES)
+    result = model_blocks.comparator_figures(found)
+    assert result["t_cmp_s"] == pytest.approx(150.28e-9)
+    assert result["t_fall_s"] == pytest.approx(57.71e-9)
+
+
+@pytest.mark.parametrize("fall_line, message", [
+    ("", "printed no fall_delay_ns"),
+    ("fall_delay_ns = \n", "printed no fall_delay_ns"),
+    ("fall_delay_ns = 57.7.1\n", "not a number"),
+    ("fall_delay_ns = inf\n", "inf"),
+    ("fall_delay_ns = -57.71\n", "not a positive delay"),
+    ("fall_delay_ns = 0\n", "not a positive delay"),
+])
+def test_comparator_log_fails_without_fall_delay(fall_line, message):
+    text = COMPARATOR_LOG.replace("fall_delay_ns = 57.71\n", fall_line)
+    with pytest.raises(BlockError, match=message):
+        model_blocks.comparator_figures(model_blocks.figures(text,
+                                                             model_blocks.COMPARATOR_FIGURES))
 
 
 def test_loop_time_constant():
@@ -131,9 +163,17 @@ def test_error_pct_sign():
 def test_parameter_text_names_every_parameter():
     text = model.parameter_text(values(), 8, [("START", 39.5e-3)])
     for name in ("RATIO", "DELTA", "V_OS", "R_ON", "TAU", "R_SENSE", "R_LADDER", "H_RISE",
-                 "H_FALL", "T_CMP", "I_REF", "START"):
+                 "H_FALL", "T_CMP", "T_FALL", "I_REF", "START"):
         assert "localparam real %s = " % name in text
+    assert "localparam real T_CMP = 1.5e-07;" in text
+    assert "localparam real T_FALL = 6e-08;" in text
     assert "localparam int CODE = 8;" in text
+
+    # A set of values without the falling delay can't write the file
+    incomplete = values()
+    del incomplete["t_fall_s"]
+    with pytest.raises(KeyError):
+        model.parameter_text(incomplete, 8)
 
 
 @pytest.mark.parametrize("changes", [{}, {"delta": 0.05}, {"v_os_v": 0.4e-3}])
@@ -162,7 +202,7 @@ def test_model_threshold_fails_on_trip_in_first_frame(tmp_path, monkeypatch):
 
 
 def test_model_behaviour(tmp_path):
-    print("model behaviour: RAMP_HI, hold, settling, delay, hysteresis, clamp")
+    print("model behaviour: RAMP_HI, hold, settling, delays, hysteresis, clamp, cut")
     compiled = tmp_path / "behaviour.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(model.MODEL),
                     str(CASES / "model_behaviour_tb.sv")], check=True)
@@ -171,7 +211,10 @@ def test_model_behaviour(tmp_path):
     found = model_blocks.figures(result.stdout, [
         "sense_v", "reference_v", "sense_ramp_v", "held_drift_a", "settled_share",
         "trip_before_delay", "trip_after_delay", "trip_inside_hysteresis", "trip_below_fall",
-        "reversed_replica_a"])
+        "reversed_replica_a", "on_replica_a", "cut_replica_a", "held_replica_a",
+        "cut_held_replica_a", "slow_rise_rise_ns", "slow_rise_fall_ns", "slow_fall_rise_ns",
+        "slow_fall_fall_ns", "short_high_rises", "short_high_trip", "short_low_gap_ns",
+        "short_low_falls", "short_low_trip"])
     assert found["sense_v"] == pytest.approx(20e-6 * 6400, rel=1e-4)
     assert found["reference_v"] == pytest.approx(0.2592, rel=1e-6)
     assert found["sense_ramp_v"] == pytest.approx(found["sense_v"] / 2, rel=1e-6)
@@ -182,3 +225,22 @@ def test_model_behaviour(tmp_path):
     assert found["trip_inside_hysteresis"] == 1
     assert found["trip_below_fall"] == 0
     assert abs(found["reversed_replica_a"]) < 1e-12
+
+    # The replica current drops to zero with SW_ON, also while the follower is held
+    assert found["on_replica_a"] == pytest.approx(20e-6, rel=1e-3)
+    assert found["held_replica_a"] == pytest.approx(20e-6, rel=1e-3)
+    assert found["cut_replica_a"] == 0
+    assert found["cut_held_replica_a"] == 0
+
+    # Each edge takes its own delay, 200 ns and 50 ns in both orders
+    assert found["slow_rise_rise_ns"] == pytest.approx(200, abs=0.01)
+    assert found["slow_rise_fall_ns"] == pytest.approx(50, abs=0.01)
+    assert found["slow_fall_rise_ns"] == pytest.approx(50, abs=0.01)
+    assert found["slow_fall_fall_ns"] == pytest.approx(200, abs=0.01)
+
+    # A decision undone within its delay never reaches TRIP_RAW, so no edge is left stuck
+    assert found["short_high_rises"] == 0
+    assert found["short_high_trip"] == 0
+    assert 100 < found["short_low_gap_ns"] < 150
+    assert found["short_low_falls"] == 0
+    assert found["short_low_trip"] == 1
