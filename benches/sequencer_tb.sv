@@ -83,7 +83,6 @@ module sequencer_tb;
     bit        full_seen = 1'b0;
     bit        raw_rose = 1'b0;
     real       raw_rose_at = -1e9;
-    real       zero_began = 0.0;
     event      sampled;
 
     elmas_sequencer dut (
@@ -198,12 +197,10 @@ module sequencer_tb;
     endfunction
 
     // Name the state from the outputs
-    // A trip in ZERO holds the cut, so TRIP may rise there.
+    // A TRIP_RAW pulse in ZERO is ignored, so TRIP stays low there.
     function automatic observed_t observe();
         logic [4:0] drive;
         drive = {sw_on, sw_full, ramp_hi, trip, fault};
-        if (observed == ZERO && {sw_on, sw_full, ramp_hi, fault, phi_az, phi_amp} === 6'b000010)
-            return ZERO;
         if (drive === 5'b10100) return RAMP;
         if (drive === 5'b11000) return ON;
         if (drive === 5'b00110) return CUT;
@@ -216,7 +213,8 @@ module sequencer_tb;
 
     // Judge each change of state
     // CUT is RAMP or ON with the switch already cut. It ends at the third rising edge after
-    // TRIP_RAW, or after one clock when the cut was held over from ZERO or OFF. The bench
+    // TRIP_RAW, or after three clocks of RAMP when TRIP_RAW was still high at the last edge of
+    // ZERO or OFF, because the synchroniser samples the cut only once the switch is on. The bench
     // counts the trips as the sequencer should: reset and 1 ms of ON clear them.
     task automatic transition(input observed_t from, input observed_t to, input int clocks);
         string name;
@@ -231,7 +229,6 @@ module sequencer_tb;
             ZERO:    begin
                          check(from == RESET && release_edges == RELEASE_EDGES,
                                {name, "_at_third_edge_after_release"});
-                         zero_began = $realtime;
                      end
             RAMP:    check((from == ZERO && clocks == ZERO_CLOCKS)
                            || (from == OFF && clocks == OFF_CLOCKS), {name, "_after_its_clocks"});
@@ -243,7 +240,7 @@ module sequencer_tb;
                          cut_origin = from;
                      end
             OFF, FAULT: begin
-                         check(from == CUT && (held ? clocks == 1 : cut_edges == TRIP_EDGES),
+                         check(from == CUT && (held ? clocks == TRIP_EDGES : cut_edges == TRIP_EDGES),
                                {name, "_at_third_edge_after_the_cut"});
                          if (to == OFF)
                              check(trips < RETRIES, {name, "_before_the_fourth_trip"});
@@ -279,7 +276,9 @@ module sequencer_tb;
         cut_edges = 0;
         #(CUT_DELAY);
         check(sw_on === 1'b0 && sw_full === 1'b0, "switch_cut_by_trip_raw");
-        if (rst_n === 1'b1 && observed != RESET)
+        if (observed == ZERO)
+            check(trip === 1'b0, "trip_low_for_trip_raw_in_zero");
+        else if (rst_n === 1'b1 && observed != RESET)
             check(trip === 1'b1, "trip_with_the_cut");
     end
 
@@ -291,7 +290,6 @@ module sequencer_tb;
     bit amp_due = 1'b0;
     bit last_az = 1'b0;
     bit last_amp = 1'b0;
-    bit last_trip = 1'b0;
 
     always @(negedge clk) begin : sample_outputs
         observed_t now;
@@ -315,9 +313,6 @@ module sequencer_tb;
         // Forget the trips after 1 ms of ON
         if (observed == ON && state_clocks == ON_CLOCKS)
             trips = 0;
-        if (observed == ZERO && trip === 1'b1 && !last_trip)
-            check(raw_rose_at > zero_began, "trip_in_zero_only_after_trip_raw");
-        last_trip = trip === 1'b1;
 
         // Follow the zeroing frame from each PHI_AMP fall
         since_fall++;
@@ -738,10 +733,10 @@ module sequencer_tb;
         wait_state(OFF, RAMP_CLOCKS, "missing_iref_ends_in_off");
         repeat (RETRIES - 1) begin
             wait_state(CUT, OFF_CLOCKS + 1, "missing_iref_retry_cut");
-            wait_state(OFF, 2, "missing_iref_retry_ends_in_off");
+            wait_state(OFF, TRIP_EDGES + 1, "missing_iref_retry_ends_in_off");
         end
         wait_state(CUT, OFF_CLOCKS + 1, "missing_iref_last_retry_cut");
-        wait_state(FAULT, 2, "missing_iref_ends_in_fault");
+        wait_state(FAULT, TRIP_EDGES + 1, "missing_iref_ends_in_fault");
         check(!full_seen && sw_on_rises == 1, "missing_iref_switch_on_once");
         i_ref = I_REF;
         stay(FAULT, FRAME_CLOCKS, "missing_iref_fault_held");
@@ -825,12 +820,11 @@ module sequencer_tb;
         #(CLOCK / 3);
         pulse_trip_raw(50.0);
         #(CLOCK);
-        check(sw_on === 1'b0 && sw_full === 1'b0 && trip === 1'b1 && phi_az === 1'b1,
-              "stopped_trip_in_zero_cut_held");
+        check(sw_on === 1'b0 && sw_full === 1'b0 && trip === 1'b0 && phi_az === 1'b1,
+              "stopped_trip_in_zero_ignored");
         start_clock();
-        wait_state(CUT, ZERO_CLOCKS, "stopped_trip_in_zero_cuts_ramp");
-        wait_state(OFF, 2, "stopped_trip_in_zero_reaches_off");
-        wait_state(RAMP, OFF_CLOCKS + 1, "stopped_trip_in_zero_retry_reaches_ramp");
+        wait_state(RAMP, ZERO_CLOCKS, "stopped_trip_in_zero_ramp_follows");
+        check(previous_state == ZERO, "stopped_trip_in_zero_no_cut");
 
         $display("  in RAMP");
         model_trip_stopped(short_load, "stopped_trip_in_ramp");

@@ -50,13 +50,15 @@ module elmas_sequencer (
 
     // Cut the switch without a clock
     // TRIP_RAW sets the cut flop asynchronously and holds it set while it stays high. The flop
-    // is cleared by the clock in OFF, where the switch is off anyway, and in RESET, because
-    // RST_N does not reach it. It is not cleared at the start of RAMP, where the synchroniser
-    // would still hold the old cut for two clocks and send the fresh RAMP back to OFF.
+    // is cleared by the clock wherever the switch is off anyway: in OFF, in FAULT, in RESET,
+    // because RST_N does not reach it, and in ZERO, where the sense amplifier is zeroing and
+    // the comparator's output means nothing (its power-up pulse can last into ZERO). It is not
+    // cleared at the start of RAMP, where the synchroniser would still hold the old cut for two
+    // clocks and send the fresh RAMP back to OFF.
     always_ff @(posedge clk or posedge trip_raw) begin
         if (trip_raw)
             cut <= 1'b1;
-        else if (state == OFF || state == RESET)
+        else if (!(state == RAMP || state == ON))
             cut <= 1'b0;
     end
 
@@ -64,7 +66,9 @@ module elmas_sequencer (
     // Only release_meta can see rst_n rise inside its recovery window. Every other flop
     // has its reset value at its input until release_sync is high, so the rest of the
     // design leaves reset cleanly two clocks later. The synchroniser samples the cut flop,
-    // not TRIP_RAW, so a trip that ends before a clock edge still reaches OFF.
+    // not TRIP_RAW, so a trip that ends before a clock edge still reaches OFF. It samples the
+    // cut only while the switch is commanded on, so a cut cleared in the last clocks of ZERO
+    // does not reach the first RAMP.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             release_meta <= 1'b0;
@@ -74,7 +78,7 @@ module elmas_sequencer (
         end else begin
             release_meta <= 1'b1;
             release_sync <= release_meta;
-            trip_meta    <= cut;
+            trip_meta    <= cut & sw_on_q;
             trip_sync    <= trip_meta;
         end
     end
@@ -153,10 +157,10 @@ module elmas_sequencer (
     end
 
     // Gate the switch with the cut
-    // TRIP follows the cut at once, but only after the release, because RST_N does not clear
-    // the cut flop.
+    // TRIP follows a cut of the switch at once. A cut while the switch is off anyway, in
+    // RESET or ZERO, does not show on TRIP.
     assign sw_on   = sw_on_q & ~cut;
     assign sw_full = sw_full_q & ~cut;
-    assign trip    = trip_q | (cut & release_sync);
+    assign trip    = trip_q | (cut & sw_on_q);
 
 endmodule
