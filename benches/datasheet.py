@@ -19,6 +19,7 @@ ROWS = [
     ("residual_change", "Residual offset change against 27 C and 1.2 V, 3 sigma", "extracted"),
     ("model_agreement", "Model threshold against the transistors", "model"),
     ("trip_response", "Trip response, 10 to 200 mA step in a hold window", "extracted"),
+    ("clock_stop_cut", "Cut with CLK stopped, 20 to 80 mA step, to 10% of the peak", "extracted"),
     ("turnoff", "Turn-off of 200 mA, 90% to 10%", "extracted"),
     ("vin_peak", "VIN peak over the source at the trip", "extracted"),
     ("switch_drop", "Switch drop at 20 mA", "extracted"),

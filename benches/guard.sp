@@ -24,7 +24,7 @@ option reltol=1e-3
 * ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
 * while the default 7 stalled the guard bench at ss_cold after the first hold-off.
 set xtrtol=3
-save v(VIN) v(VCORE) v(TRIP) v(ILOAD) v(xbench.xguard.SW_FULL)
+save v(VIN) v(VCORE) v(TRIP) v(ILOAD) v(xbench.xguard.SW_FULL) v(xbench.xguard.SW_ON) v(FAULT)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 70u 0 20n uic
 
@@ -34,8 +34,10 @@ let vcore = v(VCORE)
 let trip = v(TRIP)
 let iload = v(ILOAD)
 let sw_full = v(xbench.xguard.SW_FULL)
+let sw_on = v(xbench.xguard.SW_ON)
+let fault = v(FAULT)
 set wr_singlescale
 set wr_vecnames
-wrdata guard.dat vin vcore trip iload sw_full
+wrdata guard.dat vin vcore trip iload sw_full sw_on fault
 .endc
 .end

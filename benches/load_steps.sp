@@ -26,7 +26,7 @@ option reltol=1e-3
 * ngspice cuts trtol to 1 because of the XSPICE bridges. 3 takes a quarter fewer steps,
 * while the default 7 stalled the guard bench at ss_cold after the first hold-off.
 set xtrtol=3
-save v(VIN) v(VCORE) v(TRIP) v(xbench.xguard.SW_FULL)
+save v(VIN) v(VCORE) v(TRIP) v(xbench.xguard.SW_FULL) v(xbench.xguard.SW_ON)
 * start from zero, because the guard's operating point with the sequencer fails to converge at ss_cold
 tran 10n 25u 0 20n uic
 
@@ -35,8 +35,9 @@ let vin = v(VIN)
 let vcore = v(VCORE)
 let trip = v(TRIP)
 let sw_full = v(xbench.xguard.SW_FULL)
+let sw_on = v(xbench.xguard.SW_ON)
 set wr_singlescale
 set wr_vecnames
-wrdata load_steps.dat vin vcore trip sw_full
+wrdata load_steps.dat vin vcore trip sw_full sw_on
 .endc
 .end

@@ -126,3 +126,45 @@ def peak_over_pct(time, signal, reference, after, before):
     if not np.any(window):
         raise MeasurementError("no samples between %.3g s and %.3g s" % (after, before))
     return 100 * (float(np.max(signal[window])) / reference - 1)
+
+
+def falls_after_first_rise(time, signal, level):
+    """Falls of a logic signal after its first rise.
+
+    A logic output can start at its undefined level, so a fall before the first rise is no event.
+    """
+    rises = crossings(time, signal, level, "rise")
+    if rises.size == 0:
+        return rises
+    falls = crossings(time, signal, level, "fall")
+    return falls[falls > rises[0]]
+
+
+def first_pause(time, signal, level, span):
+    """First pause of a clock: its last edge before a gap longer than span and its first edge after.
+
+    Raises MeasurementError if the clock never pauses, or if it never runs again.
+    """
+    edges = np.sort(np.concatenate([crossings(time, signal, level, "rise"),
+                                    crossings(time, signal, level, "fall")]))
+    if edges.size == 0:
+        raise MeasurementError("the clock has no edges")
+    gaps = np.nonzero(np.diff(edges) > span)[0]
+    if gaps.size == 0:
+        if time[-1] - edges[-1] > span:
+            raise MeasurementError("the clock stops at %.3g s and never runs again" % edges[-1])
+        raise MeasurementError("the clock never pauses for %.3g s" % span)
+    return float(edges[gaps[0]]), float(edges[gaps[0] + 1])
+
+
+def samples_between(time, signal, after, before):
+    """Samples of signal inside [after, before], which the record must cover."""
+    if after > before:
+        raise MeasurementError("window from %.3g s to %.3g s is reversed" % (after, before))
+    if after < time[0] or before > time[-1]:
+        raise MeasurementError("%.3g s to %.3g s lies outside the record (%.3g s to %.3g s)"
+                               % (after, before, time[0], time[-1]))
+    inside = (time >= after) & (time <= before)
+    if not np.any(inside):
+        raise MeasurementError("no samples between %.3g s and %.3g s" % (after, before))
+    return signal[inside]

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from elmas.waveform import (MeasurementError, count_crossings, crossings, entered_band,
-                            fall_time, first_crossing, peak_over_pct, read_wrdata, value_at)
+                            falls_after_first_rise, fall_time, first_crossing, first_pause,
+                            peak_over_pct, read_wrdata, samples_between, value_at)
 
 
 def triangle():
@@ -164,3 +165,73 @@ def test_peak_takes_the_highest_bump_in_either_order():
     last_high = np.where(early, 1.26, np.where(late, 1.32, 1.2))
     assert peak_over_pct(time, first_high, 1.2, 0.0, 1.0) == pytest.approx(10.0)
     assert peak_over_pct(time, last_high, 1.2, 0.0, 1.0) == pytest.approx(10.0)
+
+
+def logic(time, spans, start=0.0):
+    signal = np.full_like(time, start)
+    for begin, end in spans:
+        signal[(time >= begin) & (time < end)] = 1.0
+    return signal
+
+
+def test_falls_after_first_rise_skip_a_start_at_the_undefined_level():
+    time = np.linspace(0.0, 10.0, 1001)
+    signal = logic(time, [(2.0, 4.0), (6.0, 8.0)])
+    signal[time < 0.5] = 0.6
+    assert falls_after_first_rise(time, signal, 0.5) == pytest.approx([4.0, 8.0], abs=0.01)
+    assert count_crossings(time, signal, 0.5, "fall") == 3
+
+
+def test_falls_after_first_rise_of_a_signal_that_never_rises():
+    time = np.linspace(0.0, 10.0, 1001)
+    assert falls_after_first_rise(time, np.zeros_like(time), 0.5).size == 0
+    assert falls_after_first_rise(time, logic(time, [(0.0, 3.0)], 0.0), 0.5).size == 0
+
+
+def clock(time, stop=None, restart=None, period=1.0):
+    phase = np.mod(time, period) < period / 2
+    signal = np.where(phase, 1.0, 0.0)
+    if stop is not None:
+        signal[(time >= stop) & (time < (restart if restart is not None else np.inf))] = 0.0
+    return signal
+
+
+def test_first_pause_gives_the_last_edge_before_the_stop_and_the_restart():
+    time = np.linspace(0.0, 40.0, 40001)
+    last, first = first_pause(time, clock(time, 10.7, 14.0), 0.5, 2.0)
+    assert last == pytest.approx(10.5, abs=0.002)
+    assert first == pytest.approx(14.0, abs=0.002)
+    last, first = first_pause(time, clock(time, 20.7, 31.0), 0.5, 2.0)
+    assert (last, first) == pytest.approx((20.5, 31.0), abs=0.002)
+
+
+def test_first_pause_fails_without_a_pause_or_a_restart():
+    time = np.linspace(0.0, 40.0, 40001)
+    with pytest.raises(MeasurementError, match="never pauses"):
+        first_pause(time, clock(time), 0.5, 2.0)
+    with pytest.raises(MeasurementError, match="never runs again"):
+        first_pause(time, clock(time, 10.7), 0.5, 2.0)
+    with pytest.raises(MeasurementError, match="no edges"):
+        first_pause(time, np.zeros_like(time), 0.5, 2.0)
+
+
+def test_first_pause_ignores_gaps_shorter_than_the_span():
+    time = np.linspace(0.0, 40.0, 40001)
+    signal = clock(time, 5.0, 6.0)
+    signal = np.minimum(signal, clock(time, 20.0, 25.0) + 0.0)
+    last, first = first_pause(time, signal, 0.5, 2.0)
+    assert (last, first) == pytest.approx((19.5, 25.0), abs=0.002)
+
+
+def test_samples_between_cover_the_window():
+    time = np.linspace(0.0, 10.0, 11)
+    assert samples_between(time, time * 2, 2.0, 4.0) == pytest.approx([4.0, 6.0, 8.0])
+
+
+def test_samples_between_fail_outside_the_record_or_reversed():
+    time = np.linspace(0.0, 10.0, 11)
+    for after, before in ((-1.0, 4.0), (6.0, 10.5), (4.0, 2.0)):
+        with pytest.raises(MeasurementError):
+            samples_between(time, time, after, before)
+    with pytest.raises(MeasurementError):
+        samples_between(time, time, 2.5, 2.7)
