@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/elmas_sequencer.vvp
 FLOW_DONE := $(BUILD)/flow/done
 
-.PHONY: all netlists rtl layout flow rules pictures setup test demo crossings records plots characteristics clean
+.PHONY: all netlists rtl layout flow rules pictures setup test demo crossings records overdrive plots characteristics clean
 all: netlists rtl layout flow
 
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -120,6 +120,31 @@ records: setup netlists layout
 	  'signoff sim $(RECORD_CONFIG) model_record --corner CORNER --out $(BUILD)/records/CORNER \
 	    > $(BUILD)/records/CORNER.log 2>&1; echo "CORNER: $$(tail -n 3 $(BUILD)/records/CORNER.log | head -n 1)"'
 	python3 -m benches.records $(BUILD)/records $(RECORD_CORNERS)
+
+# Record the trip response against overdrive, from the model and from the whole guard, outside CI
+# Two runs go at once, and every run goes on after a miss or a failure, so the record is complete.
+# Each whole-guard step is placed from its corner's model run, so the models run first.
+OVERDRIVE_CONFIG := records/elmas_overdrive.toml
+OVERDRIVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+OVERDRIVE_GUARD_CORNERS := tt ff_hot
+OVERDRIVE := $(BUILD)/overdrive
+overdrive: setup netlists layout rtl
+	@rm -rf $(OVERDRIVE)
+	@mkdir -p $(OVERDRIVE)
+	git describe --always --dirty > $(OVERDRIVE)/commit.txt
+	@echo "stepping the model at $(words $(OVERDRIVE_CORNERS)) corners, two at a time (about 6 minutes)"
+	@printf '%s\n' $(OVERDRIVE_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'signoff sim $(OVERDRIVE_CONFIG) overdrive_model --corner CORNER -j 1 --out $(OVERDRIVE)/model_CORNER \
+	    > $(OVERDRIVE)/model_CORNER.log 2>&1; grep -h -e "^overdrive_model " -e "^row " $(OVERDRIVE)/model_CORNER.log \
+	    || echo "model at CORNER: no summary, see $(OVERDRIVE)/model_CORNER.log"'
+	@echo "simulating the whole guard at $(OVERDRIVE_GUARD_CORNERS), two at a time (about 2 minutes)"
+	@printf '%s\n' $(OVERDRIVE_GUARD_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'if step=$$(python3 -m benches.overdrive step $(OVERDRIVE) CORNER 2> $(OVERDRIVE)/guard_CORNER.log); then \
+	     signoff sim $(OVERDRIVE_CONFIG) overdrive --corner CORNER --at step_at=$$step -j 1 \
+	       --out $(OVERDRIVE)/guard_CORNER > $(OVERDRIVE)/guard_CORNER.log 2>&1; fi; \
+	   grep -h -e "^overdrive " -e "^row " -e "failed" $(OVERDRIVE)/guard_CORNER.log \
+	     || echo "whole guard at CORNER: no summary, see $(OVERDRIVE)/guard_CORNER.log"'
+	python3 -m benches.overdrive record $(OVERDRIVE) "$(OVERDRIVE_CORNERS)" "$(OVERDRIVE_GUARD_CORNERS)"
 
 # Redraw the loop gain plot of the datasheet from a stability run at tt
 plots: setup all
