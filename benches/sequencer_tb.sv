@@ -770,24 +770,17 @@ module sequencer_tb;
         end
 
         $display("TRIP_RAW pulses in RAMP and ON");
-        foreach (pulse_offsets[offset]) begin
-            foreach (pulse_widths[width]) begin
-                int index;
-                index = offset * 3 + width;
-                if (index % (RETRIES + 1) == 0)
-                    start_in(RAMP, "ramp_pulses");
-                pulse_case(RAMP, 1'b0, 1'b1, pulse_offsets[offset], pulse_widths[width],
-                           index % (RETRIES + 1) == RETRIES, "ramp_pulse");
-            end
-        end
-        foreach (pulse_offsets[offset]) begin
-            foreach (pulse_widths[width]) begin
-                int index;
-                index = offset * 3 + width;
-                if (index % (RETRIES + 1) == 0)
-                    start_in(ON, "on_pulses");
-                pulse_case(ON, 1'b0, 1'b1, pulse_offsets[offset], pulse_widths[width],
-                           index % (RETRIES + 1) == RETRIES, "on_pulse");
+        for (int where = RAMP; where <= ON; where++) begin
+            foreach (pulse_offsets[offset]) begin
+                foreach (pulse_widths[width]) begin
+                    int index;
+                    index = offset * 3 + width;
+                    if (index % (RETRIES + 1) == 0)
+                        start_in(observed_t'(where), {state_name(observed_t'(where)), "_pulses"});
+                    pulse_case(observed_t'(where), 1'b0, 1'b1, pulse_offsets[offset],
+                               pulse_widths[width], index % (RETRIES + 1) == RETRIES,
+                               {state_name(observed_t'(where)), "_pulse"});
+                end
             end
         end
 

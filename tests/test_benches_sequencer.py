@@ -124,6 +124,21 @@ def test_bench_catches_retries_counted_only_in_on(tmp_path):
     assert "check failed: missing_iref_ends_in_fault" in text
 
 
+def test_bench_catches_a_cut_held_through_zero(tmp_path):
+    print("running the sequencer bench on a copy that clears the cut only in RESET and OFF")
+    sequencer = sequencer_copy(tmp_path / "copy")
+    source = sequencer.read_text()
+    held = source.replace("else if (!(state == RAMP || state == ON))",
+                          "else if (state == OFF || state == RESET)", 1)
+    held = held.replace("assign trip    = trip_q | (cut & sw_on_q);",
+                        "assign trip    = trip_q | cut;", 1)
+    assert held.count("state == OFF || state == RESET") == 1 and "trip_q | cut;" in held
+    sequencer.write_text(held)
+    text = run_bench(tmp_path, sequencer)
+    assert bench.bench_results(text, analytic_threshold(TT, 8))["failures"] >= 1
+    assert "check failed: stopped_trip_in_zero_ignored" in text
+
+
 def test_reset_test_counts_an_unreset_output(tmp_path):
     print("running the reset test on the sequencer and on copies with TRIP or FAULT left unreset")
     text = icarus(tmp_path, "reset", [bench.SEQUENCER, bench.RESET_TESTBENCH])
