@@ -146,10 +146,13 @@ overdrive: setup netlists layout rtl
 	     || echo "whole guard at CORNER: no summary, see $(OVERDRIVE)/guard_CORNER.log"'
 	python3 -m benches.overdrive record $(OVERDRIVE) "$(OVERDRIVE_CORNERS)" "$(OVERDRIVE_GUARD_CORNERS)"
 
-# Redraw the loop gain plot of the datasheet from a stability run at tt
+# Redraw the loop gain plot and the retry plot of the datasheet from runs at tt
 plots: setup all
 	signoff sim signoff/elmas.toml stability --corner tt --out $(BUILD)/plots
 	python3 -m benches.plots $(BUILD)/plots/spec/stability/tt
+	signoff sim signoff/elmas.toml retry --corner tt --out $(BUILD)/plots_retry
+	python3 -m benches.retry_plot $(BUILD)/plots_retry/spec/retry/tt/retry.dat doc/retry_tt.png \
+	  "Retry bench at tt, sense amplifier and switch extracted"
 
 # Write the datasheet's characteristics table from the last whole sign-off run
 # RUN names that run in the table, for example RUN="CI run of commit abc1234".

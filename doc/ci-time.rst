@@ -10,7 +10,8 @@ Budget
 ------
 
 The budget below was set from one or a few samples of each bench measured with each lever,
-before the retry bench of part 5 and the two cells of part 6 exist, and it keeps room for them.
+before the retry bench existed and before the bias and the gate driver are drawn, and it keeps
+room for them.
 The retry bench is about 60 us of the whole guard at five corners, about 2.3 CPU-seconds a
 simulated microsecond with the levers below. The clock-stop case goes at the end of a whole-guard
 bench that is already back in ON, so it costs no new start-up.
@@ -25,7 +26,7 @@ planted faults, the drawn cells' configurations and the tests were not timed apa
    :header-rows: 1
 
    * - Item
-     - Part 3 CI, s
+     - CI before the savings, s
      - Budget, s
      - Measured on 590d77d, s
    * - Installs, build (netlists, layouts, extraction, sequencer, flow), rules, tests
@@ -60,15 +61,15 @@ planted faults, the drawn cells' configurations and the tests were not timed apa
      - in the 700 above
      - 350
      - not timed apart
-   * - Room: retry bench (part 5)
+   * - Room: retry bench
      -
      - 700
      -
-   * - Room: clock-stop case (part 5)
+   * - Room: clock-stop case
      -
      - 100
      -
-   * - Room: the bias and the gate driver drawn, with their configurations (part 6)
+   * - Room: the bias and the gate driver drawn, with their configurations
      -
      - 350
      -
@@ -88,9 +89,9 @@ CPU-seconds for much the same work, and the trim bench alone took 3,189 CPU-seco
 (``signoff sim``, eight jobs, beside other jobs). CPU time of the same work thus rises by up to
 about half when the machine is shared, which is what the gap between 9,000 CPU-seconds and the
 14,400 that a 2-core machine has in 120 minutes is for. On the run of 590d77d, the retry bench, the
-clock-stop case and the two cells have 3,887 CPU-seconds before 9,000. Part 6's cells make every
-whole-guard bench slower, so their 350 s line is the tightest, and part 6 pays for what it needs
-beyond it with savings recorded here.
+clock-stop case and the two cells have 3,887 CPU-seconds before 9,000. The drawn bias and gate
+driver will make every whole-guard bench slower, so their 350 s line is the tightest, and what
+they need beyond it must be paid for with savings recorded here.
 
 Savings
 -------
@@ -140,7 +141,7 @@ which parsed the whole netlist again. With reltol of 1e-3 one run in 150 stalled
 edge during start-up (ff_cold, sample 22). Samples 1 to 3 at each corner took 438 CPU-seconds
 before (15 runs) and each run now takes about a third of its time steps. All 150 runs took 1,565
 CPU-seconds, 10.4 s a run, with other jobs on the machine, and 932 CPU-seconds, 6.2 s a run, with
-nothing else running (budget table), against 23.3 s a run in the CI of part 3. Over samples 1 to 3
+nothing else running (budget table), against 23.3 s a run in the CI before the savings. Over samples 1 to 3
 at every corner the largest change of a figure is 0.77% of its limit (residual change at ff_hot,
 sample 2, 0.0237 mV before and 0.0218 mV after). The offset, the gate step and the sense kick
 change by at most 0.38%, 0.65% and 0.33% of their limits. Over all 150 runs against the original

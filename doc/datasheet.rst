@@ -8,8 +8,9 @@ feeds the core, and a replica finger of the same switch carries one thousandth o
 current, because an auto-zeroed sense amplifier forces the replica's drain to the switch's
 drain. When the core current passes the trimmed threshold of 40 mA, the guard turns the switch
 off for 10 us so that a latched parasitic SCR in your core releases, then turns it on again at a
-limited slew. A retry into an overcurrent that persists ends in OFF again, so the guard keeps
-retrying every 10 us until the fault has gone.
+limited slew. A retry into an overcurrent that persists ends in OFF again. After the fourth
+trip in a row the guard stops retrying, holds the switch off and raises FAULT until you reset it.
+The cut itself needs no clock.
 
 The threshold is set once on the tester by a one-point trim. Its accuracy after trim, over
 process, supply, temperature and mismatch, is the guard's main figure.
@@ -56,7 +57,8 @@ CLK       input     10 MHz clock
 RST_N     input     Active-low reset
 TRIM[3:0] input     Threshold code from the trim (see the code table)
 VSENSE    output    Sense node, read during trim only
-TRIP      output    High while the switch is held off after a trip
+TRIP      output    High while the switch is held off after a trip, and in FAULT
+FAULT     output    High after the fourth trip in a row, until RST_N
 ========= ========= ===========================================================================
 
 Operating conditions
@@ -117,17 +119,49 @@ Trip response and restart
 
 The trip response is measured from a 10 mA to 200 mA step with 10 ns edges, placed at the start
 of a zeroing phase, when the sense loop is held and cannot respond at first, to the switch being
-off. It includes the hold, the comparator, the two-flop synchroniser, the trip register and the
-gate pull-up. The switch turns off in 20 ns to 40 ns, so that 200 mA falling through 1 nH of
+off. It includes the hold, the comparator, the cut flop and the gate pull-up. The cut flop turns
+the switch off without waiting for a clock edge, so the two-flop synchroniser is no longer part of
+the response. The switch turns off in 20 ns to 40 ns, so that 200 mA falling through 1 nH of
 package inductance lifts VIN by only a few percent.
 
-The plot is the guard bench at tt in the CI run of commit 590d77d (sense amplifier and switch
+The response is 0.90 us (ff_cold) to 1.05 us (ss_hot) in the CI run of commit fe7ac19, against
+1.16 us to 1.27 us before the cut needed no clock, when the synchroniser was part of it.
+
+The plot is the guard bench at tt in the CI run of commit fe7ac19 (sense amplifier and switch
 extracted, the other blocks from their schematics), drawn by the demo's script. A 60 mA pulse trips
 the guard, which holds off for 10 us and restarts at a limited slew, with half of R_sense shorted
 (RAMP_HI) so that the decoupling's charging current doesn't trip it. From 46 us a persisting 60 mA
 overcurrent trips it again, and the retry ends in OFF as soon as SW_FULL rises.
 
 .. image:: guard_tt.png
+
+Response against overdrive
+--------------------------
+
+The 2 us limit holds for the 200 mA step of the table. A smaller overcurrent is cut later,
+because the replica current settles towards the new level with the sense loop's time constant and
+passes the trip point later, and a step whose crossing would fall in the first 6 clocks of a
+zeroing frame waits out that hold as well. ``doc/response_overdrive.rst`` records the slowest
+response over the frame at 1.2, 1.5, 2 and 5 times the 40 mA threshold from the real-number model
+at the five corners, and from the whole guard at 1.5 times at tt and ff_hot, placed in the
+model's slowest window (``make overdrive`` on commit 85c42b8, outside CI). The plot shows both.
+
+.. image:: response_overdrive.png
+
+In the model, the slowest cut, from the step to the fall of SW_ON, is 0.81 us to 0.92 us at 5
+times, 1.00 us to 1.24 us at 2 times and 1.17 us to 1.55 us at 1.5 times over the corners. At 1.2
+times (48 mA) it is 1.47 us to 1.71 us at tt and the cold corners, and over 2 us at the hot
+corners: 2.03 us at ss_hot and 2.14 us at ff_hot. The whole guard at 1.5 times took 1.51 us (tt)
+and 1.83 us (ff_hot) from the step until the supply current was below 5 mA, with the sense
+amplifier and the switch extracted. SW_ON fell 0.16 us (tt) and 0.23 us (ff_hot) later than in
+the model, so the model's figures at the other levels read low by about that much. An
+overcurrent just above the threshold can therefore take more than 2 us to be cut at high
+temperature, which the specification's 2 us for a 200 mA step does not cover.
+
+The asynchronous cut gains 276 ns to 299 ns over a cut through the synchroniser at every level
+and corner in the model, close to the three clock periods that the synchroniser can add. Through
+the synchroniser the slowest cut at 1.5 times would be 1.46 us to 1.84 us, and at 1.2 times it
+would pass 2 us at ss_hot and ff_hot by 0.31 us and 0.44 us.
 
 VIN decoupling
 --------------
@@ -137,6 +171,44 @@ at the pin. With that network the VIN peak at a 200 mA trip is given in the tabl
 decoupling or more inductance the peak rises in proportion to the current over the turn-off time
 times the inductance, and you should keep at least 100 pF of on-chip decoupling within the
 guard's VIN connection.
+
+Retry limit and FAULT
+---------------------
+
+Each trip that ends RAMP or ON is counted. The first three trips in a row each give 10 us of
+hold-off and a retry, and the fourth holds the switch off, with TRIP and FAULT high, until you pull
+RST_N low. The count clears after 1 ms of ON with no trip, so a core that latches up now and then
+is never locked out, while a core that fails at every retry is given up within about 40 us. In the
+retry bench of the CI run of commit fe7ac19, the guard came up to ON and the load on VCORE then
+stepped from 10 mA to a persisting 120 mA at 13.7 us. At every corner the guard cut the switch
+four times, retried three times, and FAULT rose at the fourth cut, 34.6 us (ff_hot) to 40.0 us
+(ss_hot) after the step, and held the switch off with TRIP and FAULT high for the 12 us that the
+bench then ran (row retry_limit). The plot shows the run at tt: each retry ramps the switch on
+and trips early in RAMP, because 120 mA lies above the doubled threshold of RAMP as well. The plot
+is drawn by ``benches/retry_plot.py`` from that run's waveform, and ``make plots`` draws it again
+from a new run at tt.
+
+.. image:: retry_tt.png
+
+A reset of the logic clears FAULT, and that includes the reset that a supply drop gives it, so a
+supply dip deep enough to reset the sequencer starts the guard again from RESET.
+
+Without a clock
+---------------
+
+The comparator's output sets a cut flop that turns the switch off with no clock edge, so an
+overcurrent is cut while CLK is stopped, as long as the sense amplifier was amplifying when CLK
+stopped. Once CLK runs again the guard goes through OFF and retries as usual. The clock-stop case
+of the SCR bench stops CLK with PHI_AMP high and steps the load from 20 mA to 80 mA. The supply
+current fell below 10% of its peak 0.58 us (tt) and 0.73 us (ss_hot) after the step in the CI run
+of commit fe7ac19, against an own limit of 2 us at those two corners (row clock_stop_cut), and
+0.48 us to 0.78 us over all five corners. At every corner OFF and the retry followed once CLK ran,
+the retry 10.2 us after the restart (row clock_stop_retry).
+
+Two cases are not covered. If CLK stops while PHI_AMP is low, the sense amplifier stays in its
+hold and the replica current stays frozen, so an overcurrent is not seen until CLK runs. If CLK
+stops in RAMP, RAMP_HI stays high and the threshold stays doubled. A clock monitor for both cases
+is planned.
 
 Reference current
 =================
@@ -194,7 +266,11 @@ reference current. It is the analog blocks' current, measured in a transient of 
 at zero load at tt, plus the sequencer's current at 10 MHz from the power report of its routed
 layout (``doc/flow.rst``). The table gives the sum. The quiescent bench prints the two parts
 apart, and the logic's part is on the high side, because the OpenROAD release here counts the
-registers' clock-pin energy about twice.
+registers' clock-pin energy about twice. The logic's activity is recorded in the first frames of
+ON, where the 14-bit count of ON that clears the retries still counts. That count stops after 1 ms
+of ON, so the logic draws less in a long ON, by an amount that was not simulated. In the CI run of
+commit fe7ac19 the analog blocks drew 37.3 uA and the logic 24.4 uA, against 15.5 uA for the
+logic before the retry counter and the cut flop, when the count stopped at the start of ON.
 
 .. include:: sequencer.rst
 
@@ -230,4 +306,8 @@ Limitations
   ``doc/crossings.rst`` holds the earlier first stage's figures.
 - At the crossing of slow MOS with fast passives at -40 C and 1.08 V, the stability bench found
   no operating point for the amplifying phase with the earlier first stage (``doc/crossings.rst``).
-- A retry limit with a latched fault flag is not built.
+- The cut needs no clock, but the sense path does. If CLK stops while PHI_AMP is low, the
+  sense amplifier stays in its hold and an overcurrent is not seen until CLK runs again. If CLK
+  stops in RAMP, the threshold stays doubled. A clock monitor for both cases is planned.
+- A supply drop deep enough to reset the logic clears FAULT, and the guard then starts again from
+  RESET.

@@ -6,7 +6,7 @@ then fixed in the plan. A second reading of the plan against the specification a
 The last column names the bench, figure or test that now shows the fix, as it stands in this
 build. Bench figures are judged by ``signoff run signoff/elmas.toml`` at the five corners.
 R30 to R40 come from a review of the landed guard and R41 to R46 from the review of the plan's
-fourth revision. Where the fix is not built yet, the last column names the part that builds it.
+fourth revision. Where the fix is not built yet, the last column says what it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +230,11 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - ``amp_stability`` runs the nulling loop of the drawn cell with the bias schematic.
      - ``amp_stability.pm_null_deg`` in ``signoff/elmas_sense_amp.toml``.
    * - R24
-     - Part 1's CI already used most of the cores' time, and extraction slows every bench.
+     - The first CI already used most of the cores' time, and extraction slows every bench.
      - Misses the CI time aim
      - With both cells extracted (125 MOS in the sense amplifier, 25 in the row-merged switch),
        one trim sample took 62 s of CPU at tt and the guard bench 324 s. On the schematic a trim
-       sample took 28 s to 33 s, and part 1's CI table gives the guard bench 184 s at tt. The trim bench's coarse ramp now
+       sample took 28 s to 33 s, and the first CI's table gives the guard bench 184 s at tt. The trim bench's coarse ramp now
        starts 15% under the code's tap value instead of 25%, and its fine ramps run at 0.1 mA/us
        from 1.8 mA under the coarse crossing instead of 0.05 mA/us from 2 mA, which moved the
        threshold of the same samples by 0.03 mA to 0.07 mA and took a sample to 31 s to 39 s.
@@ -311,8 +311,8 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - Up to 1.8 mV of offset, unseen
      - A VREP_SENSE port on the replica's drain strip, wired to the sense amplifier's
        VREP_SENSE.
-     - Not built. The switch still has one VREP pin, and the fix comes with the remaining
-       layouts (part 6).
+     - Not built. The switch still has one VREP pin until the bias and the gate driver are
+       drawn.
    * - R33
      - The noise estimate left out the closed loop and the held kT/C, and no threshold figure
        carries noise.
@@ -321,7 +321,7 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
        noise share.
      - ``noise.threshold_share_pct`` (row noise_share, a stretch row that is missed on the
        estimate at four corners and not measured at ss_cold, where the operating point needs
-       ngspice's transient fallback). The closed loop and the held kT/C terms come with part 6.
+       ngspice's transient fallback). The closed loop and the held kT/C terms wait for the bias and the gate driver to be drawn.
    * - R34
      - The datasheet said that the IREF accuracy cancels, while the threshold follows IREF one
        to one.
@@ -335,28 +335,33 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - The sequencer bench trips in ON at one frame phase only.
      - A sequencer that ignores trips for part of each frame passes
      - Trips at every frame position, with TRIP following TRIP_RAW within the synchroniser.
-     - Part 5.
+     - The sequencer bench trips in ON at each of the 64 frame positions, each after its own
+       reset, and checks SW_ON and TRIP against TRIP_RAW (``sequencer.failures``, row
+       sequencer_bench). The planted faults ``ramp_count_before_trip`` and
+       ``retry_count_one_short`` must fail it.
    * - R36
      - The guard needs its clock to cut an overcurrent.
      - No protection while CLK is stopped
-     - An asynchronous cut flop, set by TRIP_RAW.
-     - Part 5, with a clock-stop case in a whole-guard bench.
+     - An asynchronous cut flop, set by TRIP_RAW, gates SW_ON and SW_FULL.
+     - The sequencer bench's cases with the clock stopped in every state (SW_ON low within
+       10 ns) and TRIP_RAW pulses of 10 ns to 90 ns. The clock-stop case at the end of the scr
+       bench, with the whole guard (rows clock_stop_cut and clock_stop_retry).
    * - R37
      - The 'tool:' rows of the drawn cells were no tool faults.
      - Pending reasons that are not true
      - The pending rows say that the rows are held on the schematic until the bias and the gate
        driver are drawn, and list both cells as not built.
-     - ``signoff/pending``. The layouts and configurations of both cells come with part 6.
+     - ``signoff/pending``. Both cells' layouts and configurations are not built yet.
    * - R38
      - The comparator bench drives its inputs through 1 kohm.
      - Delay and trip point without the reference's source impedance
      - The comparator bench drives REF through the reference's own impedance.
-     - Not built in this part. It comes with the leaves still simulated from schematics (part 6).
+     - Not built. It waits for the bias and the gate driver to be drawn.
    * - R39
      - README and datasheet mixed runs.
      - Figures a reader cannot trace
      - Every figure of both comes from one named CI run.
-     - README and ``doc/characteristics.rst`` name the CI run of this part.
+     - README and ``doc/characteristics.rst`` name the CI run that made their figures.
    * - R40
      - CI spent more CPU time than a 2-core CI machine has in 120 minutes.
      - A landing that cannot finish in time
@@ -368,8 +373,15 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
    * - R41
      - A cut that the synchroniser misses leaves the switch off in ON.
      - Core off for good with TRIP and FAULT low
-     - The synchroniser samples the cut flop, which is cleared in OFF.
-     - Part 5.
+     - The synchroniser samples the cut flop, which is cleared in OFF, and not at the start of
+       RAMP. It is also cleared in RESET, ZERO and FAULT, and sampled only in RAMP and ON, so
+       the comparator's power-up pulse, which at 1.08 V lasts into ZERO, does not cut the first
+       RAMP (``doc/failures/cut-held-from-power-up.rst``).
+     - The sequencer bench's short TRIP_RAW pulses at several clock phases in RAMP and ON, each
+       of which must end in OFF with TRIP high while the cut flop is set, its first RAMP after
+       OFF, which must not go back to OFF, and a TRIP_RAW pulse in ZERO, which must leave TRIP
+       low and RAMP uncut (``sequencer.failures``). The load_steps bench at 1.08 V (row
+       no_false_trip).
    * - R42
      - The CI budget did not add up with the new benches.
      - A CI that cannot hold the retry bench
@@ -380,20 +392,21 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - A clock lost in zeroing or in RAMP.
      - Both phases closed at once, or the threshold doubled
      - A clock monitor that drops PHI_AZ first and releases RAMP_HI.
-     - Part 5 states what a stopped clock does. The monitor is planned with the remaining
-       layouts.
+     - Not built. ``doc/sequencer.rst``, the README and the datasheet state what a stopped
+       clock does. The monitor is planned.
    * - R44
      - A supply dip in OFF or FAULT.
      - The switch might conduct into a faulted core
      - The unbiased PMOS of R46 holds GATE at VIN in OFF and FAULT.
-     - Part 6, with the drawn gate driver.
+     - Not built. It waits for the drawn gate driver.
    * - R45
      - The sequencer bench reaches FAULT on a correct design.
      - Frame positions left unchecked
      - RST_N before each frame position.
-     - Part 5.
+     - The sequencer bench resets before each frame position and before each landed sequence
+       that would reach FAULT. Its run limit is sized from its sequence.
    * - R46
      - The switch conducts at power-up.
      - VCORE rises to 0.67 V for about 0.4 us
      - An unbiased PMOS holds GATE at VIN from the first millivolts of VIN.
-     - Part 6, with the drawn gate driver and its own row.
+     - Not built. It waits for the drawn gate driver and its own row.

@@ -6,7 +6,9 @@ of the core current, because an auto-zeroed sense amplifier forces the replica d
 drain. The replica current flows in an rppd sense resistor, and a comparator with hysteresis
 compares that voltage with the bench reference current in a matched, trimmed rppd ladder. When the
 core current passes 40 mA, the sequencer cuts the switch for 10 us so that a latched parasitic SCR
-in the core releases, then turns the switch on again at a limited slew.
+in the core releases, then turns the switch on again at a limited slew. After the fourth trip in
+a row it stops retrying, holds the switch off and raises FAULT until RST_N. The comparator's output
+cuts the switch through an asynchronous flop, so the cut needs no clock.
 
 The guard works from 1.08 V to 1.32 V and from -40 C to 125 C. The 10 MHz clock and the 10 uA
 reference current come from outside.
@@ -38,19 +40,37 @@ reference current come from outside.
 The sense amplifier and the switch are drawn in Magic and simulated from their extracted
 netlists. The gate driver, reference, comparator and bias are simulated from their schematics.
 
+| Pin | Direction | Description |
+|---|---|---|
+| VIN | supply | Input supply, 1.08 V to 1.32 V |
+| VSS | ground | Ground |
+| VCORE | output | Switched core supply |
+| IREF | input | Reference current, 10 uA into the pin |
+| CLK | input | 10 MHz clock |
+| RST_N | input | Active-low reset, which also clears FAULT |
+| TRIM[3:0] | input | Threshold code from the trim |
+| VSENSE | output | Sense node, read during trim only |
+| TRIP | output | High while the switch is held off after a trip, and in FAULT |
+| FAULT | output | High after the fourth trip in a row, until RST_N |
+
+The cut needs no clock, but the sense path does. If CLK stops while PHI_AMP is low, the sense
+amplifier stays in its hold and an overcurrent is not seen until CLK runs again, and if CLK stops in
+RAMP the threshold stays doubled. A clock monitor for both cases is planned. A supply drop deep
+enough to reset the logic clears FAULT.
+
 ## Results
 
-The figures below come from the CI run of commit 590d77d (`.ci/run` on a clean clone, 2026-12-24,
-13 minutes on 8 cores, 5,113 CPU-seconds). In it `signoff run signoff/elmas.toml` judged the rows
-at the five corners tt, ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff,
-1.32 V, -40 C) and ff_hot (ff, 1.32 V, 125 C) and ended in SIGNOFF OPEN: every row was met at
-every corner, and the one open row is the retry limit, which is not built yet (part 5). The
-sense amplifier and the switch were simulated extracted (signoff's extraction of the sense
-amplifier, the switch's own row-merged extraction) and the other blocks from their schematics,
-which signoff prints as "met on the schematic". The worst figure over the corners is given.
-Sampled rows use 30 fixed-seed mismatch samples at every corner and give the 3-sigma bound. The
-datasheet's characteristics table (`doc/characteristics.rst`) gives the least, typical and
-greatest figure of every row from the same run.
+The figures below come from the CI run of commit fe7ac19 (`.ci/run` on a clean clone,
+2026-12-25). In it `signoff run signoff/elmas.toml` judged the rows at the five corners tt,
+ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot
+(ff, 1.32 V, 125 C) and ended in SIGNOFF PASS: every row was met at every corner, the retry limit
+with FAULT among them, and the five planted faults were caught. The sense amplifier and the switch
+were simulated extracted (signoff's extraction of the sense amplifier, the switch's own row-merged
+extraction) and the other blocks from their schematics, which signoff prints as "met on the
+schematic". The worst figure over the corners is given. Sampled rows use 30 fixed-seed mismatch
+samples at every corner and give the 3-sigma bound. The datasheet's characteristics table
+(`doc/characteristics.rst`) gives the least, typical and greatest figure of every row from the same
+run.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
@@ -65,9 +85,11 @@ greatest figure of every row from the same run.
 | Nulling-loop phase margin | at least 45 deg | 72.8 deg | ff_cold |
 | Phase margin, replica saturated in RAMP (own row) | at least 45 deg | 55.7 deg | ff_cold |
 | First-stage gain, from node voltages (own row) | at least 60 dB | 61.4 dB | ff_hot |
-| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.27 us | ss_cold |
+| Trip response, 10 to 200 mA step in a hold window | at most 2 us | 1.05 us | ss_hot |
+| Cut with CLK stopped, 20 to 80 mA step, to 10% of the peak (own row) | at most 2 us | 0.73 us | ss_hot (held at tt and ss_hot) |
+| OFF and the retry after a cut with CLK stopped (own row) | met | met | every corner |
 | Turn-off of 200 mA, 90% to 10% (own row) | 20 ns to 40 ns | 26.7 ns to 33.5 ns | ff_hot, ss_cold |
-| VIN peak at the trip, over the source (own row) | at most 10% | 1.11% | ff_cold |
+| VIN peak at the trip, over the source (own row) | at most 10% | 1.14% | ff_cold |
 | Comparator delay at 10% overdrive (own row) | at most 300 ns | 189 ns | ss_hot |
 | False trips, 0 to 20 mA steps and restart, at 1.08 V and 1.32 V | 0 | 0 | every corner |
 | Core error 20 us after retry from a latched SCR | at most 2% | 0.55% | ss_hot |
@@ -75,16 +97,16 @@ greatest figure of every row from the same run.
 | Switch drop at 20 mA | at most 50 mV | 11.8 mV | ss_hot |
 | Function: trip, 10 us hold-off, retry and restart | met | met | every corner |
 | Retry into a persisting overcurrent or a dead short ends in OFF (own rows) | met | met | every corner |
+| Retry limit: three retries, FAULT at the fourth trip, held 12 us (retry_limit) | met | met, FAULT 34.6 us to 40.0 us after the overcurrent began | every corner |
 | VCORE within 2% of VIN before SW_FULL at the retry (own row) | at least 0 us | 6.41 us | ss_cold |
 | Bias within its nominal current +-5% after ramps and dips | at most 20 us | 0.30 us | ss_hot |
 | Model threshold against the transistors (own row) | -3% to 3% | -0.19% | ff_hot |
-| Quiescent current, analog blocks and logic | at most 80 uA (stretch 40 uA) | 52.8 uA (37.3 uA and 15.5 uA), stretch missed | tt only |
-| Sequencer bench, failed checks | 0 | 0 of 536 | logic, tt |
+| Quiescent current, analog blocks and logic | at most 80 uA (stretch 40 uA) | 61.7 uA (37.3 uA and 24.4 uA), stretch missed | tt only |
+| Sequencer bench, failed checks | 0 | 0 of 8,952 | logic, tt |
 | Sequencer outputs unknown after reset | 0 | 0 | logic, tt |
 | Routing, antenna and DRC violations of the sequencer's flow | 0 | 0 | flow |
-| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.292 ns | flow, slow |
-| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.123 ns | flow, fast |
-| Retry limit with FAULT (retry_limit) | met | not built (part 5) | open |
+| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.271 ns | flow, slow |
+| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.115 ns | flow, fast |
 | Noise, estimate from .noise, rms share of the switch drop (stretch) | at most 0.33% | not measured | see below |
 
 The trimmed threshold is the threshold with IREF exactly at its value at trim. The threshold
@@ -92,27 +114,38 @@ follows IREF one to one (40 mA × I_ref in use / I_ref at trim), so the ±10% li
 8.1% low to 6.3% high against the tester's current at trim, as the datasheet's section
 "Reference current" sets out.
 
+The trip response fell from 1.27 us (ss_cold) to 1.05 us (ss_hot) now that the cut flop turns the
+switch off without waiting for the synchroniser. It is set for a 200 mA step. A smaller
+overcurrent is cut later: `doc/response_overdrive.rst` (`make overdrive`, outside CI) gives the
+model's slowest cut over the frame at 1.2 times the threshold as 1.47 us to 1.71 us at tt and the
+cold corners and 2.03 us (ss_hot) and 2.14 us (ff_hot) at the hot corners, over 2 us, and the
+whole guard at 1.5 times as 1.51 us (tt) and 1.83 us (ff_hot). The asynchronous cut gains 276 ns
+to 299 ns at every level and corner of the model.
+
 The noise stretch row was not measured, because the noise bench's operating point at ss_cold
 needed ngspice's transient fallback, which the bench refuses. At the other four corners the .noise
 estimate gave 0.49% (ss_hot) to 0.79% (ff_hot) rms of the switch drop at 40 mA (72 uV to 116 uV
 referred to the inputs), over the stretch aim of 0.33%. The estimate includes flicker noise, which
 the auto-zero removes in large part, and it is more than the 1% at 3 sigma that the threshold
-budget books for noise. Part 6 gives the threshold's accuracy its noise term.
+budget books for noise. The threshold's accuracy has no noise term yet.
 
-The logic's 15.5 uA is the flow's power report at 1.2 V with the activity of ON. It is on the high
-side, because OpenROAD counts the registers' clock-pin energy about twice, and without that it
-would be about 9.2 uA. The stretch row is missed either way.
+The logic's 24.4 uA is the flow's power report at 1.2 V with the activity of the first frames of
+ON, where the count of ON that clears the retries after 1 ms still runs. It is on the high side,
+because OpenROAD counts the registers' clock-pin energy about twice. Before the retry counter the
+count stopped at the start of ON and the logic's share was 15.5 uA. The stretch row is missed
+either way.
 
-The four planted faults were caught in the same run: the bias start-up slip (its feed transistor's
+The five planted faults were caught in the same run: the bias start-up slip (its feed transistor's
 drain on PG) by bias_startup (40 us, never settled, at tt), the switch's main rows cut from 50 to 5
 fingers in the layout script and the schematic by switch_drop (87.7 mV at ss_hot), the starved
-comparator tail by comparator_delay (933 ns at ss_hot), and the RAMP count before the trip by the
-sequencer bench (1 failed check of 538).
+comparator tail by comparator_delay (933 ns at ss_hot), the RAMP count before the trip by the
+sequencer bench (2 failed checks of 8,952), and a retry count one short, which sends the third trip
+in a row to FAULT, by the sequencer bench (68 failed checks of 8,818).
 
 The drawn cells' own configurations ended in SIGNOFF OPEN, with zero DRC errors and an LVS match on
 both cells. Their rows were met on the extracted cell, with the neighbouring bias and gate driver
 from their schematics, and signoff holds them on the schematic until those cells are drawn
-(part 6; the reasons stand in `signoff/pending`). The switch's planted fault (the replica's full
+(the reasons stand in `signoff/pending`). The switch's planted fault (the replica's full
 contacts) was caught by kelvin_error (0.140 mV at ff_cold).
 
 | Row (own configuration) | Limit | Figure | Where |
@@ -120,6 +153,11 @@ contacts) was caught by kelvin_error (0.140 mV at ff_cold).
 | Nulling-loop phase margin of the drawn sense amplifier | at least 45 deg | 72.8 deg | ff_cold |
 | Drop of the drawn switch at 20 mA, wire resistance extracted | at most 50 mV | 13.6 mV | ss_hot |
 | Kelvin error at 40 mA (own row) | at most 0.1 mV | 0.0046 mV | ff_cold |
+
+The gate driver and the bias are not drawn yet, and neither is the unbiased PMOS that is to hold
+the switch's gate at VIN from the first millivolts of VIN. In the guard bench at tt of the same run
+VCORE rose to 0.668 V at 0.14 us, during the bench supply's power-up, and was above 0.3 V from
+0.08 us to 0.46 us, before the gate driver held the switch off.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run before
 the sense amplifier got its level-shift followers, and were not run again. At ss_cold_bcs the
@@ -143,7 +181,7 @@ make demo
 ```
 
 The figure below is the plot that `make demo` draws, here drawn by the same script from the guard
-bench at tt in the CI run of commit 590d77d (sense amplifier and switch extracted, the other blocks
+bench at tt in the CI run of commit fe7ac19 (sense amplifier and switch extracted, the other blocks
 from their schematics) and kept as `doc/guard_tt.png`. A 60 mA pulse trips the guard, which holds off for
 10 us and restarts at a limited slew. From 46 us a persisting 60 mA overcurrent trips it again,
 and the retry ends in OFF as soon as SW_FULL rises.
@@ -180,10 +218,14 @@ python3 -m elmas.trim readings.csv --out codes.csv
 
 `doc/datasheet.rst` is the integrator's guide: pins, operating conditions, the electrical
 characteristics over the corners (`doc/characteristics.rst`, written by `make characteristics`
-from a whole sign-off run), the loop gain, the trip and restart, the threshold against code, the
+from a whole sign-off run), the loop gain, the trip and restart, the response against overdrive,
+the retry limit and FAULT, what the guard does without a clock, the threshold against code, the
 sequencer, the trim procedure (`doc/trim.rst`) and the layout. `make plots` redraws the loop gain
-plot, and `make records` runs the real-number model at ten corners of slow and fast process over
-temperature into `doc/model_records.rst` and its two plots, outside CI.
+plot and the retry plot from new runs at tt. Outside CI, `make records` runs the real-number model
+at ten corners of slow and fast process over temperature into `doc/model_records.rst` and its two
+plots, and `make overdrive` records the trip response against overdrive at the worst frame phase
+into `doc/response_overdrive.rst` and its plot (about 10 minutes), from the model at five corners
+and the whole guard at tt and ff_hot.
 
 ## Layout
 
@@ -207,7 +249,7 @@ the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switc
 | `elmas/` | Trim arithmetic, waveform and threshold measurements, row merge, Kelvin reading, rule script |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `crossings/` | Configuration of the crossings of the specification's ranges, run by `make crossings` |
-| `records/` | Configuration of the model records, run by `make records` |
+| `records/` | Configurations of the model records and of the response against overdrive, run by `make records` and `make overdrive` |
 | `tests/` | Unit tests; `tests/faults/` holds the planted faults |
 | `doc/` | Design review table, headroom record, layouts, sequencer flow, crossings and notes on design failures |
 
@@ -215,7 +257,7 @@ the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switc
 
 The CI run of commit 590d77d (`.ci/run` on a clean clone, with installs, build, rules, the three
 sign-offs with their planted faults and the tests) took 13 minutes on 8 cores and printed 5,113
-CPU-seconds, against 14,728 in the CI of part 3 and the limit of 9,000. One ngspice thread in
+CPU-seconds, against 14,728 in the CI before the savings and the limit of 9,000. One ngspice thread in
 every run, a looser time-step tolerance in the trim, offset and whole-guard benches and a longer
 step cap where an edge does not need 10 ns made the saving, with no row, corner, sample count or
 seed changed. `doc/ci-time.rst` gives the budget of each bench with the room kept for the retry
