@@ -111,14 +111,21 @@ def test_bench_catches_a_retry_count_one_short(tmp_path):
     assert "check failed: cut_to_fault_on_the_fourth_trip" in text
 
 
+def edited_copy(folder, edits):
+    """The sequencer's source in a folder of its own, with each (old, new) edit made once."""
+    sequencer = sequencer_copy(folder)
+    source = sequencer.read_text()
+    for old, new in edits:
+        assert source.count(old) == 1, old
+        source = source.replace(old, new)
+    sequencer.write_text(source)
+    return sequencer
+
+
 def test_bench_catches_retries_counted_only_in_on(tmp_path):
     print("running the sequencer bench on a copy whose retries count only trips in ON")
-    sequencer = sequencer_copy(tmp_path / "copy")
-    source = sequencer.read_text()
-    late = source.replace("if (state_next == OFF && state != OFF)",
-                          "if (state_next == OFF && state == ON)", 1)
-    assert late != source
-    sequencer.write_text(late)
+    sequencer = edited_copy(tmp_path / "copy", [("if (state_next == OFF && state != OFF)",
+                                                 "if (state_next == OFF && state == ON)")])
     text = run_bench(tmp_path, sequencer)
     assert bench.bench_results(text, analytic_threshold(TT, 8))["failures"] >= 1
     assert "check failed: missing_iref_ends_in_fault" in text
@@ -126,14 +133,9 @@ def test_bench_catches_retries_counted_only_in_on(tmp_path):
 
 def test_bench_catches_a_cut_held_through_zero(tmp_path):
     print("running the sequencer bench on a copy that clears the cut only in RESET and OFF")
-    sequencer = sequencer_copy(tmp_path / "copy")
-    source = sequencer.read_text()
-    held = source.replace("else if (!(state == RAMP || state == ON))",
-                          "else if (state == OFF || state == RESET)", 1)
-    held = held.replace("assign trip    = trip_q | (cut & sw_on_q);",
-                        "assign trip    = trip_q | cut;", 1)
-    assert held.count("state == OFF || state == RESET") == 1 and "trip_q | cut;" in held
-    sequencer.write_text(held)
+    sequencer = edited_copy(tmp_path / "copy", [
+        ("else if (!(state == RAMP || state == ON))", "else if (state == OFF || state == RESET)"),
+        ("assign trip    = trip_q | (cut & sw_on_q);", "assign trip    = trip_q | cut;")])
     text = run_bench(tmp_path, sequencer)
     assert bench.bench_results(text, analytic_threshold(TT, 8))["failures"] >= 1
     assert "check failed: stopped_trip_in_zero_ignored" in text

@@ -255,12 +255,16 @@ the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switc
 
 ## Simulation cost
 
-The CI run of commit 590d77d (`.ci/run` on a clean clone, with installs, build, rules, the three
-sign-offs with their planted faults and the tests) took 13 minutes on 8 cores and printed 5,113
-CPU-seconds, against 14,728 in the CI before the savings and the limit of 9,000. One ngspice thread in
+The CI run of commit a9155c9 (`.ci/run` on a clean clone, with installs, build, rules, the three
+sign-offs with their planted faults and the tests) took 27 minutes on 8 cores and printed 10,423
+CPU-seconds, and the run of fe7ac19 before it took 33 minutes and printed 13,006. Both are over
+the limit of 9,000, which is not met on this host and stands in `signoff/pending`. The CI run of
+commit 590d77d, before the retry bench, printed 5,113 CPU-seconds on another machine, and the
+benches that did not change since cost 1.6 to 2.7 times as much in the two runs here. On this
+host one trim sample alone took 26.5 s to 40.0 s of CPU within an hour. The retry bench took
+858 s and 903 s of its runs, against the 700 s kept for it in the budget. `doc/ci-time.rst`
+gives each bench's cost in both runs against its budget, the evidence about the host, and each
+earlier saving with the bench's CPU time and figures before and after: one ngspice thread in
 every run, a looser time-step tolerance in the trim, offset and whole-guard benches and a longer
-step cap where an edge does not need 10 ns made the saving, with no row, corner, sample count or
-seed changed. `doc/ci-time.rst` gives the budget of each bench with the room kept for the retry
-bench and the two cells still to be drawn, and each saving with the bench's CPU time and figures
-before and after. CPU time of the same work rose by up to about half when other jobs shared the
-machine (8,140 CPU-seconds for the CI run of commit 3c36c1d).
+step cap where an edge does not need 10 ns, with no row, corner, sample count or seed changed,
+took the CI from 14,728 CPU-seconds to 5,113 on the machine of 590d77d.
