@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -244,8 +245,7 @@ def guard_response(wave):
     step = first_crossing(time, wave["iload"], STEP_LEVEL, "rise", what="load step")
     if value_at(time, wave["sw_full"], step) < level:
         raise MeasurementError("the load step at %.3f us is not in ON" % (step * 1e6))
-    falls = crossings(time, wave["phi_amp"], level, "fall")
-    falls = falls[falls < step]
+    falls = crossings(time, wave["phi_amp"], level, "fall", before=step)
     if falls.size == 0:
         raise MeasurementError("PHI_AMP never falls before the step")
     cut = first_crossing(time, wave["sw_on"], level, "fall", after=step,
@@ -332,15 +332,8 @@ def misses(models, guards):
 
 
 def paragraph(text, width=96):
-    """Lines of at most width characters, broken between words."""
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = word if not line else line + " " + word
-    return lines + [line, ""]
+    """Lines of at most width characters, broken between words, and a blank line after them."""
+    return textwrap.wrap(text, width, break_long_words=False, break_on_hyphens=False) + [""]
 
 
 def listed(values):

@@ -203,8 +203,7 @@ def _clock_stop(wave, level, after):
         raise MeasurementError("PHI_AMP is low at the load step of the clock-stop case")
 
     # Switch current from the step until it stays below a tenth of its peak
-    retries = crossings(time, wave["sw_on"], level, "rise")
-    retries = retries[retries > step]
+    retries = crossings(time, wave["sw_on"], level, "rise", after=step)
     end = float(retries[0]) if retries.size else float(time[-1])
     peak = float(np.max(samples_between(time, wave["isupply"], step, end)))
     if peak <= 0:
@@ -217,13 +216,11 @@ def _clock_stop(wave, level, after):
 
     # The cut must come while the clock is stopped, with TRIP high, and end in OFF and a retry
     cuts = _cuts(wave, level, after=step)
-    trip_rises = crossings(time, wave["trip"], level, "rise")
-    trip_rises = trip_rises[trip_rises > step]
+    trip_rises = crossings(time, wave["trip"], level, "rise", after=step)
     ok = bool(cuts.size and retries.size and trip_rises.size)
     if ok:
         cut, retry, trip_rise = float(cuts[0]), float(retries[0]), float(trip_rises[0])
-        releases = crossings(time, wave["trip"], level, "fall")
-        releases = releases[releases > trip_rise]
+        releases = crossings(time, wave["trip"], level, "fall", after=trip_rise)
         ok = (releases.size > 0 and stop < cut < restart and abs(trip_rise - cut) <= EDGE_SLACK
               and abs(retry - restart - HOLD_OFF - SYNC_MIN) <= EDGE_SLACK
               and abs(float(releases[0]) - retry) <= EDGE_SLACK

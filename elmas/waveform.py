@@ -46,8 +46,8 @@ def read_wrdata(path, names):
     return result
 
 
-def crossings(time, signal, level, edge):
-    """Interpolated times at which signal crosses level on a rising or falling edge."""
+def crossings(time, signal, level, edge, after=-math.inf, before=math.inf):
+    """Interpolated times inside (after, before) at which signal crosses level on an edge."""
     if edge not in ("rise", "fall"):
         raise MeasurementError("edge must be rise or fall, not %r" % (edge,))
     above = signal > level
@@ -57,21 +57,20 @@ def crossings(time, signal, level, edge):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return times[(times > after) & (times < before)]
 
 
 def first_crossing(time, signal, level, edge, after=-math.inf, before=math.inf, what="crossing"):
     """First crossing inside (after, before), or MeasurementError if there is none."""
-    times = crossings(time, signal, level, edge)
-    times = times[(times > after) & (times < before)]
+    times = crossings(time, signal, level, edge, after, before)
     if times.size == 0:
         raise MeasurementError("no %s between %.3g s and %.3g s" % (what, after, before))
     return float(times[0])
 
 
 def count_crossings(time, signal, level, edge, after=-math.inf, before=math.inf):
-    times = crossings(time, signal, level, edge)
-    return int(np.count_nonzero((times > after) & (times < before)))
+    return int(crossings(time, signal, level, edge, after, before).size)
 
 
 def value_at(time, signal, at):
@@ -136,8 +135,7 @@ def falls_after_first_rise(time, signal, level):
     rises = crossings(time, signal, level, "rise")
     if rises.size == 0:
         return rises
-    falls = crossings(time, signal, level, "fall")
-    return falls[falls > rises[0]]
+    return crossings(time, signal, level, "fall", after=rises[0])
 
 
 def first_pause(time, signal, level, span):

@@ -24,6 +24,16 @@ def test_crossing_of_a_level_between_samples_is_interpolated():
     assert crossings(time, np.array([0.0, 4.0]), 1.0, "rise") == pytest.approx([0.25])
 
 
+def test_crossings_keep_only_those_strictly_inside_the_window():
+    time = np.linspace(0.0, 4.0, 401)
+    signal = np.where(time % 2.0 <= 1.0, time % 2.0, 2.0 - time % 2.0)
+    assert crossings(time, signal, 0.5, "rise") == pytest.approx([0.5, 2.5])
+    assert crossings(time, signal, 0.5, "rise", after=1.0) == pytest.approx([2.5])
+    assert crossings(time, signal, 0.5, "rise", before=2.0) == pytest.approx([0.5])
+    assert crossings(time, signal, 0.5, "fall", after=1.5, before=3.5) == pytest.approx([])
+    assert crossings(time, signal, 0.5, "fall", after=1.0, before=4.0) == pytest.approx([1.5, 3.5])
+
+
 def test_first_crossing_honours_the_window_and_fails_without_one():
     time, signal = triangle()
     assert first_crossing(time, signal, 0.5, "fall", after=1.0) == pytest.approx(1.5)
