@@ -98,9 +98,11 @@ Retry bench, clock-stop case and the host of late December
 
 The retry bench (62 us of the whole guard up to 12.3 us into FAULT, five runs) and the clock-stop
 case (the scr bench run to 61.7 us in place of 50 us) were added on commit b4fa3a7, and the
-sequencer bench grew from 536 to 8,952 checks. Two clean-clone CI runs were made of them on a
-host with 8 cores, with nothing of this project's running beside them, and both were green and
-ended with ``signoff/elmas.toml`` in SIGNOFF PASS. Both went over the 9,000 CPU-seconds:
+sequencer bench grew from 536 to 8,952 checks. Three clean-clone CI runs were made of them on a
+host with 8 cores, with nothing of this project's running beside them. All three were green and
+ended with ``signoff/elmas.toml`` in SIGNOFF PASS, and all three went over the 9,000
+CPU-seconds. The third, of ec5b262, came after a change to the measurement helpers that gave the
+same figures:
 
 .. list-table::
    :header-rows: 1
@@ -110,65 +112,76 @@ ended with ``signoff/elmas.toml`` in SIGNOFF PASS. Both went over the 9,000 CPU-
      - Measured on 590d77d, s
      - CI run of fe7ac19, s
      - CI run of a9155c9, s
+     - CI run of ec5b262, s
    * - trim, 150 runs (the bench's own count)
      - 2,400
      - 2,413
      - 5,452
      - 3,693
+     - 3,976
    * - offset, 150 runs
      - 1,500
      - 932
      - 2,437
      - 1,664
+     - 1,525
    * - guard, trip, scr, load_steps and quiescent, 26 runs
      - 2,150 and 100 for the clock-stop case
      - 1,460 (485, 281, 334, 327 and 33)
      - 2,687 (803, 513, 694, 628 and 49)
      - 2,601 (856, 442, 676, 575 and 52)
+     - 2,362 (752, 426, 601, 537 and 46)
    * - retry, 5 runs
      - 700
      -
      - 858
      - 903
+     - 739
    * - model, 5 runs
      - 300
      - 229
      - 412
      - 433
+     - 343
    * - stability, noise, comparator, drop, startup, sequencer, flow reports
      - 400
      - 248
      - 402
      - 414
+     - 350
    * - Whole CI run, as ``.ci/run`` printed it
      - 9,000
      - 5,113
      - 13,006 in 33 minutes
      - 10,423 in 27 minutes
+     - 9,983 in 26 minutes
 
 The two CI columns other than the trim bench's are the summed run times of each bench's runs,
 from the creation of a run folder to the last write of its log. Each run is one ngspice thread or
 one Python process with its own core, so its run time stands for its CPU time, a little above it.
-They were not measured with ``/usr/bin/time``. Every figure of every row was the same in both runs,
-byte for byte in the sign-off's table of values.
+They were not measured with ``/usr/bin/time``. Every figure of every row was the same in the three
+runs, byte for byte in the sign-off's table of values.
 
 The host is the cause of most of the rise, not the new benches. The trim bench's ff_hot samples 1
 and 2 took 12.6 s and 9.9 s on the machine that set the budget, and 38.6 s and 28.4 s in the run of
-fe7ac19 and 25.1 s and 21.5 s in the run of a9155c9, with the bench unchanged. Tt sample 1 of the
+fe7ac19, 25.1 s and 21.5 s in the run of a9155c9 and 26.1 s and 20.6 s in the run of ec5b262, with
+the bench unchanged. Tt sample 1 of the
 trim bench, run alone after the two CI runs with nothing else on the host, took 26.5 s, 40.0 s and
 35.6 s of CPU in three runs within an hour, and eight copies of it at once took 27.3 s to 33.1 s
 each. The guard deck at tt, run alone with ngspice, took 118 CPU-seconds. Bench by bench, the
-benches that did not change cost 1.6 to 2.7 times as much in these two runs as in the CI run of
+benches that did not change cost 1.5 to 2.7 times as much in these three runs as in the CI run of
 590d77d (the trim bench's own count was 2,030 s there), and on this host the cost of the same work
 varies by half from one hour to the next. Measured alone at tt on this host with ``signoff sim -j
 1``, netlisting and extraction included and two other simulations running, the retry bench took
 151 CPU-seconds and the scr bench with the clock-stop case 137. The budget's room of 700 s for the
 retry bench and 100 s for the clock-stop case was set on the machine of 590d77d. By the ratios
 above the retry bench would take about 500 s there, an estimate that was not measured, against its
-858 s and 903 s here.
+858 s, 903 s and 739 s here.
 
-No saving was found that takes 1,500 s or more off this host's count without changing how a row is
-measured, so the 9,000 CPU-seconds are not shown on this host, and the item stands in
+No saving was found that takes 1,000 s or more off this host's count without changing how a row is
+measured. A profile of the guard deck at tt spent about 75% of its time in the PSP model's
+evaluation, which only fewer devices or fewer time steps would shorten. So the 9,000 CPU-seconds
+are not shown on this host, and the item stands in
 ``signoff/pending`` (``ci:cpu_seconds``). A CI run on the machine of 590d77d was not made.
 
 Savings

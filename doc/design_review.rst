@@ -387,9 +387,9 @@ Figures are from single-bench runs of ``signoff sim`` unless a row says otherwis
      - A CI that cannot hold the retry bench
      - A per-bench budget that adds up to 9,000 CPU-seconds with room for the retry bench, the
        clock-stop case and the two cells still to be drawn.
-     - ``doc/ci-time.rst``, with the cost of the retry bench and the clock-stop case in two
-       clean-clone CI runs. Both went over 9,000 CPU-seconds on a slower host (13,006 and
-       10,423), which stands in ``signoff/pending`` as ``ci:cpu_seconds``.
+     - ``doc/ci-time.rst``, with the cost of the retry bench and the clock-stop case in three
+       clean-clone CI runs. All three went over 9,000 CPU-seconds on a slower host (13,006,
+       10,423 and 9,983), which stands in ``signoff/pending`` as ``ci:cpu_seconds``.
    * - R43
      - A clock lost in zeroing or in RAMP.
      - Both phases closed at once, or the threshold doubled

@@ -61,7 +61,7 @@ enough to reset the logic clears FAULT.
 ## Results
 
 The figures below come from the CI run of commit fe7ac19 (`.ci/run` on a clean clone,
-2026-12-25). In it `signoff run signoff/elmas.toml` judged the rows at the five corners tt,
+2026-12-25), and the later CI runs of a9155c9 and ec5b262 wrote the same figures, byte for byte. In it `signoff run signoff/elmas.toml` judged the rows at the five corners tt,
 ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C), ff_cold (ff, 1.32 V, -40 C) and ff_hot
 (ff, 1.32 V, 125 C) and ended in SIGNOFF PASS: every row was met at every corner, the retry limit
 with FAULT among them, and the five planted faults were caught. The sense amplifier and the switch
@@ -255,16 +255,17 @@ the Kelvin error. The sense amplifier measures 265.1 um by 95.9 um and the switc
 
 ## Simulation cost
 
-The CI run of commit a9155c9 (`.ci/run` on a clean clone, with installs, build, rules, the three
-sign-offs with their planted faults and the tests) took 27 minutes on 8 cores and printed 10,423
-CPU-seconds, and the run of fe7ac19 before it took 33 minutes and printed 13,006. Both are over
-the limit of 9,000, which is not met on this host and stands in `signoff/pending`. The CI run of
-commit 590d77d, before the retry bench, printed 5,113 CPU-seconds on another machine, and the
-benches that did not change since cost 1.6 to 2.7 times as much in the two runs here. On this
-host one trim sample alone took 26.5 s to 40.0 s of CPU within an hour. The retry bench took
-858 s and 903 s of its runs, against the 700 s kept for it in the budget. `doc/ci-time.rst`
-gives each bench's cost in both runs against its budget, the evidence about the host, and each
-earlier saving with the bench's CPU time and figures before and after: one ngspice thread in
-every run, a looser time-step tolerance in the trim, offset and whole-guard benches and a longer
-step cap where an edge does not need 10 ns, with no row, corner, sample count or seed changed,
-took the CI from 14,728 CPU-seconds to 5,113 on the machine of 590d77d.
+The last CI run, of commit ec5b262 (`.ci/run` on a clean clone, with installs, build, rules, the
+three sign-offs with their planted faults and the tests), took 26 minutes on 8 cores and printed
+9,983 CPU-seconds. The runs of fe7ac19 and a9155c9 before it printed 13,006 and 10,423, and all
+three wrote the same figures. All three are over the limit of 9,000, which is not met on this host
+and stands in `signoff/pending`. The CI run of commit 590d77d, before the retry bench, printed
+5,113 CPU-seconds on another machine, and the benches that did not change since cost 1.5 to 2.7
+times as much in the runs here. On this host one trim sample alone took 26.5 s to 40.0 s of CPU
+within an hour. The retry bench took 739 s to 903 s of its runs, against the 700 s kept for it in
+the budget. `doc/ci-time.rst` gives each bench's cost in the three runs against its budget, the
+evidence about the host, and each earlier saving with the bench's CPU time and figures before and
+after: one ngspice thread in every run, a looser time-step tolerance in the trim, offset and
+whole-guard benches and a longer step cap where an edge does not need 10 ns, with no row, corner,
+sample count or seed changed, took the CI from 14,728 CPU-seconds to 5,113 on the machine of
+590d77d.
